@@ -1,0 +1,16 @@
+let level = (fcode - 2*floor(fcode/2))*@VDD@
+alter vf0 dc = $&level
+let level = (floor(fcode/2) - 2*floor(fcode/4))*@VDD@
+alter vf1 dc = $&level
+let level = (floor(fcode/4) - 2*floor(fcode/8))*@VDD@
+alter vf2 dc = $&level
+let level = (floor(fcode/8) - 2*floor(fcode/16))*@VDD@
+alter vf3 dc = $&level
+let level = (bcode - 2*floor(bcode/2))*@VDD@
+alter vb0 dc = $&level
+let level = (floor(bcode/2) - 2*floor(bcode/4))*@VDD@
+alter vb1 dc = $&level
+let level = (floor(bcode/4) - 2*floor(bcode/8))*@VDD@
+alter vb2 dc = $&level
+let level = hgmode*@VDD@
+alter vhg dc = $&level

@@ -1,0 +1,27 @@
+* ticvane idd testbench: trim codes, then power-up transients at the trimmed codes and at B = 7
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/passives/@COIL@.spice
+.include @ROOT@/benches/setup.spice
+.include @ROOT@/benches/source.spice
+.param tramp=10n vstart=0 vtone=0 hg0={vdd} hg1={vdd} thg=1
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+@TRIM@
+
+* supply current includes IREF, which is drawn from vdd
+tran 0.5n 200n
+let idd = -i(vdd)
+wrdata idd_trim.txt idd
+destroy all
+setplot const
+let bcode = 7
+@CODES@
+tran 0.5n 200n
+let idd = -i(vdd)
+wrdata idd_b7.txt idd
+.endc
+.end

@@ -1,0 +1,19 @@
+* ticvane tone testbench: power-up, trim codes, a -40 dBm 2.44 GHz tone, high gain then low gain
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/passives/@COIL@.spice
+.include @ROOT@/benches/setup.spice
+.include @ROOT@/benches/source.spice
+.param tramp=10n vstart=0 vtone=@TONE@ hg0={vdd} hg1=0 thg=150n
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+@TRIM@
+
+tran 5p 300n 0 10p
+let vd = v(outp) - v(outn)
+wrdata tone.txt vd
+.endc
+.end

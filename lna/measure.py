@@ -1,0 +1,550 @@
+import math
+import os
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+BAND_LO_HZ = 2.40e9
+BAND_HI_HZ = 2.48e9
+
+# A band edge may miss the sweep by rounding in the printed frequency, so an
+# edge within this fraction of the end point is taken as covered.
+EDGE_TOLERANCE = 1e-9
+
+# ring-down figure
+EARLY_WINDOW_S = (2e-9, 6e-9)
+LATE_WINDOW_S = (12e-9, 16e-9)
+DECADE_S = 10e-9
+FLOOR_RELATIVE = 1e-6
+FLOOR_ABSOLUTE_V = 1e-9
+FIT_MARGIN = 1e3
+FIT_DELAY_S = 0.2e-9
+FIT_LENGTH_S = 1e-9
+ESTIMATE_SPAN_S = 1e-9
+DEMOD_SPAN_S = 1e-9
+GRID_POINTS_PER_PERIOD = 64
+MIN_INPUT_POINTS_PER_PERIOD = 10
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# input checks
+
+def _array(name, values, allow_complex=False):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not an array: {error}") from None
+    if array.dtype == object or array.dtype.kind not in "biufc":
+        raise MeasureError(f"{name} is not numeric")
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if array.dtype.kind == "c":
+        if not allow_complex:
+            raise MeasureError(f"{name} must be real")
+        array = array.astype(complex)
+    else:
+        array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or inf")
+    return array
+
+
+def _scalar(name, value, positive=False):
+    if value is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a real number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    if positive and number <= 0:
+        raise MeasureError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _same_length(**arrays):
+    lengths = {name: len(array) for name, array in arrays.items()}
+    if len(set(lengths.values())) != 1:
+        raise MeasureError(f"lengths differ: {lengths}")
+
+
+def _increasing(name, array, least=2):
+    if len(array) < least:
+        raise MeasureError(f"{name} needs at least {least} points, got {len(array)}")
+    if not np.all(np.diff(array) > 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+
+
+def _frequency(freq_hz, least=2):
+    freq = _array("freq_hz", freq_hz)
+    _increasing("freq_hz", freq, least)
+    return freq
+
+
+def _band(freq, f_lo, f_hi):
+    f_lo = _scalar("f_lo", f_lo)
+    f_hi = _scalar("f_hi", f_hi)
+    if f_lo > f_hi:
+        raise MeasureError(f"band is reversed: {f_lo} Hz to {f_hi} Hz")
+    if (f_lo < freq[0] - EDGE_TOLERANCE * abs(freq[0])
+            or f_hi > freq[-1] + EDGE_TOLERANCE * abs(freq[-1])):
+        raise MeasureError(
+            f"band {f_lo:.6g} Hz to {f_hi:.6g} Hz is not covered by data "
+            f"from {freq[0]:.6g} Hz to {freq[-1]:.6g} Hz")
+    return max(f_lo, freq[0]), min(f_hi, freq[-1])
+
+
+def _result(array):
+    return float(array) if np.ndim(array) == 0 else array
+
+
+def _worst_in_band(freq, values, f_lo, f_hi):
+    f_lo, f_hi = _band(freq, f_lo, f_hi)
+    inside = (freq > f_lo) & (freq < f_hi)
+    edges = np.interp([f_lo, f_hi], freq, values)
+    candidates = np.concatenate([edges[:1], values[inside], edges[1:]])
+    places = np.concatenate([[f_lo], freq[inside], [f_hi]])
+    index = int(np.argmax(candidates))
+    return float(candidates[index]), float(places[index])
+
+
+# interpolation and gain
+
+def interp_at(freq_hz, values, f):
+    freq = _frequency(freq_hz)
+    data = _array("values", values, allow_complex=True)
+    _same_length(freq_hz=freq, values=data)
+    try:
+        points = np.asarray(f, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"f is not a real frequency: {f!r}") from None
+    if points.size == 0:
+        raise MeasureError("f is empty")
+    if not np.all(np.isfinite(points)):
+        raise MeasureError("f holds NaN or inf")
+    _band(freq, points.min(), points.max())
+    points = np.clip(points, freq[0], freq[-1])
+    if data.dtype.kind == "c":
+        result = np.interp(points, freq, data.real) + 1j * np.interp(points, freq, data.imag)
+        return complex(result) if result.ndim == 0 else result
+    return _result(np.interp(points, freq, data))
+
+
+def _same_shape_complex(**arrays):
+    checked = {}
+    for name, values in arrays.items():
+        if values is None:
+            raise MeasureError(f"{name} is missing")
+        try:
+            array = np.asarray(values)
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"{name} is not an array: {error}") from None
+        if array.dtype == object or array.dtype.kind not in "biufc":
+            raise MeasureError(f"{name} is not numeric")
+        if array.ndim > 1:
+            raise MeasureError(f"{name} must be a scalar or one-dimensional")
+        if array.size == 0:
+            raise MeasureError(f"{name} is empty")
+        array = array.astype(complex)
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{name} holds NaN or inf")
+        checked[name] = array
+    shapes = {name: array.shape for name, array in checked.items()}
+    if len(set(shapes.values())) != 1:
+        raise MeasureError(f"shapes differ: {shapes}")
+    return list(checked.values())
+
+
+def gain_db(v_out_diff, v_avail):
+    v_out, v_source = _same_shape_complex(v_out_diff=v_out_diff, v_avail=v_avail)
+    if np.any(v_source == 0):
+        raise MeasureError("v_avail is zero")
+    if np.any(v_out == 0):
+        raise MeasureError("v_out_diff is zero, gain in dB is undefined")
+    return _result(20 * np.log10(np.abs(v_out / v_source)))
+
+
+# input match
+
+def s11_from_port(v_port, v_emf):
+    port, emf = _same_shape_complex(v_port=v_port, v_emf=v_emf)
+    if np.any(emf == 0):
+        raise MeasureError("v_emf is zero")
+    result = 2 * port / emf - 1
+    return complex(result) if result.ndim == 0 else result
+
+
+def worst_s11_db(freq_hz, s11, f_lo=BAND_LO_HZ, f_hi=BAND_HI_HZ):
+    """Worst S11 in dB over the band, edges included.
+
+    A complex array is read as reflection coefficients and a real one as dB.
+    """
+    freq = _frequency(freq_hz)
+    data = _array("s11", s11, allow_complex=True)
+    _same_length(freq_hz=freq, s11=data)
+    if data.dtype.kind == "c":
+        magnitude = np.abs(data)
+        if np.any(magnitude == 0):
+            raise MeasureError("s11 is exactly zero, dB is undefined")
+        data = 20 * np.log10(magnitude)
+    return _worst_in_band(freq, data, f_lo, f_hi)[0]
+
+
+# noise figure
+
+def noise_figure_db(inoise_v_per_rthz, r_source_ohm=100.0, t_kelvin=290.0):
+    """Noise figure from the input-referred noise density of a .noise run.
+
+    The density is taken against the EMF in series with the source
+    resistance, so it contains the source's own noise and F is at least 1.
+    """
+    inoise = _array("inoise", inoise_v_per_rthz)
+    resistance = _scalar("r_source_ohm", r_source_ohm, positive=True)
+    temperature = _scalar("t_kelvin", t_kelvin, positive=True)
+    if np.any(inoise <= 0):
+        raise MeasureError("inoise must be positive")
+    factor = inoise ** 2 / (4 * BOLTZMANN * temperature * resistance)
+    # F below 1 means the source resistor is not in the noise sum or is not
+    # at t_kelvin, so the bench is wrong and no figure is returned.
+    if np.any(factor < 1 - 1e-9):
+        raise MeasureError(
+            f"noise factor {factor.min():.6g} is below 1: the source noise at "
+            f"{temperature} K and {resistance} ohm is missing from inoise")
+    return 10 * np.log10(np.maximum(factor, 1.0))
+
+
+def worst_noise_figure_db(freq_hz, inoise, f_lo=BAND_LO_HZ, f_hi=BAND_HI_HZ,
+                          r_source_ohm=100.0, t_kelvin=290.0):
+    freq = _frequency(freq_hz)
+    density = _array("inoise", inoise)
+    _same_length(freq_hz=freq, inoise=density)
+    nf = noise_figure_db(density, r_source_ohm, t_kelvin)
+    return _worst_in_band(freq, nf, f_lo, f_hi)[0]
+
+
+# stability
+
+def mu_factor(s11, s12, s21, s22):
+    """Edwards-Sinsky mu, the distance from the centre of the load chart to
+    its nearest unstable point."""
+    s11, s12, s21, s22 = _same_shape_complex(s11=s11, s12=s12, s21=s21, s22=s22)
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(denominator == 0):
+        raise MeasureError("mu is undefined where S22 - delta conj(S11) and S12 S21 are both zero")
+    return _result((1 - np.abs(s11) ** 2) / denominator)
+
+
+def mu_prime(s11, s12, s21, s22):
+    return mu_factor(s22, s21, s12, s11)
+
+
+def worst_mu(freq_hz, mu_array):
+    freq = _frequency(freq_hz, least=1)
+    mu = _array("mu", mu_array)
+    _same_length(freq_hz=freq, mu=mu)
+    index = int(np.argmin(mu))
+    return float(mu[index]), float(freq[index])
+
+
+# ring-down after a kick
+
+def _boxcar(values, length):
+    return np.convolve(values, np.ones(length) / length, mode="valid")
+
+
+def _crossings(time, values):
+    negative = np.signbit(values)
+    index = np.flatnonzero(negative[:-1] != negative[1:])
+    before, after = values[index], values[index + 1]
+    return time[index] - before * (time[index + 1] - time[index]) / (after - before)
+
+
+def _estimate_tank(time, v, t_kick):
+    # coarse guess from the spectrum
+    samples = 400
+    padded = 1 << 15
+    step = ESTIMATE_SPAN_S / samples
+    grid = t_kick + step * np.arange(samples + 1)
+    segment = np.interp(grid, time, v)
+    trend = np.polyval(np.polyfit(grid - t_kick, segment, 1), grid - t_kick)
+    segment = segment - trend
+    if np.ptp(segment) <= FLOOR_ABSOLUTE_V:
+        raise MeasureError("no ring in the first nanosecond after the kick")
+    spectrum = np.abs(np.fft.rfft(segment, padded))
+    freq = np.fft.rfftfreq(padded, step)
+    spectrum[freq < 1 / ESTIMATE_SPAN_S] = 0
+    f_tank = freq[int(np.argmax(spectrum))]
+
+    # refine on zero crossings once a one-period mean has removed the baseline
+    points = GRID_POINTS_PER_PERIOD
+    kernel = np.ones(points + 1)
+    kernel[[0, -1]] = 0.5
+    kernel /= points
+    for _ in range(3):
+        period = 1 / f_tank
+        step = period / points
+        grid = t_kick + step * np.arange(int((ESTIMATE_SPAN_S + period) / step) + 1)
+        segment = np.interp(grid, time, v)
+        mean = np.convolve(segment, kernel, mode="valid")
+        centres = grid[points // 2:][:len(mean)]
+        ring = segment[points // 2:][:len(mean)] - mean
+        keep = centres <= t_kick + ESTIMATE_SPAN_S
+        times = _crossings(centres[keep], ring[keep])
+        if len(times) < 3:
+            raise MeasureError(
+                f"no ring: {len(times)} zero crossings in the first nanosecond after the kick")
+        half_period = np.polyfit(np.arange(len(times)), times, 1)[0]
+        f_tank = float(1 / (2 * half_period))
+    return f_tank
+
+
+def _envelope(time, v, t_kick, f_tank, t_end):
+    step = 1 / (f_tank * GRID_POINTS_PER_PERIOD)
+    grid = t_kick + step * np.arange(int((t_end - t_kick) / step * (1 + 1e-12)) + 1)
+    signal = np.interp(grid, time, v)
+    signal = signal - signal.mean()
+    baseband = signal * np.exp(-2j * np.pi * f_tank * (grid - t_kick))
+
+    # Average twice over whole periods, so a linear baseline and the image at
+    # twice the tank frequency both cancel even on a fast decay.
+    periods = max(1, round(DEMOD_SPAN_S * f_tank / 2))
+    length = periods * GRID_POINTS_PER_PERIOD
+    envelope = 2 * np.abs(_boxcar(_boxcar(baseband, length), length))
+    half_span = (length - 1) * step
+    centres = grid[length - 1:][:len(envelope)]
+    return centres, envelope, half_span
+
+
+def ring_decay_db(time_s, v, t_kick_s, f_tank_hz=None):
+    """Decay of the ringing envelope over 10 ns after a kick, in dB.
+
+    Returns (decay_db, method, details). The figure is positive for a
+    decaying ring and negative for a growing one.
+    """
+    time = _array("time_s", time_s)
+    trace = _array("v", v)
+    _same_length(time_s=time, v=trace)
+    _increasing("time_s", time)
+    t_kick = _scalar("t_kick_s", t_kick_s)
+    t_end = t_kick + LATE_WINDOW_S[1]
+    if t_kick < time[0]:
+        raise MeasureError(f"kick at {t_kick:.6g} s is before the trace starts at {time[0]:.6g} s")
+    if time[-1] < t_end * (1 - EDGE_TOLERANCE):
+        raise MeasureError(
+            f"trace ends at {time[-1]:.6g} s, before the kick plus "
+            f"{LATE_WINDOW_S[1] * 1e9:g} ns ({t_end:.6g} s)")
+    t_end = min(t_end, time[-1])
+
+    if f_tank_hz is None:
+        f_tank = _estimate_tank(time, trace, t_kick)
+        source = "zero crossings"
+    else:
+        f_tank = _scalar("f_tank_hz", f_tank_hz, positive=True)
+        source = "given"
+    if f_tank * ESTIMATE_SPAN_S < 1:
+        raise MeasureError(f"tank frequency {f_tank:.6g} Hz gives no whole period in a nanosecond")
+
+    # input must resolve the ring
+    first = max(int(np.searchsorted(time, t_kick, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, t_end, side="left"))
+    widest = float(np.max(np.diff(time[first:last + 1])))
+    if widest > 1 / (f_tank * MIN_INPUT_POINTS_PER_PERIOD):
+        raise MeasureError(
+            f"time step up to {widest:.3g} s is coarser than 1/{MIN_INPUT_POINTS_PER_PERIOD} "
+            f"of the tank period ({1 / f_tank:.3g} s)")
+
+    centres, envelope, half_span = _envelope(time, trace, t_kick, f_tank, t_end)
+    since = centres - t_kick
+
+    opening = since <= ESTIMATE_SPAN_S
+    if not np.any(opening):
+        raise MeasureError("no envelope in the first nanosecond after the kick")
+    peak = float(envelope[opening].max())
+    floor = max(FLOOR_RELATIVE * peak, FLOOR_ABSOLUTE_V)
+    if peak < floor:
+        raise MeasureError(f"no ring: envelope peak {peak:.3g} V is below the floor {floor:.3g} V")
+
+    def window(bounds):
+        # whole averaging span inside the window
+        inside = (since >= bounds[0] + half_span) & (since <= bounds[1] - half_span)
+        if not np.any(inside):
+            raise MeasureError(f"no envelope samples in the {bounds} s window")
+        return envelope[inside]
+
+    early = window(EARLY_WINDOW_S)
+    late = window(LATE_WINDOW_S)
+    details = {
+        "f_tank_hz": f_tank,
+        "f_tank_source": source,
+        "envelope_peak_v": peak,
+        "floor_v": floor,
+        "demod_span_s": 2 * half_span,
+    }
+
+    if late.min() >= floor:
+        early_mean = float(early.mean())
+        late_mean = float(late.mean())
+        details.update(early_v=early_mean, late_v=late_mean)
+        decay = float(20 * math.log10(early_mean / late_mean))
+        method = (f"window {EARLY_WINDOW_S[0] * 1e9:g}-{EARLY_WINDOW_S[1] * 1e9:g}"
+                  f"/{LATE_WINDOW_S[0] * 1e9:g}-{LATE_WINDOW_S[1] * 1e9:g} ns")
+        return decay, method, details
+
+    # late ring is lost in solver residue, fit the early slope instead
+    start = FIT_DELAY_S + half_span
+    span = (since >= start) & (since <= start + FIT_LENGTH_S)
+    low = np.flatnonzero(span & (envelope < FIT_MARGIN * floor))
+    if len(low):
+        span &= since < since[low[0]]
+    if np.count_nonzero(span) < GRID_POINTS_PER_PERIOD // 2:
+        raise MeasureError("ring falls to the fit limit too soon to fit a slope")
+    fit_time = centres[span]
+    slope = np.polyfit(fit_time - t_kick, np.log(envelope[span]), 1)[0]
+    decay = float(-slope * DECADE_S * 20 / math.log(10))
+    length = float(fit_time[-1] - fit_time[0])
+    details.update(fit_start_s=float(fit_time[0]), fit_stop_s=float(fit_time[-1]),
+                   slope_db_per_ns=decay / (DECADE_S * 1e9))
+    method = f"fit over {length * 1e9:.2f} ns, floor {floor:.3g} V"
+    return decay, method, details
+
+
+# ngspice wrdata files
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, real=(), complex=()):
+    """Columns of an ngspice wrdata file by name, as numpy arrays.
+
+    The file must be written with wr_vecnames and wr_singlescale. A complex
+    vector takes two columns (real, imaginary) whose header is the name twice
+    or the name once. Names are matched without regard to case.
+    """
+    if isinstance(real, str) or isinstance(complex, str):
+        raise MeasureError("real and complex take lists of names")
+    wanted_real = [str(name) for name in real]
+    wanted_complex = [str(name) for name in complex]
+    wanted = wanted_real + wanted_complex
+    if not wanted:
+        raise MeasureError("no vector names asked for")
+    if len({name.lower() for name in wanted}) != len(wanted):
+        raise MeasureError(f"a name is asked for twice: {wanted}")
+    complex_keys = {name.lower() for name in wanted_complex}
+    real_keys = {name.lower() for name in wanted_real}
+
+    if not os.path.isfile(path):
+        raise MeasureError(f"wrdata file not found: {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle]
+    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+
+    # header
+    header = lines[0][1]
+    if all(_is_number(field) for field in header):
+        raise MeasureError(f"{path}: first line holds no names (set wr_vecnames)")
+    columns = {}
+    position = 0
+    index = 0
+    while index < len(header):
+        name = header[index]
+        key = name.lower()
+        if key in columns:
+            raise MeasureError(
+                f"{path}: {name} appears twice apart (write with wr_singlescale)")
+        repeated = index + 1 < len(header) and header[index + 1].lower() == key
+        if key in real_keys and repeated:
+            raise MeasureError(f"{path}: {name} has two columns but was asked for as real")
+        width = 2 if key in complex_keys or repeated else 1
+        columns[key] = (position, width)
+        position += width
+        index += 2 if repeated else 1
+
+    missing = [name for name in wanted if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column for {missing}, header has {header}")
+
+    # data
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != position:
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} columns, header calls for {position} "
+                f"(list every single-named complex vector as complex)")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric value in {fields}") from None
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or inf in the data")
+
+    result = {}
+    for name in wanted:
+        column, width = columns[name.lower()]
+        if name.lower() in complex_keys:
+            result[name] = table[:, column] + 1j * table[:, column + 1]
+        else:
+            result[name] = table[:, column]
+    return result
+
+
+# transient averages
+
+def mean_over(time_s, values, t_start, t_stop):
+    """Time average of a transient trace over [t_start, t_stop], trapezoidal on its own steps."""
+    time = _array("time_s", time_s)
+    data = _array("values", values)
+    _same_length(time_s=time, values=data)
+    _increasing("time_s", time)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if not t_start < t_stop:
+        raise MeasureError(f"window is empty: {t_start} s to {t_stop} s")
+    if t_start < time[0] or t_stop > time[-1] * (1 + EDGE_TOLERANCE):
+        raise MeasureError(f"window {t_start} s to {t_stop} s lies outside the trace")
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate([[t_start], time[inside], [min(t_stop, time[-1])]])
+    samples = np.interp(grid, time, data)
+    return float(np.trapezoid(samples, grid) / (grid[-1] - grid[0]))
+
+
+def tone_amplitude(time_s, values, f_hz, t_start, t_stop):
+    """Amplitude of the component at f_hz, from a single-bin Fourier sum over whole periods."""
+    time = _array("time_s", time_s)
+    data = _array("values", values)
+    _same_length(time_s=time, values=data)
+    _increasing("time_s", time)
+    f_hz = _scalar("f_hz", f_hz, positive=True)
+    t_start = _scalar("t_start", t_start)
+    periods = int(np.floor((_scalar("t_stop", t_stop) - t_start) * f_hz))
+    if periods < 4:
+        raise MeasureError("the window holds fewer than four periods of the tone")
+    t_stop = t_start + periods / f_hz
+    if t_start < time[0] or t_stop > time[-1] * (1 + EDGE_TOLERANCE):
+        raise MeasureError(f"window {t_start} s to {t_stop} s lies outside the trace")
+    inside = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(inside) < MIN_INPUT_POINTS_PER_PERIOD * periods:
+        raise MeasureError("the trace is too coarse for the tone")
+    grid = np.linspace(t_start, t_stop, periods * GRID_POINTS_PER_PERIOD, endpoint=False)
+    samples = np.interp(grid, time, data)
+    phasor = 2 * np.mean(samples * np.exp(-2j * np.pi * f_hz * grid))
+    return float(abs(phasor))
