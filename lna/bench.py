@@ -261,7 +261,7 @@ def bench_tone(run):
     figures = trim_summary(log)
     data = measure.read_wrdata(run.file("tone.txt"), real=["time", "vd"])
     v_avail = TONE_EMF_V * V_AVAIL_PER_EMF
-    windows = {"gain_db": (100e-9, 140e-9), "gain_lg_db": (250e-9, 290e-9)}
+    windows = {"gain_db": (200e-9, 250e-9), "gain_lg_db": (350e-9, 400e-9)}
     for name, (start, stop) in windows.items():
         amplitude = measure.tone_amplitude(data["time"], data["vd"], F_CENTRE, start, stop)
         figures[name] = 20 * np.log10(amplitude / v_avail)
