@@ -3,8 +3,8 @@
 .subckt lna_bank DP DN F0 F1 F2 F3 VDD VSS
 
 * fixed plates, two anti-parallel so each side sees one bottom plate
-XCF1 DP DN sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6
-XCF2 DN DP sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6
+XCF1 DP DN sky130_fd_pr__cap_mim_m3_1 W=5.3 L=5.3
+XCF2 DN DP sky130_fd_pr__cap_mim_m3_1 W=5.3 L=5.3
 
 * bit 0, 1 unit of 14 fF a side
 XCP0_0 DP P0 sky130_fd_pr__cap_mim_m3_1 W=2.65 L=2.65

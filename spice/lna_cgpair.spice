@@ -21,7 +21,7 @@ XM1 D1 G1 SP VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=20 ad=11.6 as=12.76 pd=8
 XM2 D2 G2 SN VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 * cascodes, gates at vdd keep the drain swing off Cgd of M1/M2
-XM1C DP VDD D1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-XM2C DN VDD D2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XM1C DP VDD D1 VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM2C DN VDD D2 VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 .ends lna_cgpair
