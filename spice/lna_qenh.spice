@@ -11,7 +11,7 @@ XM4 DN DP TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 *XRG4 DP G4 VSS sky130_fd_pr__res_high_po_0p35 L=12.9
 
 * tail, 7.5 x IREF from the bias diode (60 units against 8)
-XM5 TAIL VBT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=62.32
+XM5 TAIL VBT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * snubber, 1 kohm and 20 fF, loss rises with frequency
 XRS DP NS VSS sky130_fd_pr__res_high_po_1p41 L=3.1
