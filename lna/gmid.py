@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_FOLDER = ROOT / "build" / "gmid"
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
-LENGTHS_UM = (0.15, 0.3, 0.5)
+LENGTHS_UM = (0.15, 0.3, 0.5, 1.0)
 WIDTH_UM = 5.0
 DIFFUSION_UM = 0.29
 SUPPLY_V = 1.8

@@ -2,13 +2,13 @@
 
 .subckt lna_gainctl DP DN HG VDD
 
-* switch, under 100 ohm on at ss_hot, off with its gate at vdd
+* switch, vsg 1.62 V at ss_hot: about 60 ohm on, off with its gate at vdd
 XM6 DP GS NS VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* series poly, 150 ohm
+* series poly, 150 ohm, so the shunt stays under 250 ohm at ss_hot
 XR6 NS DN VDD sky130_fd_pr__res_high_po_5p73 L=1.4
 
-* gate feed, keeps the hg driver off the tank
+* gate feed, 10 kohm keeps the hg driver off the tank
 XR7 HG GS VDD sky130_fd_pr__res_high_po_0p35 L=10
 
 .ends lna_gainctl
