@@ -82,6 +82,7 @@ def render(template, values):
 class Run:
     def __init__(self, name, corner=None, workdir=None, coil="coil"):
         self.name = name
+        self.corner = corner
         if corner:
             header, vdd = kit_header(corner)
             self.dir = Path(workdir or ROOT / "build" / "bench" / f"{name}.{corner}").resolve()
@@ -268,9 +269,19 @@ def bench_tone(run):
     return figures
 
 
+def bench_summary(run):
+    """The main job: the whole circuit at one corner, trimmed, with its main figures."""
+    figures = {}
+    for name in ("gain", "nf", "s11", "idd"):
+        part = Run(name, run.corner, run.dir / name, run.coil)
+        figures.update(BENCH_FUNCTIONS[name](part))
+    return {key: figures[key] for key in ("freq_code", "bias_code", "gain_db", "peak_mhz", "nf_db",
+                                          "s11_hg_db", "s11_lg_db", "idd_ma")}
+
+
 BENCH_FUNCTIONS = {
     "gain": bench_gain, "s11": bench_s11, "nf": bench_nf, "idd": bench_idd, "lowgain": bench_lowgain,
-    "stability": bench_stability, "kick": bench_kick, "tone": bench_tone,
+    "stability": bench_stability, "kick": bench_kick, "tone": bench_tone, "summary": bench_summary,
 }
 
 
@@ -283,6 +294,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (with --corner)")
     args = parser.parse_args(argv)
     try:
+        if args.bench == "summary" and not args.corner:
+            raise BenchError("summary runs outside signoff: give --corner")
         run = Run(args.bench, args.corner, args.dir, args.coil)
         figures = BENCH_FUNCTIONS[args.bench](run)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:

@@ -1,0 +1,49 @@
+PYTHON ?= python3
+CORNER ?= tt
+BENCHES = gain s11 nf idd lowgain stability kick tone
+CROSSINGS = ff_hot ss_cold_low
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup sim test gmid signoff crossings series-coil review plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+
+sim: setup
+	$(PYTHON) -m lna.bench summary --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+gmid: setup
+	$(PYTHON) -m lna.gmid
+
+signoff: setup
+	signoff run signoff/lna.toml
+
+# every testbench once at the crossings that the corners leave out
+crossings: setup
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
+		echo "== $$bench $$corner"; \
+		$(PYTHON) -m lna.bench $$bench --corner $$corner --dir build/crossings/$$bench.$$corner || echo "FAILED $$bench $$corner"; \
+	done; done 2>&1 | tee build/crossings/summary.txt
+
+series-coil: setup
+	@mkdir -p build/crossings
+	@for corner in tt ss_hot ff_cold; do for bench in gain stability kick; do \
+		echo "== $$bench $$corner coil_series"; \
+		$(PYTHON) -m lna.bench $$bench --corner $$corner --coil coil_series --dir build/crossings/$$bench.$$corner.series || echo "FAILED $$bench $$corner"; \
+	done; done 2>&1 | tee build/crossings/series_coil.txt
+
+review: setup
+	$(PYTHON) -m lna.review input --corner tt
+	$(PYTHON) -m lna.review modes --corner tt
+	$(PYTHON) -m lna.review states --corner ff_cold
+
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[plot]"
+	$(PYTHON) -m lna.plots
+
+clean:
+	rm -rf build
