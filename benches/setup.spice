@@ -6,6 +6,6 @@
 .include env.spice
 .include ../spice/lna_wires.spice
 
-* board choke: resonates the source node (about 0.34 pF) with its 3 nH bondwire
-.param lchoke=9n
+* board choke: 4 nH and its 3 nH bondwire resonate the source node (about 0.6 pF)
+.param lchoke=4n
 
