@@ -36,7 +36,7 @@ def bank():
         for side, node in (("P", "DP"), ("N", "DN")):
             for unit in range(units):
                 lines.append(f"XC{side}{bit}_{unit} {node} {side}{bit} sky130_fd_pr__cap_mim_m3_1 W={UNIT_UM} L={UNIT_UM}")
-        lines.append(f"* switch, {SWITCH_UM_PER_UNIT} um a unit: about 100 ohm against 7 fF in series, Q near 40")
+        lines.append(f"* switch, {SWITCH_UM_PER_UNIT} um a unit: about 220 ohm a unit against the 7 fF of two unit caps in series, Q near 40")
         lines.append(f"XMS{bit} P{bit} F{bit} N{bit} VSS sky130_fd_pr__nfet_01v8 W={switch:g} L=0.15 nf={fingers} "
                      + junctions(switch, fingers))
         lines.append("* bottom plates held at the complement, 50 kohm keeps their loss under 20 uS a node")

@@ -2,7 +2,7 @@
 
 .subckt lna_gainctl DP DN HG VDD
 
-* switch, vsg 1.62 V at ss_hot: about 60 ohm on, off with its gate at vdd
+* switch, 40 um keeps the shunt under 250 ohm at ss_hot (lowgain testbench), off with its gate at vdd
 XM6 DP GS NS VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * series poly, 150 ohm, so the shunt stays under 250 ohm at ss_hot

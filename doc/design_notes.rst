@@ -1,0 +1,159 @@
+Design notes
+============
+
+Each note gives a failure met while the first cut was brought up, its cause and its fix, then the
+runs that the design review asks for. Figures are from the schematic with estimated wire loads
+(spice/lna_wires.spice), after trim, unless a note says otherwise. A figure names the run that made
+it: ``lna.bench NAME --corner C`` is the testbench runner outside signoff with the kit's corner
+files, ``signoff sim`` and ``signoff run`` are the sign-off command on signoff/lna.toml.
+
+Design failures
+---------------
+
+Noise figure, Q-enhancement gate resistors
+   The first cut carried the planned 13 kohm gate resistors on M3/M4 to roll their negative
+   conductance off above 4 GHz. ``lna.bench nf --corner tt`` read 5.85 dB. The noise summary at
+   2.44 GHz showed each resistor as loud as a source resistor: its noise voltage reaches the tank
+   as a current of 4kT R gm^2, and R gm was about 9. With the gate resistors shortened to
+   L 4 um and 1 um the figure fell to 5.09 and 4.64 dB, and with none to 4.30 dB. The resistors
+   were removed; mu is held by the snubber and the smaller tail below.
+
+Noise figure at ss_hot
+   With M1/M2 at W 40 um the noise figure was 5.20 dB at ss_hot (``lna.bench nf --corner
+   ss_hot``), over the 5.0 dB limit. At the trimmed codes the noise, referred to one source
+   resistor, was the CG devices 0.87, the coil 0.53, the Q-enhancement pair 0.28, the cascodes
+   0.16 and the snubber 0.11. Four changes, each checked at ss_hot and tt, brought it to
+   4.58 dB: M1/M2 at W 80 um (gm/ID 13 to 15.4, lower gamma), cascodes at W 80 um (less of their
+   noise through the drain node), the Q-enhancement tail cut from 150 uA to 50 uA (its noise and
+   its high-frequency negative conductance both fall, the gain stays above 19.9 dB), and the
+   board choke cut from 9 nH to 4 nH so that the source node resonates at 2.44 GHz.
+   A longer M1 (L 0.3 um) and a wider M1 (160 um) were tried and made it worse (6.0 and 5.25 dB).
+   The noise figure still rises with bias current (4.54 dB at B 7 against 5.13 dB at B 3 on
+   the earlier sizes), but the trim picks B for S11, as the plan defines it.
+
+Source resistors at the wrong temperature
+   The source resistors carried temp=16.85 to make noise at 290 K. A two-resistor deck showed
+   that ngspice 45 takes a resistor's temp as degrees above 27 C for its noise: temp=16.85 gave
+   317 K at any circuit temperature, and temp=-10.15 gives 290.0 K. The noise figure had read
+   about 0.12 dB high. benches/source.spice now uses temp=-10.15, and tests/test_source_noise.py
+   checks 290 K at -40 and 85 C so a change of behaviour in ngspice is caught.
+
+Whole-circuit tone at ss_cold
+   The first ``signoff run`` gave 5.1 dB for the tone testbench at ss_cold and 18.9 dB at tt,
+   against 20 to 22 dB from AC. The tone amplitude against time showed the pair off until 60 to
+   100 ns: at power-up the replica mirror (about 50 uA) must charge the 3 pF coupling capacitor
+   of each gate, so VBCG slews for roughly 90 ns. The measurement windows were moved to 200 to
+   250 ns (high gain) and 350 to 400 ns (low gain), with HG falling at 260 ns. The gain is
+   within 1 dB of its final value from about 130 ns at every corner. No row states a start-up
+   time; a faster start would need more bias current or a smaller Cc.
+
+Frequency code at the end of the range
+   With a 12.5 fF LSB the trim chose F 15 at ff_cold and F 4 at ss (``signoff run``, project
+   row freq_code_margin). The spread from ss to ff_cold is about ten codes, wider than the MIM
+   corners alone because the junction and gate capacitances move with them. The LSB was raised
+   to 14 fF a side (steps 23 to 30 MHz near 2.44 GHz) and the fixed plates were sized so that tt
+   trims to F 7, the ss corners to F 3 and ff_cold to F 12. Three codes (42 fF a side) stay in
+   hand at ss for the capacitance that extraction will add.
+
+Stability with the series-loss coil
+   With the 150 uA tail, stability with passives/coil_series.spice at ff_cold gave mu 1.039 at
+   5.0 GHz (``lna.bench stability --corner ff_cold --coil coil_series``). That coil has no
+   shunt loss, so above the band only the snubber opposes the pair. A larger snubber capacitor
+   fixed mu but cost 0.3 dB of noise figure at ss_hot; the 50 uA tail gives mu 1.057 with a
+   lower noise figure.
+
+Testbench control scripts
+   Three faults in the ngspice control language were met and avoided: a comment holding ``|``
+   inside a while loop stopped the loop after one pass; ``shell`` refuses output redirection,
+   so the trim's report goes to the ngspice log; and ``$&code.txt`` reads a vector named
+   ``code.txt``, so file names are written as ``{$&code}.txt``.
+
+Runs for the design review
+--------------------------
+
+R1, trim power and peak
+   The gain testbench prints the chosen F, the trim's fitted peak and the peak fitted on the
+   final 1 MHz sweep at every corner and mismatch sample. ``signoff run``: F 7, 3, 3 and 12 at
+   tt, ss_hot, ss_cold and ff_cold, peaks 2446.9 to 2451.1 MHz, and 2446.4 to 2447.7 MHz over
+   the ten mismatch samples at tt. The -3 dB width of the unloaded response is 357 to 441 MHz,
+   well inside the 1 GHz limit that rejects a loaded sweep.
+
+R2, stability at ff_cold
+   ``make review`` (lna.review states --corner ff_cold), worst over 0.1 to 10 GHz:
+
+   ==========  ====  ========  ========================  ===============
+   F           B     mode      mu_min (at)               max abs(S22)
+   ==========  ====  ========  ========================  ===============
+   0           0     HG        1.117 (3.55 GHz)          0.893
+   0           0     LG        1.693 (10 GHz)            0.589
+   0           7     HG        1.117 (3.55 GHz)          0.894
+   0           7     LG        1.687 (10 GHz)            0.591
+   15          0     HG        1.109 (3.98 GHz)          0.900
+   15          0     LG        1.408 (10 GHz)            0.709
+   15          7     HG        1.108 (3.98 GHz)          0.901
+   15          7     LG        1.405 (10 GHz)            0.710
+   ==========  ====  ========  ========================  ===============
+
+   mu against frequency for F 15, B 7, HG: 1.869 at 0.1 GHz, 1.497 at 1 GHz, 1.154 at
+   2.44 GHz, 1.109 at 4 GHz, 1.124 at 7 GHz, 1.124 at 10 GHz. Over all 256 states the least mu
+   is 1.108 at 3.98 GHz. With the series-loss coil (``make series-coil``) it is 1.057 at
+   ff_cold (5.6 GHz), 1.070 at tt and 1.065 at ss_hot (10 GHz).
+
+R3, coupling ratio and mode independence
+   ``make review`` (lna.review modes --corner tt) at 2.44 GHz: vG/vS of M1 is 0.935 at -179.6
+   degrees in high gain and 0.938 in low gain; the admittance at the source plane is
+   12.39 - j0.92 mS in high gain and 12.42 - j1.08 mS in low gain, 1.3% apart.
+
+R4, S11 at the bias extremes
+   ``lna.bench s11``, worst from 2.40 to 2.48 GHz, high gain / low gain: at ss_cold, B 0
+   -27.9 / -27.7 dB, B 7 -14.1 / -13.9 dB, trimmed B 3 -20.2 / -20.1 dB; at ff_cold, B 0
+   -13.5 / -13.3 dB, B 7 -8.2 / -8.0 dB, trimmed B 2 -11.0 / -10.9 dB. At ff_cold the top codes
+   miss -9 dB, and the trim's S11 criterion keeps them out. The extracted repeat comes with the
+   layout.
+
+R9, input network
+   ``make review`` (lna.review input --corner tt): the impedance seen from the M1 source toward
+   the source through Cs is 65.67 + j0.37 ohm at 2.44 GHz.
+
+R10, run time
+   CPU time (user plus system, signoff included) of ``signoff sim signoff/lna.toml BENCH
+   --corner ss_cold``, one after another on an 8-core machine:
+
+   =========  =========  ==================================================
+   testbench  CPU (s)    note
+   =========  =========  ==================================================
+   gain       20.2       includes the ten mismatch samples
+   s11        3.3
+   nf         3.2
+   idd        3.8        two power-up transients
+   lowgain    3.3
+   stability  4.4        512 S-parameter sweeps in one process
+   kick       6.6        four transients
+   tone       12.1       400 ns at 10 ps steps
+   =========  =========  ==================================================
+
+   A whole ``signoff run signoff/lna.toml`` took 59 s of wall time with the fault. The CI wall
+   time is printed at the end of .ci/run.
+
+R11, supply current
+   ``lna.bench idd --corner tt``: 1.28 mA at the trimmed B 3 and 1.74 mA at B 7.
+
+Crossings
+---------
+
+``make crossings`` ran every testbench once at ff_hot (1.62 V, 85 C, res and cap low) and at
+ss_cold with res and cap low, and ``make series-coil`` ran gain, stability and kick with the
+series-loss coil at tt, ss_hot and ff_cold. Every row held:
+
+=====================  ========  ========  =======  ========  =========  ======  =======  ========
+crossing               F, B      gain      S11      NF        drop       mu      decay    tone
+=====================  ========  ========  =======  ========  =========  ======  =======  ========
+ff_hot                 12, 3     20.6 dB   -15.2    4.28 dB   16.5 dB    1.127   113 dB   20.6 dB
+ss_cold, res/cap low   12, 3     21.3 dB   -14.8    3.32 dB   16.4 dB    1.120   106 dB   21.2 dB
+series coil, tt        8, 3      20.9 dB                                 1.070   137 dB
+series coil, ss_hot    4, 4      19.6 dB                                 1.065   148 dB
+series coil, ff_cold   13, 2     23.3 dB                                 1.057   123 dB
+=====================  ========  ========  =======  ========  =========  ======  =======  ========
+
+These were run before the board choke moved from 9 nH to 4 nH, which improved S11 and NF at
+every corner; they have not been repeated since.
