@@ -74,8 +74,8 @@ Runs for the design review
 R1, trim power and peak
    The gain testbench prints the chosen F, the trim's fitted peak and the peak fitted on the
    final 1 MHz sweep at every corner and mismatch sample. ``signoff run``: F 7, 3, 3 and 12 at
-   tt, ss_hot, ss_cold and ff_cold, peaks 2446.9 to 2451.1 MHz, and 2446.4 to 2447.7 MHz over
-   the ten mismatch samples at tt. The -3 dB width of the unloaded response is 357 to 441 MHz,
+   tt, ss_hot, ss_cold and ff_cold, peaks 2446.7 to 2451.0 MHz, and 2446.1 to 2447.5 MHz over
+   the ten mismatch samples at tt. The -3 dB width of the unloaded response is 387 to 441 MHz,
    well inside the 1 GHz limit that rejects a loaded sweep.
 
 R2, stability at ff_cold
@@ -132,7 +132,7 @@ R10, run time
    tone       12.1       400 ns at 10 ps steps
    =========  =========  ==================================================
 
-   A whole ``signoff run signoff/lna.toml`` took 59 s of wall time with the fault. The CI wall
+   A whole ``signoff run signoff/lna.toml`` took 61 s of wall time with the fault. The CI wall
    time is printed at the end of .ci/run.
 
 R11, supply current
@@ -148,12 +148,13 @@ series-loss coil at tt, ss_hot and ff_cold. Every row held:
 =====================  ========  ========  =======  ========  =========  ======  =======  ========
 crossing               F, B      gain      S11      NF        drop       mu      decay    tone
 =====================  ========  ========  =======  ========  =========  ======  =======  ========
-ff_hot                 12, 3     20.6 dB   -15.2    4.28 dB   16.5 dB    1.127   113 dB   20.6 dB
-ss_cold, res/cap low   12, 3     21.3 dB   -14.8    3.32 dB   16.4 dB    1.120   106 dB   21.2 dB
-series coil, tt        8, 3      20.9 dB                                 1.070   137 dB
-series coil, ss_hot    4, 4      19.6 dB                                 1.065   148 dB
-series coil, ff_cold   13, 2     23.3 dB                                 1.057   123 dB
+ff_hot                 12, 3     20.8 dB   -22.3    4.09 dB   16.5 dB    1.127   113 dB   20.8 dB
+ss_cold, res/cap low   12, 3     21.4 dB   -19.9    3.14 dB   16.4 dB    1.120   106 dB   21.4 dB
+series coil, tt        8, 3      21.0 dB                                 1.070   136 dB
+series coil, ss_hot    4, 4      19.7 dB                                 1.065   148 dB
+series coil, ff_cold   13, 2     23.4 dB                                 1.057   123 dB
 =====================  ========  ========  =======  ========  =========  ======  =======  ========
 
-These were run before the board choke moved from 9 nH to 4 nH, which improved S11 and NF at
-every corner; they have not been repeated since.
+S11 is the worse of the two modes. Supply current at the trimmed codes was 1.35 mA at ff_hot and
+1.05 mA at ss_cold with res and cap low. Note that mu with the series-loss coil at ff_cold
+(1.057, F 1, B 7, high gain, 5.6 GHz) has the least margin of any case run.

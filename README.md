@@ -32,17 +32,17 @@ Every figure below is from the schematic with estimated wire loads (spice/lna_wi
 
 | figure | limit | tt | spread over tt, ss_hot, ss_cold, ff_cold | testbench |
 |---|---|---|---|---|
-| high-gain gain at 2.44 GHz | 13 dB min | 21.2 dB | 19.9 (ss_hot) to 23.3 dB (ff_cold) | gain |
-| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -15.8 dB | -19.2 to -10.6 dB (ff_cold) | s11 |
-| S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -16.0 dB | -19.4 to -10.6 dB (ff_cold) | s11 |
-| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.59 dB | 2.25 (ff_cold) to 4.68 dB (ss_hot) | nf |
-| supply current, IREF included | 4 mA max at tt | 1.26 mA | | idd |
-| gain peak after trim | 2400 to 2480 MHz | 2446.9 MHz | 2446.9 to 2451.1 MHz | gain |
-| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2446.4 to 2447.7 MHz | gain |
-| low-gain drop at 2.44 GHz | 12 dB min | 16.0 dB | 14.2 (ss_hot) to 18.0 dB | lowgain |
-| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.135 | 1.109 (ff_cold) to 1.147 | stability |
-| ring decay over 10 ns after a kick | 12 dB min | 111 dB | 103 (ff_cold) to 119 dB | kick |
-| whole circuit in transient, 2.44 GHz tone | 13 dB min | 21.2 dB | 19.8 (ss_hot) to 23.2 dB | tone |
+| high-gain gain at 2.44 GHz | 13 dB min | 21.4 dB | 20.1 (ss_hot) to 23.4 dB (ff_cold) | gain |
+| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -18.4 dB | -23.3 to -11.0 dB (ff_cold) | s11 |
+| S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -18.2 dB | -23.0 to -10.9 dB (ff_cold) | s11 |
+| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.46 dB | 2.14 (ff_cold) to 4.58 dB (ss_hot) | nf |
+| supply current, IREF included | 4 mA max at tt | 1.28 mA | | idd |
+| gain peak after trim | 2400 to 2480 MHz | 2446.7 MHz | 2446.7 to 2451.0 MHz | gain |
+| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2446.1 to 2447.5 MHz | gain |
+| low-gain drop at 2.44 GHz | 12 dB min | 16.0 dB | 14.2 (ss_hot) to 18.1 dB | lowgain |
+| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.135 | 1.108 (ff_cold) to 1.147 | stability |
+| ring decay over 10 ns after a kick | 12 dB min | 111 dB | 102 (ff_cold) to 118 dB | kick |
+| whole circuit in transient, 2.44 GHz tone | 13 dB min | 21.3 dB | 19.9 (ss_hot) to 23.4 dB | tone |
 | trimmed codes F, B | F from 1 to 14 | F 7, B 3 | F 3 to 12, B 2 to 4 | gain |
 | low-gain input 1 dB compression (model) | -15 dBm min | not built | | model |
 | model against transistors, gain | 1 dB max | not built | | model |
