@@ -32,7 +32,7 @@ class MeasureError(ValueError):
 
 # input checks
 
-def _array(name, values, allow_complex=False):
+def _numeric(name, values, allow_scalar=False):
     if values is None:
         raise MeasureError(f"{name} is missing")
     try:
@@ -41,19 +41,26 @@ def _array(name, values, allow_complex=False):
         raise MeasureError(f"{name} is not an array: {error}") from None
     if array.dtype == object or array.dtype.kind not in "biufc":
         raise MeasureError(f"{name} is not numeric")
-    if array.ndim != 1:
+    if array.ndim > 1 or (array.ndim == 0 and not allow_scalar):
         raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
     if array.size == 0:
         raise MeasureError(f"{name} is empty")
-    if array.dtype.kind == "c":
-        if not allow_complex:
-            raise MeasureError(f"{name} must be real")
-        array = array.astype(complex)
-    else:
-        array = array.astype(float)
+    return array
+
+
+def _finite(name, array):
     if not np.all(np.isfinite(array)):
         raise MeasureError(f"{name} holds NaN or inf")
     return array
+
+
+def _array(name, values, allow_complex=False):
+    array = _numeric(name, values)
+    if array.dtype.kind == "c":
+        if not allow_complex:
+            raise MeasureError(f"{name} must be real")
+        return _finite(name, array.astype(complex))
+    return _finite(name, array.astype(float))
 
 
 def _scalar(name, value, positive=False):
@@ -139,24 +146,8 @@ def interp_at(freq_hz, values, f):
 
 
 def _same_shape_complex(**arrays):
-    checked = {}
-    for name, values in arrays.items():
-        if values is None:
-            raise MeasureError(f"{name} is missing")
-        try:
-            array = np.asarray(values)
-        except (TypeError, ValueError) as error:
-            raise MeasureError(f"{name} is not an array: {error}") from None
-        if array.dtype == object or array.dtype.kind not in "biufc":
-            raise MeasureError(f"{name} is not numeric")
-        if array.ndim > 1:
-            raise MeasureError(f"{name} must be a scalar or one-dimensional")
-        if array.size == 0:
-            raise MeasureError(f"{name} is empty")
-        array = array.astype(complex)
-        if not np.all(np.isfinite(array)):
-            raise MeasureError(f"{name} holds NaN or inf")
-        checked[name] = array
+    checked = {name: _finite(name, _numeric(name, values, allow_scalar=True).astype(complex))
+               for name, values in arrays.items()}
     shapes = {name: array.shape for name, array in checked.items()}
     if len(set(shapes.values())) != 1:
         raise MeasureError(f"shapes differ: {shapes}")
