@@ -7,6 +7,7 @@ hand with --corner, which uses the kit's corner files directly.
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -86,7 +87,9 @@ class Run:
         if corner:
             header, vdd = kit_header(corner)
             self.dir = Path(workdir or ROOT / "build" / "bench" / f"{name}.{corner}").resolve()
-            self.dir.mkdir(parents=True, exist_ok=True)
+            # an old sweep left in the folder must never be read as this run's
+            shutil.rmtree(self.dir, ignore_errors=True)
+            self.dir.mkdir(parents=True)
             (self.dir / "header.spice").write_text(header)
             (self.dir / "cells.spice").write_text(leaf_netlist())
             self.header = self.dir / "header.spice"
@@ -116,10 +119,8 @@ class Run:
             "TONE": repr(TONE_EMF_V),
         }
 
-    def simulate(self, deck_name=None, extra=None):
-        values = self.values()
-        values.update(extra or {})
-        deck = render((BENCHES / f"{deck_name or self.name}.cir").read_text(), values)
+    def simulate(self, deck_name=None):
+        deck = render((BENCHES / f"{deck_name or self.name}.cir").read_text(), self.values())
         path = self.dir / f"{deck_name or self.name}.cir"
         path.write_text(deck)
         (self.dir / ".spiceinit").write_text(SPICEINIT)
