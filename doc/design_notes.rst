@@ -132,8 +132,9 @@ R10, run time
    tone       12.1       400 ns at 10 ps steps
    =========  =========  ==================================================
 
-   A whole ``signoff run signoff/lna.toml`` took 61 s of wall time with the fault. The CI wall
-   time is printed at the end of .ci/run.
+   A whole ``signoff run signoff/lna.toml`` took 61 s of wall time with the fault. The whole of
+   .ci/run in a fresh clone with an empty HOME took 78 s of wall time (printed at its end),
+   against the 30-minute aim.
 
 R11, supply current
    ``lna.bench idd --corner tt``: 1.28 mA at the trimmed B 3 and 1.74 mA at B 7.
