@@ -94,7 +94,7 @@ R2, stability at ff_cold
    15          7     LG        1.405 (10 GHz)            0.710
    ==========  ====  ========  ========================  ===============
 
-   mu against frequency for F 15, B 7, HG: 1.869 at 0.1 GHz, 1.497 at 1 GHz, 1.154 at
+   mu against frequency for F 15, B 7, HG: 1.869 at 0.1 GHz, 1.497 at 1 GHz, 1.153 at
    2.44 GHz, 1.109 at 4 GHz, 1.124 at 7 GHz, 1.124 at 10 GHz. Over all 256 states the least mu
    is 1.108 at 3.98 GHz. With the series-loss coil (``make series-coil``) it is 1.057 at
    ff_cold (5.6 GHz), 1.070 at tt and 1.065 at ss_hot (10 GHz).

@@ -218,6 +218,17 @@ def bench_lowgain(run):
     return figures
 
 
+def read_state(run, fcode, bcode, mode):
+    """S-parameters of one code and mode state, the log sweep and the in-band steps merged."""
+    keys = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
+    parts = [measure.read_wrdata(run.file(f"sp/{sweep}_{fcode}_{bcode}_{mode}.txt"),
+                                 real=["frequency"], complex=list(keys))
+             for sweep in ("wide", "band")]
+    freq = np.concatenate([part["frequency"] for part in parts])
+    order = np.argsort(freq)
+    return freq[order], {key: np.concatenate([part[key] for part in parts])[order] for key in keys}
+
+
 def bench_stability(run):
     run.simulate()
     worst = None
@@ -225,17 +236,9 @@ def bench_stability(run):
     for fcode in range(16):
         for bcode in range(8):
             for mode in (1, 0):
-                parts = []
-                for sweep in ("wide", "band"):
-                    path = run.file(f"sp/{sweep}_{fcode}_{bcode}_{mode}.txt")
-                    parts.append(measure.read_wrdata(path, real=["frequency"],
-                                                     complex=["s_1_1", "s_1_2", "s_2_1", "s_2_2"]))
-                freq = np.concatenate([part["frequency"] for part in parts])
-                order = np.argsort(freq)
-                s = {key: np.concatenate([part[key] for part in parts])[order]
-                     for key in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")}
+                freq, s = read_state(run, fcode, bcode, mode)
                 mu = measure.mu_factor(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
-                mu_min, f_min = measure.worst_mu(freq[order], mu)
+                mu_min, f_min = measure.worst_mu(freq, mu)
                 s22_max = max(s22_max, float(np.max(np.abs(s["s_2_2"]))))
                 if worst is None or mu_min < worst[0]:
                     worst = (mu_min, f_min, fcode, bcode, mode)

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from lna import measure
-from lna.bench import F_CENTRE, KIT_CORNERS, BenchError, Run, bench_stability, trim_summary
+from lna.bench import F_CENTRE, KIT_CORNERS, BenchError, Run, bench_stability, read_state, trim_summary
 
 
 def review_input(run):
@@ -47,17 +47,14 @@ def review_states(run):
     for fcode in (0, 15):
         for bcode in (0, 7):
             for mode, label in ((1, "hg"), (0, "lg")):
-                parts = [measure.read_wrdata(run.file(f"sp/{sweep}_{fcode}_{bcode}_{mode}.txt"),
-                                             real=["frequency"], complex=["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
-                         for sweep in ("wide", "band")]
-                wide = parts[0]
-                mu = measure.mu_factor(wide["s_1_1"], wide["s_1_2"], wide["s_2_1"], wide["s_2_2"])
-                mu_min, f_min = measure.worst_mu(wide["frequency"], mu)
+                freq, sparams = read_state(run, fcode, bcode, mode)
+                mu = measure.mu_factor(sparams["s_1_1"], sparams["s_1_2"], sparams["s_2_1"], sparams["s_2_2"])
+                s22 = np.abs(sparams["s_2_2"])
+                mu_min, f_min = measure.worst_mu(freq, mu)
                 print(f"# F {fcode:2d} B {bcode} {label}: mu_min {mu_min:.3f} at {f_min / 1e6:.0f} MHz, "
-                      f"max abs(S22) {np.max(np.abs(wide['s_2_2'])):.3f}")
+                      f"max abs(S22) {np.max(s22):.3f}")
                 points = [0.1e9, 1e9, 2.44e9, 4e9, 7e9, 10e9]
-                row = " ".join(f"{f / 1e9:g}G {np.interp(f, wide['frequency'], mu):.3f}/"
-                               f"{np.interp(f, wide['frequency'], np.abs(wide['s_2_2'])):.3f}"
+                row = " ".join(f"{f / 1e9:g}G {np.interp(f, freq, mu):.3f}/{np.interp(f, freq, s22):.3f}"
                                for f in points)
                 print(f"#   mu/abs(S22): {row}")
     return figures
