@@ -23,7 +23,7 @@ CUT = {
     "licon": (0.17, 0.17, 0.06, 0.08),
     "mcon": (0.17, 0.19, 0.0, 0.06),
     "via1": (0.15, 0.17, 0.085, 0.085),
-    "via2": (0.20, 0.20, 0.085, 0.065),
+    "via2": (0.20, 0.20, 0.085, 0.085),
     "via3": (0.20, 0.20, 0.09, 0.065),
     "via4": (0.80, 0.80, 0.19, 0.31),
 }
@@ -90,6 +90,9 @@ def cuts(cell, layer, box):
 def via(cell, box, bottom, top):
     """Metal on every level from bottom to top over box, with cuts between them."""
     low, high = STACK.index(bottom), STACK.index(top)
+    least = max(CUT[VIA_ABOVE[STACK[level]]][0] + 2 * max(CUT[VIA_ABOVE[STACK[level]]][2:])
+                for level in range(low, high))
+    box = box.grow(max(0.0, (least - box.width) / 2), max(0.0, (least - box.height) / 2))
     for level in range(low, high + 1):
         rect(cell, STACK[level], box)
     for level in range(low, high):
