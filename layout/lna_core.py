@@ -79,8 +79,8 @@ def cuts(cell, layer, box):
     pitch = size + space
     columns = max(1, int((box.width - size) / pitch + 1e-6) + 1)
     rows = max(1, int((box.height - size) / pitch + 1e-6) + 1)
-    x = box.cx - ((columns - 1) * pitch + size) / 2
-    y = box.cy - ((rows - 1) * pitch + size) / 2
+    x = snap(box.cx - ((columns - 1) * pitch + size) / 2)
+    y = snap(box.cy - ((rows - 1) * pitch + size) / 2)
     for column in range(columns):
         for row in range(rows):
             rect(cell, layer, Box(x + column * pitch, y + row * pitch,
@@ -118,11 +118,13 @@ POLY_OVER = 0.13   # gate end cap past diffusion
 GATE_BAR = 0.33    # poly bar that joins the gates, below the diffusion
 
 
-def mos(cell, x, y, kind, width, length, fingers):
+def mos(cell, x, y, kind, width, length, fingers, tied=False):
     """Multi-finger MOS with its lower-left diffusion corner at (x, y).
 
     Source and drain alternate, sources at both ends for an even finger count.
     Returns met1 boxes: gate pad, source bar, drain bar, and the device outline.
+    A tied device (a MOS capacitor) takes every column up to the drain bar and runs
+    met1 along the whole gate strap, which it returns as the gate.
     """
     finger = width / fingers
     pitch = length + SD
@@ -162,12 +164,18 @@ def mos(cell, x, y, kind, width, length, fingers):
             rect(cell, "licon", Box(span.x0, first + row * 0.34, span.x1, first + row * 0.34 + 0.17))
         li = rect(cell, "li", Box(span.x0, first - 0.08, span.x1, first + (rows - 1) * 0.34 + 0.17 + 0.08))
         cuts(cell, "mcon", li.grow(0, -0.06))
-        if column % 2 == 0:
+        if column % 2 == 0 and not tied:
             rect(cell, "met1", Box(centre - 0.115, source_bar.y0, centre + 0.115, li.y1))
         else:
             rect(cell, "met1", Box(centre - 0.115, li.y0, centre + 0.115, drain_bar.y1))
-    rect(cell, "met1", source_bar)
     rect(cell, "met1", drain_bar)
+    if tied:
+        plate = Box(pad.x0, strap.cy - 0.145, strap.x1 + 0.08, strap.cy + 0.145)
+        cuts(cell, "mcon", Box(pad.x1 + 0.2, strap.y0, strap.x1, strap.y1))
+        rect(cell, "met1", plate)
+        outline = Box(pad.x0, plate.y0, diff.x1 + 0.2, drain_bar.y1)
+        return {"gate": plate, "source": drain_bar, "drain": drain_bar, "outline": outline, "diff": diff}
+    rect(cell, "met1", source_bar)
     outline = Box(pad.x0, source_bar.y0, diff.x1 + 0.2, drain_bar.y1)
     return {"gate": pad, "source": source_bar, "drain": drain_bar, "outline": outline, "diff": diff}
 
