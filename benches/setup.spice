@@ -9,3 +9,6 @@
 * board choke: 4 nH and its 3 nH bondwire resonate the source node (about 0.6 pF)
 .param lchoke=4n
 
+* ground of the core through the exposed paddle
+.param lvss=0.3n
+

@@ -66,7 +66,7 @@ def kit_header(corner):
 
 
 def leaf_netlist():
-    blocks = ["lna_cgpair", "lna_qenh", "lna_bank", "lna_gainctl", "lna_bias"]
+    blocks = ["lna_cgpair", "lna_qenh", "lna_bank", "lna_gainctl", "lna_bias", "lna_decap"]
     return "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in blocks)
 
 

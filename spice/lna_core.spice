@@ -6,4 +6,5 @@ XQENH OUTP OUTN VBT VSS lna_qenh
 XBANK OUTP OUTN F0 F1 F2 F3 VDD VSS lna_bank
 XGAIN OUTP OUTN HG VDD lna_gainctl
 XBIAS IREF B0 B1 B2 VBCG VBT VDD VSS lna_bias
+XDECAP VDD VSS lna_decap
 .ends lna_core

@@ -140,9 +140,17 @@ def test_choke(tmp_path, value):
     assert inductance == pytest.approx(value, rel=0.01)
 
 
-def test_package_pin(tmp_path):
-    freq, z = one_port(tmp_path, passive("package.spice"), "0 p 0 package")
-    f = 1e9
-    omega = 2 * math.pi * f
-    expected = 1 / (1 / (1j * omega * 3e-9) + 1j * omega * 200e-15)
-    assert abs(measure.interp_at(freq, z, f) - expected) <= 0.01 * abs(expected)
+@pytest.mark.parametrize("instance, inductance, capacitance, resistance", [
+    ("0 p 0 package", 3e-9, 200e-15, 0.6),
+    ("0 p 0 package l=1n c=200f r=0.2", 1e-9, 200e-15, 0.2),
+    ("0 p 0 package l=0.3n c=100f r=0.06", 0.3e-9, 100e-15, 0.06),
+])
+def test_package_pin(tmp_path, instance, inductance, capacitance, resistance):
+    freq, z = one_port(tmp_path, passive("package.spice"), instance)
+    for f in (1e9, 2.44e9, 10e9):
+        omega = 2 * math.pi * f
+        expected = 1 / (1 / (resistance + 1j * omega * inductance) + 1j * omega * capacitance)
+        assert abs(measure.interp_at(freq, z, f) - expected) <= 1e-4 * abs(expected)
+
+    # the wire's loss: 0.2 ohm a nH
+    assert resistance == pytest.approx(0.2 * inductance / 1e-9, rel=1e-9)
