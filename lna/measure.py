@@ -25,6 +25,9 @@ DEMOD_SPAN_S = 1e-9
 GRID_POINTS_PER_PERIOD = 64
 MIN_INPUT_POINTS_PER_PERIOD = 10
 
+# settling
+DRIFT_SPAN_S = 100e-9
+
 
 class MeasureError(ValueError):
     pass
@@ -238,12 +241,89 @@ def mu_prime(s11, s12, s21, s22):
     return mu_factor(s22, s21, s12, s11)
 
 
-def worst_mu(freq_hz, mu_array):
+def worst_mu(freq_hz, mu_array, f_lo=None, f_hi=None):
+    """Least mu and its frequency, over the grid points from f_lo to f_hi when a band is given."""
     freq = _frequency(freq_hz, least=1)
     mu = _array("mu", mu_array)
     _same_length(freq_hz=freq, mu=mu)
+    if (f_lo is None) != (f_hi is None):
+        raise MeasureError("give both ends of the band or neither")
+    if f_lo is not None:
+        f_lo, f_hi = _band(freq, f_lo, f_hi)
+        inside = ((freq >= f_lo * (1 - EDGE_TOLERANCE))
+                  & (freq <= f_hi * (1 + EDGE_TOLERANCE)))
+        freq, mu = freq[inside], mu[inside]
+        if not len(mu):
+            raise MeasureError("no grid point inside the band")
     index = int(np.argmin(mu))
     return float(mu[index]), float(freq[index])
+
+
+# mixed-mode S-parameters
+
+# rows: differential input, differential output, common input, common output
+MIXED_MODE = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
+
+
+def _four_port(s):
+    if s is None:
+        raise MeasureError("s is missing")
+    try:
+        array = np.asarray(s)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"s is not an array: {error}") from None
+    if array.dtype == object or array.dtype.kind not in "biufc":
+        raise MeasureError("s is not numeric")
+    if array.ndim != 3 or array.shape[1:] != (4, 4) or array.shape[0] == 0:
+        raise MeasureError(f"s must be (points, 4, 4), got shape {array.shape}")
+    return _finite("s", array.astype(complex))
+
+
+def mixed_mode(s):
+    """Differential and common-mode two-ports of a four-port of single-ended ports.
+
+    Ports are input P, input N, output P, output N, all at one reference
+    impedance Z0. Returns (sdd, scc), each (points, 2, 2), with Sdd referred
+    to 2 Z0 and Scc to Z0 / 2.
+    """
+    array = _four_port(s)
+    mixed = MIXED_MODE @ array @ MIXED_MODE.T
+    return mixed[:, :2, :2], mixed[:, 2:, 2:]
+
+
+def four_port_stability(freq_hz, s, diff_band, cm_band):
+    """Least differential and common-mode mu of one state, where each falls, and max abs(Sdd22).
+
+    diff_band and cm_band are (f_lo, f_hi); abs(Sdd22) is taken over diff_band.
+    """
+    freq = _frequency(freq_hz, least=1)
+    sdd, scc = mixed_mode(s)
+    _same_length(freq_hz=freq, s=sdd)
+    for name, band in (("diff_band", diff_band), ("cm_band", cm_band)):
+        if band is None or np.shape(band) != (2,):
+            raise MeasureError(f"{name} must be (f_lo, f_hi)")
+    mu_dd = mu_factor(sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1])
+    mu_cc = mu_factor(scc[:, 0, 0], scc[:, 0, 1], scc[:, 1, 0], scc[:, 1, 1])
+    mu_min, f_mu = worst_mu(freq, mu_dd, *diff_band)
+    mu_cm_min, f_mu_cm = worst_mu(freq, mu_cc, *cm_band)
+    lo, hi = _band(freq, *diff_band)
+    inside = (freq >= lo * (1 - EDGE_TOLERANCE)) & (freq <= hi * (1 + EDGE_TOLERANCE))
+    return {"mu_min": mu_min, "f_mu_min_hz": f_mu, "mu_cm_min": mu_cm_min,
+            "f_mu_cm_min_hz": f_mu_cm, "sdd22_max": float(np.max(np.abs(sdd[inside, 1, 1])))}
+
+
+def least(cases, key):
+    """The case whose figure key is least; the first such case on a tie."""
+    cases = list(cases)
+    if not cases:
+        raise MeasureError("no cases to compare")
+    values = []
+    for case in cases:
+        try:
+            values.append(_scalar(key, case[key]))
+        except (KeyError, TypeError):
+            raise MeasureError(f"a case has no {key}") from None
+    return cases[int(np.argmin(values))]
 
 
 # ring-down after a kick
@@ -338,11 +418,15 @@ def ring_decay_db(time_s, v, t_kick_s, f_tank_hz=None):
     if f_tank_hz is None:
         f_tank = _estimate_tank(time, trace, t_kick)
         source = "zero crossings"
+        if f_tank * ESTIMATE_SPAN_S < 1:
+            raise MeasureError(f"tank frequency {f_tank:.6g} Hz gives no whole period in a nanosecond")
     else:
         f_tank = _scalar("f_tank_hz", f_tank_hz, positive=True)
         source = "given"
-    if f_tank * ESTIMATE_SPAN_S < 1:
-        raise MeasureError(f"tank frequency {f_tank:.6g} Hz gives no whole period in a nanosecond")
+        # a given ring may be slower, down to one period in each window
+        span = EARLY_WINDOW_S[1] - EARLY_WINDOW_S[0]
+        if f_tank * span < 1:
+            raise MeasureError(f"ring frequency {f_tank:.6g} Hz gives no whole period in a window")
 
     # input must resolve the ring
     first = max(int(np.searchsorted(time, t_kick, side="right")) - 1, 0)
@@ -356,7 +440,8 @@ def ring_decay_db(time_s, v, t_kick_s, f_tank_hz=None):
     centres, envelope, half_span = _envelope(time, trace, t_kick, f_tank, t_end)
     since = centres - t_kick
 
-    opening = since <= ESTIMATE_SPAN_S
+    # a ring slower than 1 GHz is averaged over more than the first nanosecond
+    opening = since <= max(ESTIMATE_SPAN_S, 2 * half_span)
     if not np.any(opening):
         raise MeasureError("no envelope in the first nanosecond after the kick")
     peak = float(envelope[opening].max())
@@ -406,6 +491,43 @@ def ring_decay_db(time_s, v, t_kick_s, f_tank_hz=None):
                    slope_db_per_ns=decay / (DECADE_S * 1e9))
     method = f"fit over {length * 1e9:.2f} ns, floor {floor:.3g} V"
     return decay, method, details
+
+
+def dominant_frequency(time_s, v, t_start, t_stop):
+    """Frequency of the strongest component of a trace over a window, its linear trend removed.
+
+    The window must hold at least four periods of the answer.
+    """
+    time = _array("time_s", time_s)
+    trace = _array("v", v)
+    _same_length(time_s=time, v=trace)
+    _increasing("time_s", time)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if not t_start < t_stop:
+        raise MeasureError(f"window is empty: {t_start} s to {t_stop} s")
+    if t_start < time[0] or t_stop > time[-1] * (1 + EDGE_TOLERANCE):
+        raise MeasureError(f"window {t_start} s to {t_stop} s lies outside the trace")
+    inside = (time >= t_start) & (time <= t_stop)
+    step = float(np.min(np.diff(time[inside]))) if np.count_nonzero(inside) > 1 else t_stop - t_start
+    samples = int(min(max((t_stop - t_start) / step, 256), 1 << 14))
+    grid = np.linspace(t_start, t_stop, samples + 1)
+    segment = np.interp(grid, time, trace)
+    segment = segment - np.polyval(np.polyfit(grid - t_start, segment, 1), grid - t_start)
+    if np.ptp(segment) <= FLOOR_ABSOLUTE_V:
+        raise MeasureError("no ring in the window")
+    padded = 1 << 16
+    spectrum = np.abs(np.fft.rfft(segment * np.hanning(len(segment)), padded))
+    freq = np.fft.rfftfreq(padded, grid[1] - grid[0])
+    spectrum[freq < 4 / (t_stop - t_start)] = 0
+    index = int(np.argmax(spectrum))
+    if not 0 < index < len(spectrum) - 1 or spectrum[index] == 0:
+        raise MeasureError("no spectral peak in the window")
+
+    # parabola through the peak bin and its neighbours, on a log scale
+    left, centre, right = np.log(spectrum[index - 1:index + 2] + 1e-300)
+    offset = 0.5 * (left - right) / (left - 2 * centre + right)
+    return float(freq[index] + offset * (freq[1] - freq[0]))
 
 
 # ngspice wrdata files
@@ -498,6 +620,73 @@ def read_wrdata(path, real=(), complex=()):
     return result
 
 
+# ngspice binary raw files
+
+def read_raw(path):
+    """The one plot of an ngspice binary raw file, as {name: array}, scale first.
+
+    Names are in lower case. A complex plot gives complex arrays, the scale too.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"raw file not found: {path}")
+    with open(path, "rb") as handle:
+        content = handle.read()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary data (write with filetype=binary)")
+    try:
+        header = content[:marker].decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: header is not text") from None
+
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            # a log sweep marks its scale with grid=3, which is harmless; dims= is not
+            parts = line.split()
+            if (len(parts) < 3 or parts[0] != str(len(names))
+                    or any("=" not in part or part.startswith("dims=") for part in parts[3:])):
+                raise MeasureError(f"{path}: bad variable line {line!r}")
+            names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            listing = True
+        elif key in fields:
+            raise MeasureError(f"{path}: {key} appears twice (one plot a file)")
+        else:
+            fields[key] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        flags = fields["Flags"].split()
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks a count or the flags") from None
+    if count < 1 or points < 1 or len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
+    if len(set(names)) != count:
+        raise MeasureError(f"{path}: a variable is listed twice")
+    if "complex" in flags:
+        width = 2
+    elif "real" in flags:
+        width = 1
+    else:
+        raise MeasureError(f"{path}: flags {flags} are neither real nor complex")
+
+    data = content[marker + len("Binary:\n"):]
+    expected = points * count * width * 8
+    if len(data) != expected:
+        raise MeasureError(f"{path}: {len(data)} bytes of data, {expected} expected")
+    table = np.frombuffer(data, dtype="<f8").reshape(points, count * width)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or inf in the data")
+    if width == 2:
+        table = table[:, 0::2] + 1j * table[:, 1::2]
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
 # transient averages
 
 def mean_over(time_s, values, t_start, t_stop):
@@ -539,3 +728,33 @@ def tone_amplitude(time_s, values, f_hz, t_start, t_stop):
     samples = np.interp(grid, time, data)
     phasor = 2 * np.mean(samples * np.exp(-2j * np.pi * f_hz * grid))
     return float(abs(phasor))
+
+
+def settled_mean(time_s, values, t_start, t_stop):
+    """Mean of a trace over a window, and its drift per 100 ns.
+
+    The drift is the mean of the window's second half less that of its first
+    half, relative to the whole mean, scaled from the halves' spacing to 100 ns.
+    """
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    middle = (t_start + t_stop) / 2
+    mean = mean_over(time_s, values, t_start, t_stop)
+    if mean == 0:
+        raise MeasureError("the mean is zero, so no relative drift")
+    first = mean_over(time_s, values, t_start, middle)
+    second = mean_over(time_s, values, middle, t_stop)
+    return mean, (second - first) / mean * DRIFT_SPAN_S / (middle - t_start)
+
+
+def settled_tone(time_s, values, f_hz, t_start, t_stop):
+    """Tone amplitude over a window, and its change in dB from the first half to the second."""
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    middle = (t_start + t_stop) / 2
+    amplitude = tone_amplitude(time_s, values, f_hz, t_start, t_stop)
+    first = tone_amplitude(time_s, values, f_hz, t_start, middle)
+    second = tone_amplitude(time_s, values, f_hz, middle, t_stop)
+    if first == 0 or second == 0:
+        raise MeasureError("no tone in half of the window")
+    return amplitude, 20 * math.log10(second / first)

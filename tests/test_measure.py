@@ -508,3 +508,58 @@ def test_tone_amplitude_rejects_bad_input():
         measure.tone_amplitude(time[::50], signal[::50], 2.44e9, 2e-9, 18e-9)
     with pytest.raises(measure.MeasureError):
         measure.tone_amplitude(time, signal[:-1], 2.44e9, 2e-9, 18e-9)
+
+
+# slow rings and the dominant frequency
+
+def damped(time, f_hz, decay_db_per_10ns, amplitude, phase=0.0):
+    since = np.clip(time - T_KICK, 0.0, None)
+    rate = decay_db_per_10ns / 20 * math.log(10) / (10 * NS)
+    wave = amplitude * np.exp(-rate * since) * np.sin(2 * np.pi * f_hz * since + phase)
+    return np.where(time >= T_KICK, wave, 0.0)
+
+
+@pytest.mark.parametrize("strong, weak", [(0.9e9, 4.2e9), (4.2e9, 0.9e9)])
+def test_dominant_frequency_picks_the_stronger(strong, weak):
+    time = uneven_time(T_KICK + 16.5 * NS, 3)
+    trace = np.sin(2 * np.pi * strong * time) + 0.3 * np.sin(2 * np.pi * weak * time + 1.0)
+    trace += 0.2 + 0.5 * time / time[-1]
+    found = measure.dominant_frequency(time, trace, T_KICK + 2 * NS, T_KICK + 16 * NS)
+    assert found == pytest.approx(strong, rel=2e-3)
+
+
+def test_slow_ring_behind_a_fast_one():
+    # a 4.2 GHz ring gone within a nanosecond, then a 0.9 GHz ring at 40 dB per 10 ns
+    time = uneven_time(T_KICK + 16.5 * NS, 4)
+    trace = damped(time, 4.2e9, 3000.0, 0.03) + damped(time, 0.9e9, 40.0, 1e-3, phase=0.4)
+    ring = measure.dominant_frequency(time, trace, T_KICK + 2 * NS, T_KICK + 16 * NS)
+    assert ring == pytest.approx(0.9e9, rel=0.02)
+    figure, used, details = ring_decay_db(time, trace, T_KICK, f_tank_hz=ring)
+    assert figure == pytest.approx(40.0, rel=0.1)
+    assert used.startswith("window")
+    assert details["f_tank_source"] == "given"
+
+    # twice the decay rate must read twice the figure
+    trace = damped(time, 4.2e9, 3000.0, 0.03) + damped(time, 0.9e9, 80.0, 1e-3, phase=0.4)
+    assert ring_decay_db(time, trace, T_KICK, f_tank_hz=ring)[0] == pytest.approx(80.0, rel=0.1)
+
+
+def test_slow_ring_limits():
+    time = uneven_time(T_KICK + 16.5 * NS, 5)
+    trace = damped(time, 0.2e9, 40.0, 1e-3)
+    with pytest.raises(MeasureError):
+        ring_decay_db(time, trace, T_KICK, f_tank_hz=0.2e9)
+
+
+@pytest.mark.parametrize("time, trace, start, stop", [
+    (np.linspace(0, 20 * NS, 4001), np.zeros(4001), 7 * NS, 21 * NS),
+    (np.linspace(0, 20 * NS, 4001), np.full(4001, 0.5), 7 * NS, 19 * NS),
+    (np.linspace(0, 20 * NS, 4001), np.sin(np.linspace(0, 300, 4001)), 7 * NS, 21 * NS),
+    (np.linspace(0, 20 * NS, 4001), np.sin(np.linspace(0, 300, 4001)), 9 * NS, 7 * NS),
+    (np.linspace(0, 20 * NS, 4001)[::-1], np.sin(np.linspace(0, 300, 4001)), 7 * NS, 19 * NS),
+    (np.linspace(0, 20 * NS, 4001), np.full(4001, np.nan), 7 * NS, 19 * NS),
+    (np.linspace(0, 20 * NS, 4001), np.ones(4000), 7 * NS, 19 * NS),
+])
+def test_dominant_frequency_rejects_bad_input(time, trace, start, stop):
+    with pytest.raises(MeasureError):
+        measure.dominant_frequency(time, trace, start, stop)
