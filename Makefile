@@ -40,6 +40,7 @@ review: setup
 	$(PYTHON) -m lna.review input --corner tt
 	$(PYTHON) -m lna.review modes --corner tt
 	$(PYTHON) -m lna.review states --corner ff_cold
+	$(PYTHON) -m lna.review ground --corner ff_cold
 
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[plot]"

@@ -12,15 +12,15 @@ set wr_vecnames
 set wr_singlescale
 @TRIM@
 
-* supply current includes IREF, which is drawn from vdd
-tran 0.5n 200n
+* supply current is read from the board supply, so it includes IREF, which is drawn from vddc
+tran 0.5n 500n
 let idd = -i(vdd)
 wrdata idd_trim.txt idd
 destroy all
 setplot const
 let bcode = 7
 @CODES@
-tran 0.5n 200n
+tran 0.5n 500n
 let idd = -i(vdd)
 wrdata idd_b7.txt idd
 .endc

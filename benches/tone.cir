@@ -4,7 +4,7 @@
 .include @ROOT@/passives/@COIL@.spice
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
-.param tramp=10n vstart=0 vtone=@TONE@ hg0={vdd} hg1=0 thg=260n
+.param tramp=10n vstart=0 vtone=@TONE@ hg0={vdd} hg1=0 thg=360n
 
 .control
 set num_threads=1
@@ -12,7 +12,7 @@ set wr_vecnames
 set wr_singlescale
 @TRIM@
 
-tran 5p 400n 0 10p
+tran 5p 460n 0 10p
 let vd = v(outp) - v(outn)
 wrdata tone.txt vd
 .endc

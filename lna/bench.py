@@ -24,6 +24,23 @@ F_CENTRE = 2.44e9
 # available voltage of the differential source: half the emf
 V_AVAIL_PER_EMF = 0.5
 
+# stability grid: 5 MHz steps over the common-mode band, the differential band inside it
+DIFF_BAND_HZ = (0.1e9, 10e9)
+CM_BAND_HZ = (0.1e9, 20e9)
+GRID_STEP_HZ = 5e6
+STATES = [(fcode, bcode, mode) for fcode in range(16) for bcode in range(8) for mode in (1, 0)]
+GROUNDS_NH = (0.1, 0.2, 0.3, 0.5, 1.0)
+SPARAMS = " ".join(f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
+
+# power-up figures are read once settled: current by 400 ns, the tone gain by 300 ns at ss_cold,
+# low gain 15 ns after HG falls at 360 ns
+IDD_WINDOW_S = (400e-9, 500e-9)
+IDD_DRIFT_MAX = 1e-3
+TONE_WINDOWS_S = {"gain_db": (300e-9, 350e-9), "gain_lg_db": (410e-9, 460e-9)}
+GAIN_DRIFT_MAX_DB = 0.05
+
+T_KICK_S = 5e-9
+
 # -40 dBm available from 100 ohm, as an emf amplitude
 TONE_EMF_V = float(np.sqrt(8 * 100 * 1e-7))
 
@@ -68,6 +85,11 @@ def kit_header(corner):
 def leaf_netlist():
     blocks = ["lna_cgpair", "lna_qenh", "lna_bank", "lna_gainctl", "lna_bias", "lna_decap"]
     return "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in blocks)
+
+
+def sweep_command():
+    points = round((CM_BAND_HZ[1] - CM_BAND_HZ[0]) / GRID_STEP_HZ) + 1
+    return f"sp lin {points} {CM_BAND_HZ[0]:g} {CM_BAND_HZ[1]:g}"
 
 
 def render(template, values):
@@ -117,6 +139,9 @@ class Run:
             "CODES": (BENCHES / "codes.ctl").read_text(),
             "TESTER": (BENCHES / "tester.ctl").read_text(),
             "TONE": repr(TONE_EMF_V),
+            "SWEEP": sweep_command(),
+            "SPARAMS": SPARAMS,
+            "GROUNDS": " ".join(f"{ground:g}n" for ground in GROUNDS_NH),
         }
 
     def simulate(self, deck_name=None):
@@ -195,12 +220,22 @@ def bench_nf(run):
     return figures
 
 
+def require_settled(name, drift, limit, unit):
+    """Print a figure's drift over its window, and stop the testbench if it is still moving."""
+    print(f"# {name} drift {drift:+.4g} {unit}, limit {limit:g}")
+    if not abs(drift) <= limit:
+        raise BenchError(f"{name} has not settled: drift {drift:+.4g} {unit} over its window, limit {limit:g}")
+
+
 def bench_idd(run):
     log = run.simulate()
     figures = trim_summary(log)
     for label, name in (("trim", "idd_ma"), ("b7", "idd_b7_ma")):
         data = measure.read_wrdata(run.file(f"idd_{label}.txt"), real=["time", "idd"])
-        figures[name] = 1e3 * measure.mean_over(data["time"], data["idd"], 150e-9, 200e-9)
+        mean, drift = measure.settled_mean(data["time"], data["idd"], *IDD_WINDOW_S)
+        figures[name] = 1e3 * mean
+        figures[name.replace("_ma", "_drift_pct")] = 100 * drift
+        require_settled(name, 100 * drift, 100 * IDD_DRIFT_MAX, "% per 100 ns")
     return figures
 
 
@@ -218,47 +253,87 @@ def bench_lowgain(run):
     return figures
 
 
-def read_state(run, fcode, bcode, mode):
-    """S-parameters of one code and mode state, the log sweep and the in-band steps merged."""
-    keys = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
-    parts = [measure.read_wrdata(run.file(f"sp/{sweep}_{fcode}_{bcode}_{mode}.txt"),
-                                 real=["frequency"], complex=list(keys))
-             for sweep in ("wide", "band")]
-    freq = np.concatenate([part["frequency"] for part in parts])
-    order = np.argsort(freq)
-    return freq[order], {key: np.concatenate([part[key] for part in parts])[order] for key in keys}
+def stability_states(run, states=STATES, prefix="state"):
+    """Each state's four-port from a stability sweep, one raw file at a time.
+
+    A file is deleted once read, because 256 states of 5 MHz steps would
+    leave about 280 MB in the run folder.
+    """
+    for fcode, bcode, mode in states:
+        path = run.file(f"sp/{prefix}_{fcode}_{bcode}_{mode}.raw")
+        vectors = measure.read_raw(path)
+        path.unlink()
+        try:
+            freq = vectors["frequency"]
+            s = np.array([[vectors[f"s_{row}_{column}"] for column in range(1, 5)]
+                          for row in range(1, 5)])
+        except KeyError as missing:
+            raise BenchError(f"{path.name} has no vector {missing}")
+        if np.any(freq.imag != 0):
+            raise BenchError(f"{path.name}: the frequency scale is not real")
+        yield (fcode, bcode, mode), freq.real, np.moveaxis(s, -1, 0)
 
 
-def bench_stability(run):
+def bench_stability(run, report=None):
     run.simulate()
-    worst = None
-    s22_max = 0.0
-    for fcode in range(16):
-        for bcode in range(8):
-            for mode in (1, 0):
-                freq, s = read_state(run, fcode, bcode, mode)
-                mu = measure.mu_factor(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
-                mu_min, f_min = measure.worst_mu(freq, mu)
-                s22_max = max(s22_max, float(np.max(np.abs(s["s_2_2"]))))
-                if worst is None or mu_min < worst[0]:
-                    worst = (mu_min, f_min, fcode, bcode, mode)
-    if worst is None:
-        raise BenchError("no stability case ran")
-    return {"mu_min": worst[0], "f_mu_min_mhz": worst[1] / 1e6, "mu_min_freq_code": worst[2],
-            "mu_min_bias_code": worst[3], "mu_min_hg": worst[4], "s22_max": s22_max}
+    cases = []
+    lines = []
+    for (fcode, bcode, mode), freq, s in stability_states(run):
+        figures = measure.four_port_stability(freq, s, DIFF_BAND_HZ, CM_BAND_HZ)
+        figures.update(freq_code=fcode, bias_code=bcode, hg=mode)
+        cases.append(figures)
+        lines.append(f"{fcode} {bcode} {mode} {figures['mu_min']:.5f} {figures['f_mu_min_hz'] / 1e6:.0f} "
+                     f"{figures['mu_cm_min']:.5f} {figures['f_mu_cm_min_hz'] / 1e6:.0f} "
+                     f"{figures['sdd22_max']:.5f}")
+        if report:
+            report((fcode, bcode, mode), freq, s, figures)
+    run.file("states.txt").write_text(
+        "freq_code bias_code hg mu_min f_mu_mhz mu_cm_min f_mu_cm_mhz sdd22_max\n" + "\n".join(lines) + "\n")
+
+    differential = measure.least(cases, "mu_min")
+    common = measure.least(cases, "mu_cm_min")
+    return {
+        "grid": f"{GRID_STEP_HZ / 1e6:g} MHz steps from {CM_BAND_HZ[0] / 1e9:g} to {CM_BAND_HZ[1] / 1e9:g} GHz, "
+                f"{len(cases)} states",
+        "mu_min": differential["mu_min"], "f_mu_min_mhz": differential["f_mu_min_hz"] / 1e6,
+        "mu_min_freq_code": differential["freq_code"], "mu_min_bias_code": differential["bias_code"],
+        "mu_min_hg": differential["hg"],
+        "mu_cm_min": common["mu_cm_min"], "f_mu_cm_min_mhz": common["f_mu_cm_min_hz"] / 1e6,
+        "mu_cm_min_freq_code": common["freq_code"], "mu_cm_min_bias_code": common["bias_code"],
+        "mu_cm_min_hg": common["hg"],
+        "sdd22_max": max(case["sdd22_max"] for case in cases),
+    }
 
 
 def bench_kick(run):
+    """Differential and common-mode kicks at the extreme codes, worst decay of each.
+
+    The common-mode trace first rings near 4 GHz for about a nanosecond, then at the supply
+    resonance near 0.9 GHz, so its envelope is taken at the ring that dominates 2 to 16 ns
+    after the kick.
+    """
     run.simulate()
-    cases = []
-    for fcode in (0, 15):
-        for mode in (1, 0):
-            data = measure.read_wrdata(run.file(f"kick_{fcode}_{mode}.txt"), real=["time", "vd"])
-            decay, method, _ = measure.ring_decay_db(data["time"], data["vd"], 5e-9)
-            cases.append((decay, method, fcode, mode))
-            print(f"# F {fcode} {'HG' if mode else 'LG'}: {decay:.1f} dB, {method}")
-    decay, method, fcode, mode = min(cases)
-    return {"decay_db": decay, "decay_freq_code": fcode, "decay_hg": mode, "method": method}
+    figures = {}
+    for kind, name in ((0, "decay_db"), (1, "decay_cm_db")):
+        cases = []
+        for fcode in (0, 15):
+            for mode in (1, 0):
+                data = measure.read_wrdata(run.file(f"kick_{kind}_{fcode}_{mode}.txt"), real=["time", "vd"])
+                ring_hz = None
+                if kind:
+                    ring_hz = measure.dominant_frequency(data["time"], data["vd"], T_KICK_S + 2e-9,
+                                                         T_KICK_S + 16e-9)
+                decay, method, details = measure.ring_decay_db(data["time"], data["vd"], T_KICK_S, ring_hz)
+                print(f"# {('differential', 'common mode')[kind]} F {fcode} {'HG' if mode else 'LG'}: "
+                      f"{decay:.1f} dB, ring {details['f_tank_hz'] / 1e9:.2f} GHz, {method}")
+                if kind:
+                    method += f", at {ring_hz / 1e9:.2f} GHz, the ring that dominates 2-16 ns after the kick"
+                cases.append((decay, method, fcode, mode))
+        decay, method, fcode, mode = min(cases)
+        prefix = name[:-3]
+        figures.update({name: decay, f"{prefix}_freq_code": fcode, f"{prefix}_hg": mode,
+                        f"{prefix}_method": method})
+    return figures
 
 
 def bench_tone(run):
@@ -266,10 +341,11 @@ def bench_tone(run):
     figures = trim_summary(log)
     data = measure.read_wrdata(run.file("tone.txt"), real=["time", "vd"])
     v_avail = TONE_EMF_V * V_AVAIL_PER_EMF
-    windows = {"gain_db": (200e-9, 250e-9), "gain_lg_db": (350e-9, 400e-9)}
-    for name, (start, stop) in windows.items():
-        amplitude = measure.tone_amplitude(data["time"], data["vd"], F_CENTRE, start, stop)
+    for name, window in TONE_WINDOWS_S.items():
+        amplitude, drift = measure.settled_tone(data["time"], data["vd"], F_CENTRE, *window)
         figures[name] = 20 * np.log10(amplitude / v_avail)
+        figures[name.replace("_db", "_drift_db")] = drift
+        require_settled(name, drift, GAIN_DRIFT_MAX_DB, "dB between the window's halves")
     return figures
 
 

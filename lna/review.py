@@ -1,6 +1,7 @@
-"""Runs that back the design review: input network, coupling ratio in both modes, stability states.
+"""Runs that back the design review: input network, coupling ratio in both modes, stability states,
+common-mode stability against the ground inductance.
 
-python3 -m lna.review input|modes|states --corner CORNER
+python3 -m lna.review input|modes|states|ground --corner CORNER
 """
 
 import argparse
@@ -9,7 +10,8 @@ import sys
 import numpy as np
 
 from lna import measure
-from lna.bench import F_CENTRE, KIT_CORNERS, BenchError, Run, bench_stability, read_state, trim_summary
+from lna.bench import (CM_BAND_HZ, DIFF_BAND_HZ, F_CENTRE, GROUNDS_NH, KIT_CORNERS, BenchError, Run,
+                       bench_stability, stability_states, trim_summary)
 
 
 def review_input(run):
@@ -42,25 +44,51 @@ def review_modes(run):
 
 
 def review_states(run):
-    """The stability run, then the extreme codes state by state: worst mu, where, and worst abs(S22)."""
-    figures = bench_stability(run)
-    for fcode in (0, 15):
-        for bcode in (0, 7):
-            for mode, label in ((1, "hg"), (0, "lg")):
-                freq, sparams = read_state(run, fcode, bcode, mode)
-                mu = measure.mu_factor(sparams["s_1_1"], sparams["s_1_2"], sparams["s_2_1"], sparams["s_2_2"])
-                s22 = np.abs(sparams["s_2_2"])
-                mu_min, f_min = measure.worst_mu(freq, mu)
-                print(f"# F {fcode:2d} B {bcode} {label}: mu_min {mu_min:.3f} at {f_min / 1e6:.0f} MHz, "
-                      f"max abs(S22) {np.max(s22):.3f}")
-                points = [0.1e9, 1e9, 2.44e9, 4e9, 7e9, 10e9]
-                row = " ".join(f"{f / 1e9:g}G {np.interp(f, freq, mu):.3f}/{np.interp(f, freq, s22):.3f}"
-                               for f in points)
-                print(f"#   mu/abs(S22): {row}")
+    """The stability run, then the extreme codes state by state: worst mu of each mode and worst abs(Sdd22)."""
+    points = [0.1e9, 1e9, 2.44e9, 4e9, 7e9, 10e9, 15e9, 20e9]
+
+    def report(state, freq, s, figures):
+        fcode, bcode, mode = state
+        if fcode not in (0, 15) or bcode not in (0, 7):
+            return
+        sdd, scc = measure.mixed_mode(s)
+        mu = measure.mu_factor(sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1])
+        mu_cm = measure.mu_factor(scc[:, 0, 0], scc[:, 0, 1], scc[:, 1, 0], scc[:, 1, 1])
+        print(f"# F {fcode:2d} B {bcode} {'hg' if mode else 'lg'}: mu_min {figures['mu_min']:.3f} at "
+              f"{figures['f_mu_min_hz'] / 1e6:.0f} MHz, mu_cm_min {figures['mu_cm_min']:.3f} at "
+              f"{figures['f_mu_cm_min_hz'] / 1e6:.0f} MHz, max abs(Sdd22) {figures['sdd22_max']:.3f}")
+        row = " ".join(f"{f / 1e9:g}G {np.interp(f, freq, mu):.3f}/{np.interp(f, freq, mu_cm):.3f}"
+                       for f in points)
+        print(f"#   mu/mu_cm: {row}")
+
+    return bench_stability(run, report)
+
+
+def review_ground(run):
+    """Least common-mode and differential mu at the extreme codes, for each inductance of the ground paddle."""
+    run.simulate("ground")
+    figures = {}
+    for ground in GROUNDS_NH:
+        label = f"{ground:g}n"
+        states = [(fcode, bcode, mode) for fcode in (0, 15) for bcode in (0, 7) for mode in (1, 0)]
+        cases = []
+        for (fcode, bcode, mode), freq, s in stability_states(run, states, f"ground{label}"):
+            case = measure.four_port_stability(freq, s, DIFF_BAND_HZ, CM_BAND_HZ)
+            case.update(state=f"F {fcode} B {bcode} {'hg' if mode else 'lg'}")
+            cases.append(case)
+        common = measure.least(cases, "mu_cm_min")
+        differential = measure.least(cases, "mu_min")
+        print(f"# ground {ground:g} nH: mu_cm_min {common['mu_cm_min']:.3f} at "
+              f"{common['f_mu_cm_min_hz'] / 1e6:.0f} MHz ({common['state']}), mu_min "
+              f"{differential['mu_min']:.3f} at {differential['f_mu_min_hz'] / 1e6:.0f} MHz "
+              f"({differential['state']})")
+        key = label.replace(".", "p")
+        figures[f"mu_cm_min_{key}h"] = common["mu_cm_min"]
+        figures[f"mu_min_{key}h"] = differential["mu_min"]
     return figures
 
 
-REVIEWS = {"input": review_input, "modes": review_modes, "states": review_states}
+REVIEWS = {"input": review_input, "modes": review_modes, "states": review_states, "ground": review_ground}
 
 
 def main(argv=None):
@@ -69,7 +97,7 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(KIT_CORNERS), default="tt")
     parser.add_argument("--coil", default="coil", choices=["coil", "coil_series"])
     args = parser.parse_args(argv)
-    name = "stability" if args.review == "states" else args.review
+    name = {"states": "stability"}.get(args.review, args.review)
     try:
         run = Run(name, args.corner, coil=args.coil)
         figures = REVIEWS[args.review](run)
