@@ -159,3 +159,112 @@ series coil, ff_cold   13, 2     23.4 dB                                 1.057  
 S11 is the worse of the two modes. Supply current at the trimmed codes was 1.35 mA at ff_hot and
 1.05 mA at ss_cold with res and cap low. Note that mu with the series-loss coil at ff_cold
 (1.057, F 1, B 7, high gain, 5.6 GHz) has the least margin of any case run.
+
+Supply package and decoupling
+-----------------------------
+
+Every testbench now feeds the core through its supply pins: the board supply reaches VDD through
+a 1 nH bondwire, and VSS reaches board ground through the 0.3 nH exposed paddle. Each bondwire
+carries 0.2 ohm a nH, the loss of a 25 um gold wire at 2.44 GHz (skin depth 1.6 um). The
+decoupling (lna_decap) is eight nfet_01v8 capacitors of W 180 um, L 2 um and 36 fingers, behind
+48 squares of generic poly (w 48 um, l 1 um). Its test deck reads 23.1, 23.0 and 23.3 pF at tt,
+ss_cold and ff_cold, a real part of 1.03, 1.12 and 0.85 ohm at 1 GHz, and 1.13, 1.21 and
+0.97 ohm at 15 GHz. With the supply pins it resonates at 0.90 GHz.
+
+Output ports of the four-port testbench
+   A port source keeps its 50 ohm in the operating point, so the first four-port deck blocked
+   the gates' bias from the output ports with 1 F. Its S22 differed from the two-port balun
+   deck by up to 3e-3 near 5 GHz, growing with frequency: the block's admittance swamps the
+   rest of the matrix. A 10 uF block leaves 0.2 mohm at 0.1 GHz and agrees to 4e-6.
+
+Common-mode kick read at the wrong ring
+   ring_decay_db takes the ring frequency from the first nanosecond after the kick, which for
+   the common mode is a 4.2 GHz ring that is gone within about a nanosecond. What remains is
+   the supply resonance at 0.9 GHz. At ss_cold, F 0 in high gain read 291 dB (the fit, on the
+   fast ring) and the other three cases about 45 dB (the windows, on leakage of the slow
+   ring). The common-mode envelope is now taken at the frequency that dominates 2 to 16 ns
+   after the kick, and ring_decay_db accepts a given ring down to one period in a window
+   (0.25 GHz). The four cases then read 44.1 to 44.2 dB. The differential figure is unchanged.
+
+Kick control script
+   ``if $kind eq diff`` compares vectors, not words, so both passes of the kick deck ran the
+   common-mode kick and the differential figure read 42 dB. The deck loops over a number.
+
+Noise figure at ss_hot after the bondwire loss
+   With 0.6 ohm in each RF bondwire, nf at ss_hot rose from 4.58 to 4.85 dB. The loss moves
+   S11 enough that the trim picks B 3 instead of B 4 at ss_hot, and the noise figure rises as
+   the bias falls. With the wire loss removed and the decoupling kept, the trim picks B 4 and
+   nf reads 4.58 dB again; the damping resistor adds nothing measurable. The row holds with
+   0.15 dB in hand. At tt nf is 3.53 dB (3.46 before), 0.07 dB inside the stretch.
+
+R13, settled power-up
+   idd averages the supply current from 400 to 500 ns, at the trimmed codes and at B 7. The
+   tone testbench reads high gain from 300 to 350 ns, drops HG at 360 ns and reads low gain
+   from 410 to 460 ns (low gain settles within 15 ns of the switch). Each testbench prints the
+   drift over its window and fails above 0.1% per 100 ns for the current (the change between
+   the window's halves, scaled to 100 ns) or 0.05 dB for the gain (between the halves).
+   ``signoff sim``:
+
+   ==========  ========  ======================  ========  ====================
+   corner      idd       drift, % per 100 ns     tone HG   drift, dB
+   ==========  ========  ======================  ========  ====================
+   tt          1.354 mA  0.0003 (B 7: 0.0000)    21.23 dB  0.0004
+   ss_hot      1.214 mA  0.0072 (B 7: 0.0017)    19.61 dB  0.0044
+   ss_cold     1.077 mA  0.0050 (B 7: 0.0009)    20.66 dB  0.0039
+   ff_cold     1.500 mA  0.0000 (B 7: 0.0000)    23.27 dB  0.0000
+   ==========  ========  ======================  ========  ====================
+
+R12, R18 and R20, stability with the supply package
+   The stability testbench drives four single-ended 50 ohm ports: the source plane (board side
+   of the RF bondwires) and the mixer gates against the die ground. Each state is one sweep of
+   5 MHz steps from 0.1 to 20 GHz, all 256 states in one ngspice process, each written as a
+   binary raw file that is read and deleted in turn. mu_min is the differential mu (100 ohm)
+   from 0.1 to 10 GHz, mu_cm_min the common-mode mu (25 ohm) from 0.1 to 20 GHz. The sweep
+   costs 0.36 s a state against 0.09 s for 25 MHz steps; a coarse sweep with refinement would
+   save up to 70 s a corner but can step over a resonance narrower than its step, so the
+   uniform grid was kept. ``signoff sim``:
+
+   ========  ==========================  ==========================  ==========  ========
+   corner    mu_min (at, state)          mu_cm_min (at, state)       abs(Sdd22)  CPU (s)
+   ========  ==========================  ==========================  ==========  ========
+   tt        1.135 (3665 MHz, F 1 B 7)   1.143 (3920 MHz, F 7 B 7)   0.880       102
+   ss_hot    1.147 (10 GHz, F 0 B 7)     1.146 (3950 MHz, F 7 B 7)   0.872       100
+   ss_cold   1.135 (10 GHz, F 15 B 7)    1.145 (3930 MHz, F 7 B 7)   0.881       100
+   ff_cold   1.109 (3975 MHz, F 15 B 7)  1.141 (3925 MHz, F 15 B 7)  0.901       119
+   ========  ==========================  ==========================  ==========  ========
+
+   Every worst case is in high gain. Before the package was added, on the old grid at tt, the
+   four-port gave 1.13486 at 3548 MHz (F 1, B 7, high gain) against 1.13497 from the balun
+   deck. The baluns leave the common mode open while the four-port terminates it in 25 ohm;
+   the one-sided gain-control switch and snubber convert modes (abs(Sdc) up to 0.009), and the
+   four-port with its common mode left open in the analysis gives the balun's 1.134965.
+
+   The common-mode kick rings longest at the supply resonance: decay_cm_db is 41.6, 48.1, 44.1
+   and 36.3 dB at tt, ss_hot, ss_cold and ff_cold (F 0, high gain, 0.90 GHz). decay_db reads
+   110.9, 118.5, 111.1 and 102.5 dB as before.
+
+R12, ground inductance
+   ``make review`` (lna.review ground --corner ff_cold) at F 0 and 15, B 0 and 7, both modes:
+
+   ========  ==============================  ==============================
+   ground    mu_cm_min (at, state)           mu_min (at, state)
+   ========  ==============================  ==============================
+   0.1 nH    1.141 (3930 MHz, F 15 B 7 HG)   1.108 (3975 MHz, F 15 B 7 HG)
+   0.2 nH    1.141 (3930 MHz, F 15 B 7 HG)   1.108 (3975 MHz, F 15 B 7 HG)
+   0.3 nH    1.141 (3925 MHz, F 15 B 7 HG)   1.108 (3975 MHz, F 15 B 7 HG)
+   0.5 nH    1.140 (3925 MHz, F 15 B 7 HG)   1.108 (3975 MHz, F 15 B 7 HG)
+   1 nH      1.140 (3920 MHz, F 15 B 7 HG)   1.108 (3975 MHz, F 15 B 7 HG)
+   ========  ==============================  ==============================
+
+   With the decoupling, the ground inductance hardly matters when the output ports are
+   referred to the die ground. Without it the same run reads mu_cm_min 0.02, 0.15, 0.25 and
+   -0.72 at 0.1, 0.2, 0.3 and 0.5 nH (narrow dips from 7.8 to 9.0 GHz, as in R20) and 1.06 at
+   1 nH. With the output ports referred to board ground instead, it falls from 1.139 at 0.1 nH
+   to 1.088 at 1 nH (14.6 GHz, F 0 B 0 HG).
+
+Series-loss coil with the supply package
+   ``lna.bench stability --corner ff_cold --coil coil_series``: mu_min 1.057 at 5435 MHz
+   (F 1, B 7, high gain), mu_cm_min 1.043 at 8030 MHz (F 15, B 7, high gain), below the
+   1.05 of the mu_cm row. The damping (0.5 to 2 ohm) and twice the decoupling move it by less
+   than 0.001; without the decoupling it is 0.78. The common-mode loss of the tank sets it, so
+   the crossing stays open for the coil model.
