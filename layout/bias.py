@@ -99,10 +99,12 @@ def bias(lib):
     label(cell, "met2", Box(head.cx - 0.16, iref_y - 0.16, head.cx + 0.16, iref_y + 0.16), "IREF")
     label(cell, "met1", resistor["top"], "VBT")
     label(cell, "met3", Box(vbcg_x - 0.16, output.cy - 2.0, vbcg_x + 0.16, output.cy - 1.0), "VBCG")
+    # trim inputs leave through the bottom edge on met3, over the iref line and the tap
     for name, port in (("MS2", "B0"), ("MS3", "B1"), ("MS4", "B2")):
         pad = switch[name]["gate"]
-        landing(cell, pad.cx, pad.cy)
-        label(cell, "met2", Box(pad.cx - 0.16, pad.cy - 0.16, pad.cx + 0.16, pad.cy + 0.16), port)
+        landing(cell, pad.cx, pad.cy, "met3")
+        wire(cell, "met3", pad.cx, pad.cy, pad.cx, ground.y0 - 0.5)
+        label(cell, "met3", Box(pad.cx - 0.16, ground.y0 - 0.8, pad.cx + 0.16, ground.y0 - 0.4), port)
     return cell
 
 

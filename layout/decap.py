@@ -6,8 +6,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lna_core import Box, label, mos, rect, tap, via  # noqa: E402
 
-DECAP_ROWS = 4
-DECAP_COLUMNS = 2
+DECAP_ROWS = 8
 DECAP_WIDTH = 180
 DECAP_LENGTH = 2
 DECAP_FINGERS = 18
@@ -25,50 +24,31 @@ def metal_resistor(cell, box):
 def decap(lib):
     cell = lib.new_cell("lna_decap")
     plates, grounds = [], []
-    x = 0.0
-    for column in range(DECAP_COLUMNS):
-        y = 0.0
-        for row in range(DECAP_ROWS):
-            device = mos(cell, x, y, "n", DECAP_WIDTH, DECAP_LENGTH, DECAP_FINGERS, tied=True)
-            bar = device["drain"]
-            strip = tap(cell, Box(bar.x0, bar.y1 + 0.1, bar.x1, bar.y1 + 0.51), "p")
-            rect(cell, "met1", Box(bar.x0, bar.y0, bar.x1, strip.y1))
-            plates.append(device["gate"])
-            grounds.append(strip)
-            y = strip.y1 + 0.75
-        x = device["diff"].x1 + 2.0
-    top = y
+    y = 0.0
+    for row in range(DECAP_ROWS):
+        device = mos(cell, 0, y, "n", DECAP_WIDTH, DECAP_LENGTH, DECAP_FINGERS, tied=True)
+        bar = device["drain"]
+        strip = tap(cell, Box(bar.x0, bar.y1 + 0.1, bar.x1, bar.y1 + 0.51), "p")
+        rect(cell, "met1", Box(bar.x0, bar.y0, bar.x1, strip.y1))
+        plates.append(device["gate"])
+        grounds.append(strip)
+        y = strip.y1 + 0.75
 
-    # plate and ground straps on met2 at each column's ends
-    width = grounds[0].width
-    for column in range(DECAP_COLUMNS):
-        own = slice(column * DECAP_ROWS, (column + 1) * DECAP_ROWS)
-        left = plates[own][0].x0
-        strap = Box(left, plates[own][0].y0, left + 1.0, plates[own][-1].y1)
-        rect(cell, "met2", strap)
-        for plate in plates[own]:
-            via(cell, Box(left, plate.y0, left + 1.0, plate.y1), "met1", "met2")
-        right = grounds[own][0].x1
-        rail = Box(right - 1.0, grounds[own][0].y0, right, grounds[own][-1].y1)
-        rect(cell, "met2", rail)
-        for strip in grounds[own]:
-            via(cell, Box(right - 1.0, strip.y0, right, strip.y1), "met1", "met2")
+    # plates joined on met2 at the left end, ground at the right end
+    left = plates[0].x0
+    damp = rect(cell, "met2", Box(left, plates[0].y0, left + 1.0, plates[-1].y1))
+    for plate in plates:
+        via(cell, Box(left, plate.y0, left + 1.0, plate.y1), "met1", "met2")
+    right = grounds[0].x1
+    ground = rect(cell, "met2", Box(right - 1.0, grounds[0].y0, right, grounds[-1].y1))
+    for strip in grounds:
+        via(cell, Box(right - 1.0, strip.y0, right, strip.y1), "met1", "met2")
 
-    # plates joined along the bottom, ground along the top
-    first, last = plates[0], plates[-1]
-    damp = rect(cell, "met2", Box(first.x0, first.y0 - 2.0, plates[DECAP_ROWS].x0 + 1.0, first.y0 - 1.0))
-    for column in range(DECAP_COLUMNS):
-        rect(cell, "met2", Box(plates[column * DECAP_ROWS].x0, damp.y0, plates[column * DECAP_ROWS].x0 + 1.0, plates[column * DECAP_ROWS].y1))
-    ground = rect(cell, "met2", Box(grounds[0].x0, top, grounds[-1].x1, top + 1.0))
-    for column in range(DECAP_COLUMNS):
-        strip = grounds[(column + 1) * DECAP_ROWS - 1]
-        rect(cell, "met2", Box(strip.x1 - 1.0, strip.y0, strip.x1, ground.y1))
-
-    # damping resistor from the supply to the plates
-    body = Box(damp.x0 - 1.0 - DAMPER_WIDTH, damp.y0 + 0.5, damp.x0 - 1.0, damp.y0 + 0.5 + DAMPER_LENGTH)
+    # damping resistor beside the plate strap, supply end at the top
+    body = Box(left - 1.5 - DAMPER_WIDTH, plates[0].y1 + 1.0, left - 1.5, plates[0].y1 + 1.0 + DAMPER_LENGTH)
     low, high = metal_resistor(cell, body)
-    rect(cell, "met1", Box(low.x0, low.y0, damp.x0 + 1.0, low.y1))
-    via(cell, Box(damp.x0, damp.y0, damp.x0 + 1.0, damp.y1), "met1", "met2")
+    via(cell, low, "met1", "met2")
+    rect(cell, "met2", Box(low.x0, low.y0, left + 1.0, low.y1))
     label(cell, "met1", high, "VDD")
     label(cell, "met2", ground, "VSS")
     return cell
