@@ -4,7 +4,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid signoff crossings series-coil review plots clean
+.PHONY: setup sim test gmid layout signoff crossings series-coil review plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -18,7 +18,11 @@ test: setup
 gmid: setup
 	$(PYTHON) -m lna.gmid
 
-signoff: setup
+layout: setup
+	$(PYTHON) layout/core.py build/gds/lna_core.gds
+
+signoff: layout
+	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
 # every testbench once at the crossings that the corners leave out

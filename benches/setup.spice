@@ -1,10 +1,9 @@
-* core, passives and environment shared by the testbenches
-.include ../spice/lna_core.spice
+* passives and environment shared by the testbenches; the core comes with the netlist
 .include ../passives/choke.spice
 .include ../passives/package.spice
 .include ../passives/mixer_load.spice
 .include env.spice
-.include ../spice/lna_wires.spice
+.include routing.spice
 
 * board choke: 4 nH and its 3 nH bondwire resonate the source node (about 0.6 pF)
 .param lchoke=4n

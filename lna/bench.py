@@ -82,9 +82,13 @@ def kit_header(corner):
     return "\n".join(lines) + "\n", vdd
 
 
-def leaf_netlist():
-    blocks = ["lna_cgpair", "lna_qenh", "lna_bank", "lna_gainctl", "lna_bias", "lna_decap"]
-    return "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in blocks)
+def core_netlist(extracted=None):
+    """The core for a run outside signoff: an extracted lna_core as it is, or the schematic
+    blocks with lna_core and the estimated wire loads inside it."""
+    if extracted:
+        return Path(extracted).read_text()
+    files = ["lna_cgpair", "lna_qenh", "lna_bank", "lna_gainctl", "lna_bias", "lna_decap", "lna_core", "lna_wires"]
+    return "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in files)
 
 
 def sweep_command():
@@ -103,7 +107,7 @@ def render(template, values):
 
 
 class Run:
-    def __init__(self, name, corner=None, workdir=None, coil="coil"):
+    def __init__(self, name, corner=None, workdir=None, coil="coil", netlist=None):
         self.name = name
         self.corner = corner
         if corner:
@@ -113,7 +117,8 @@ class Run:
             shutil.rmtree(self.dir, ignore_errors=True)
             self.dir.mkdir(parents=True)
             (self.dir / "header.spice").write_text(header)
-            (self.dir / "cells.spice").write_text(leaf_netlist())
+            (self.dir / "cells.spice").write_text(core_netlist(netlist))
+            self.extracted = str(Path(netlist).resolve()) if netlist else None
             self.header = self.dir / "header.spice"
             self.netlist = self.dir / "cells.spice"
             self.vdd = vdd
@@ -123,6 +128,7 @@ class Run:
                 self.header = Path(os.environ["SIGNOFF_HEADER"])
                 self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
                 self.vdd = float(os.environ["SIGNOFF_VDD"])
+                self.extracted = None
             except KeyError as missing:
                 raise BenchError(f"{missing} is not set: run under signoff or give --corner")
         self.coil = coil
@@ -353,7 +359,7 @@ def bench_summary(run):
     """The main job: the whole circuit at one corner, trimmed, with its main figures."""
     figures = {}
     for name in ("gain", "nf", "s11", "idd"):
-        part = Run(name, run.corner, run.dir / name, run.coil)
+        part = Run(name, run.corner, run.dir / name, run.coil, run.extracted)
         figures.update(BENCH_FUNCTIONS[name](part))
     return {key: figures[key] for key in ("freq_code", "bias_code", "gain_db", "peak_mhz", "nf_db",
                                           "s11_hg_db", "s11_lg_db", "idd_ma")}
@@ -372,11 +378,14 @@ def main(argv=None):
                         help="run outside signoff with the kit's corner files")
     parser.add_argument("--coil", default="coil", choices=["coil", "coil_series"])
     parser.add_argument("--dir", help="run folder (with --corner)")
+    parser.add_argument("--netlist", help="extracted lna_core to simulate in place of the schematic (with --corner)")
     args = parser.parse_args(argv)
     try:
         if args.bench == "summary" and not args.corner:
             raise BenchError("summary runs outside signoff: give --corner")
-        run = Run(args.bench, args.corner, args.dir, args.coil)
+        if args.netlist and not args.corner:
+            raise BenchError("--netlist runs outside signoff: give --corner")
+        run = Run(args.bench, args.corner, args.dir, args.coil, args.netlist)
         figures = BENCH_FUNCTIONS[args.bench](run)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)

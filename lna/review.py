@@ -96,10 +96,11 @@ def main(argv=None):
     parser.add_argument("review", choices=sorted(REVIEWS))
     parser.add_argument("--corner", choices=sorted(KIT_CORNERS), default="tt")
     parser.add_argument("--coil", default="coil", choices=["coil", "coil_series"])
+    parser.add_argument("--netlist", help="extracted lna_core to simulate in place of the schematic")
     args = parser.parse_args(argv)
     name = {"states": "stability"}.get(args.review, args.review)
     try:
-        run = Run(name, args.corner, coil=args.coil)
+        run = Run(name, args.corner, coil=args.coil, netlist=args.netlist)
         figures = REVIEWS[args.review](run)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"review {args.review} failed: {error}", file=sys.stderr)
