@@ -19,7 +19,7 @@ gmid: setup
 	$(PYTHON) -m lna.gmid
 
 layout: setup
-	$(PYTHON) layout/core.py build/gds/lna_core.gds
+	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 
 signoff: layout
 	signoff run signoff/lna_core.toml

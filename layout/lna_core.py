@@ -6,6 +6,9 @@ from pathlib import Path
 
 import gdstk
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
+import lna_bank as bank_script  # noqa: E402
+
 GRID = 0.005
 
 LAYER = {
@@ -227,3 +230,755 @@ def poly_resistor(cell, x, y, width, length):
         cuts(cell, "mcon", metal.grow(-0.06))
         ends.append(rect(cell, "met1", metal))
     return {"bottom": ends[0], "top": ends[1], "outline": poly.grow(0.2)}
+
+
+# input pair and q-enhancement pair
+
+def mirror_half(cell, half):
+    """Copies the P half into cell together with its mirror image about x = 0."""
+    for polygon in half.polygons:
+        cell.add(polygon.copy(), polygon.copy().mirror((0, 0), (0, 1)))
+
+
+def flip(box):
+    return Box(-box.x1, box.y0, -box.x0, box.y1)
+
+
+def mos_width(length, fingers):
+    return 2 * 0.31 + fingers * length + (fingers - 1) * 0.33
+
+
+def far_gate(cell, device, length):
+    """Second gate pad at the right end of a mos() gate strap, mirroring its left pad.
+
+    A wide device fed from one end sees the whole li strap in series with its far fingers,
+    so the CG and cascode gates are fed from both ends.
+    """
+    diff, pad = device["diff"], device["gate"]
+    last = diff.x1 - 0.31 - length / 2
+    far = Box(diff.x1 + 0.28, pad.y0, diff.x1 + 0.57, pad.y1)
+    rect(cell, "li", Box(last, pad.cy - 0.085, far.x1, pad.cy + 0.085))
+    rect(cell, "mcon", Box(far.cx - 0.085, pad.cy - 0.085, far.cx + 0.085, pad.cy + 0.085))
+    return rect(cell, "met1", far)
+
+
+CG_EDGE = 86.0
+CG_TOP = 46.2
+VBCG_LINE = (29.2, 29.6)
+GATE_TRACKS = {"G2": (30.2, 30.6), "G1": (31.2, 31.6)}
+RISER_X = 10.0
+
+
+def cgpair(lib):
+    cell = lib.new_cell("lna_cgpair")
+    half = gdstk.Cell("lna_cgpair_half")
+
+    # input caps, one shared bottom plate on SP
+    cross_inner = mim(half, -28.4, 0.2, 27.4, 27.4)
+    cross_outer = mim(half, -56.8, 0.2, 27.4, 27.4)
+    series = mim(half, -CG_EDGE + 0.2, 0.2, 27.9, 27.9)
+    rect(half, "met3", Box(series["bottom"].x1, 0, cross_outer["bottom"].x0 + 0.3, series["bottom"].y1))
+    rect(half, "met3", Box(cross_outer["bottom"].x1, 0, cross_inner["bottom"].x0, cross_inner["bottom"].y1))
+    rect(half, "met4", Box(cross_outer["top"].x1, 12.7, cross_inner["top"].x0, 14.7))
+
+    # common-gate device and its cascode stacked on the shared D1 bar
+    x = -25.0 - mos_width(0.15, 20) / 2
+    common_gate = mos(half, x, 34.085, "n", 80, 0.15, 20)
+    cascode = mos(half, x, common_gate["drain"].y0 + 1.085, "n", 80, 0.15, 20)
+
+    # source to the bottom plate
+    source = common_gate["source"]
+    strap = Box(source.x0 + 0.645, source.y1 - 1.0, source.x1 - 0.645, source.y1)
+    via(half, strap, "met1", "met3")
+    rect(half, "met3", Box(strap.x0, cross_inner["bottom"].y1 - 0.2, strap.x1, strap.y1))
+
+    # gate, fed from the crossing below and from RG1
+    pad = common_gate["gate"]
+    gate = via(half, Box(pad.x0 - 1.395, pad.cy - 0.3, pad.x0 - 0.695, pad.cy + 0.3), "met1", "met3")
+    rect(half, "met1", Box(gate.x1, pad.y0, pad.x1, pad.y1))
+    feed = poly_resistor(half, gate.x0 - 1.0, 30.4, 0.35, 4.4)
+    head = feed["top"]
+    rect(half, "met1", Box(head.x0, head.y0, gate.x1, head.y0 + 0.45))
+    rect(half, "met1", Box(gate.x0, gate.y0, gate.x1, head.y0 + 0.45))
+    far = far_gate(half, common_gate, 0.15)
+    end = via(half, Box(far.x0, pad.cy - 0.2, far.x1 + 0.6, pad.cy + 0.2), "met1", "met2")
+    rect(half, "met1", Box(far.x0, pad.y0, end.x1, pad.y1))
+    rect(half, "met2", Box(gate.x0, pad.cy - 0.15, end.x1, pad.cy + 0.15))
+    bottom = feed["bottom"]
+    via(half, Box(bottom.x0, VBCG_LINE[0], bottom.x1, VBCG_LINE[1]), "met1", "met2")
+
+    # cascode gate to the VDD line
+    pad = cascode["gate"]
+    vdd = Box(pad.x0 - 0.8, pad.cy - 0.2, pad.x0 - 0.2, pad.cy + 0.2)
+    via(half, vdd, "met1", "met2")
+    rect(half, "met1", Box(vdd.x0, pad.y0, pad.x1, pad.y1))
+    far = far_gate(half, cascode, 0.15)
+    via(half, Box(far.x0, vdd.y0, far.x1 + 0.6, vdd.y1), "met1", "met2")
+    rect(half, "met1", Box(far.x0, pad.y0, far.x1 + 0.6, pad.y1))
+
+    # drain up to the DP pad
+    drain = cascode["drain"]
+    via(half, Box(drain.x0, drain.y0, drain.x1, drain.y1 + 0.9), "met1", "met4")
+
+    # body tap beside the stack, joined to the top strip
+    body = tap(half, Box(drain.x1 + 1.2, source.y0, drain.x1 + 1.7, 45.0), "p")
+    rect(half, "met1", Box(body.x0, body.y1, body.x1, 45.4))
+    rect(half, "psdm", Box(body.x0 - 0.125, body.y1, body.x1 + 0.125, 45.4))
+
+    mirror_half(cell, half)
+
+    # gate crossing: each side's Cc top plates reach the opposite gate
+    for net, side in (("G2", -1), ("G1", 1)):
+        track = GATE_TRACKS[net]
+        riser = Box(side * RISER_X - 0.3, track[0] - 0.1, side * RISER_X + 0.3, track[1] + 0.1)
+        rect(cell, "met4", Box(riser.x0, cross_inner["top"].y1 - 0.2, riser.x1, riser.y1))
+        via(cell, riser, "met2", "met4")
+        stack = gate if side == 1 else flip(gate)
+        landing = Box(stack.x0, riser.y0, stack.x1, riser.y1)
+        via(cell, landing, "met2", "met3")
+        rect(cell, "met2", Box(min(riser.x0, landing.x0), track[0], max(riser.x1, landing.x1), track[1]))
+        rect(cell, "met3", Box(stack.x0 + 0.1, landing.y0, stack.x1 - 0.1, stack.y1))
+
+    # lines across the cell
+    rect(cell, "met2", Box(-CG_EDGE, VBCG_LINE[0], CG_EDGE, VBCG_LINE[1]))
+    rect(cell, "met2", Box(-CG_EDGE, vdd.y0, CG_EDGE, vdd.y1))
+    strip = tap(cell, Box(-CG_EDGE + 0.2, 45.4, CG_EDGE - 0.2, 45.9), "p")
+
+    # ports
+    top = series["top"]
+    label(cell, "met4", Box(top.cx - 2, 0, top.cx + 2, 1.4), "RFP")
+    label(cell, "met4", flip(Box(top.cx - 2, 0, top.cx + 2, 1.4)), "RFN")
+    plate = cross_outer["capm"]
+    label(cell, "met3", Box(plate.cx - 2, 0, plate.cx + 2, 1.4), "SP")
+    label(cell, "met3", flip(Box(plate.cx - 2, 0, plate.cx + 2, 1.4)), "SN")
+    label(cell, "met4", Box(drain.cx - 2, drain.y0, drain.cx + 2, CG_TOP), "DP")
+    label(cell, "met4", flip(Box(drain.cx - 2, drain.y0, drain.cx + 2, CG_TOP)), "DN")
+    label(cell, "met2", Box(-CG_EDGE, VBCG_LINE[0] - 0.3, -CG_EDGE + 2, VBCG_LINE[1] + 0.3), "VBCG")
+    label(cell, "met2", Box(CG_EDGE - 2, vdd.y0 - 0.2, CG_EDGE, vdd.y1 + 0.2), "VDD")
+    label(cell, "met1", Box(-CG_EDGE, strip.y0, CG_EDGE, strip.y1), "VSS")
+    return cell
+
+
+QE_EDGE = 8.0
+QE_TRACKS = {"DN": (11.8, 12.1), "DP": (12.6, 12.9)}
+QE_RAIL = (13.2, 13.8)
+
+
+def qenh(lib):
+    cell = lib.new_cell("lna_qenh")
+    half = gdstk.Cell("lna_qenh_half")
+    strip = tap(cell, Box(-QE_EDGE + 0.2, 0.2, QE_EDGE - 0.2, 0.7), "p")
+
+    # tail
+    width = mos_width(1.0, 4)
+    tail = mos(cell, -width / 2, strip.y1 + 1.485, "n", 20, 1.0, 4)
+    rect(cell, "met1", Box(tail["source"].x0, strip.y1, tail["source"].x1, tail["source"].y0))
+    pad = tail["gate"]
+    bias = via(cell, Box(pad.x0 - 0.8, pad.cy - 0.2, pad.x0 - 0.2, pad.cy + 0.2), "met1", "met2")
+    rect(cell, "met1", Box(bias.x0, pad.y0, pad.x1, pad.y1))
+    rect(cell, "met2", Box(-QE_EDGE, bias.y0, bias.x1, bias.y1))
+
+    # M3, sources on the tail drain bar; M4 is its mirror image
+    pair = mos(half, -1.2, tail["drain"].y0 + 1.085, "n", 2, 0.15, 1)
+    pad = pair["gate"]
+    gate = via(half, Box(pad.x0 - 0.9, pad.cy - 0.25, pad.x0 - 0.2, pad.cy + 0.25), "met1", "met3")
+    rect(half, "met1", Box(gate.x1, pad.y0, pad.x1, pad.y1))
+    drain = pair["drain"]
+    via(half, Box(drain.x0, drain.y0, drain.x1, drain.y1 + 0.3), "met1", "met3")
+    # risers on the outer ends of the drain bars, to keep DP and DN apart
+    riser = rect(half, "met3", Box(drain.x0, drain.y0, drain.x0 + 0.6, QE_RAIL[1]))
+    via(half, Box(riser.x0, QE_RAIL[0], riser.x1, QE_RAIL[1]), "met3", "met4")
+    rect(half, "met4", Box(-QE_EDGE, QE_RAIL[0], riser.x1, QE_RAIL[1]))
+    mirror_half(cell, half)
+
+    # cross-coupling: each drain reaches the opposite gate on its own track
+    for net, side in (("DP", -1), ("DN", 1)):
+        track = QE_TRACKS[net]
+        start = riser if side == -1 else flip(riser)
+        stack = flip(gate) if side == -1 else gate
+        for x0, x1 in ((start.x0, start.x1), (stack.x0, stack.x1)):
+            via(cell, Box(x0, track[0] - 0.1, x1, track[1] + 0.1), "met2", "met3")
+        rect(cell, "met2", Box(min(start.x0, stack.x0), track[0], max(start.x1, stack.x1), track[1]))
+        rect(cell, "met3", Box(stack.x0 + 0.1, stack.y0, stack.x1 - 0.1, track[1] + 0.1))
+
+    # snubber: XRS from DP down to NS, XCS from NS across to DN
+    snubber = poly_resistor(cell, -6.6, QE_RAIL[1] - 0.2 - 2.08 - 3.1, 1.41, 3.1)
+    head = snubber["top"]
+    via(cell, Box(head.x0, head.y1 - 0.6, head.x1, head.y1), "met1", "met4")
+    head = snubber["bottom"]
+    node = via(cell, Box(head.x0, head.cy - 0.4, head.x1, head.cy + 0.4), "met1", "met4")
+    cap = mim(cell, 4.3, node.cy - 1.6, 3.2, 3.2)
+    rect(cell, "met4", Box(node.x0, node.cy - 0.3, cap["top"].x0 + 0.5, node.cy + 0.3))
+    plate = cap["bottom"]
+    rect(cell, "met3", Box(plate.x1 - 1.0, plate.y1 - 0.2, plate.x1, QE_RAIL[1]))
+    via(cell, Box(plate.x1 - 1.0, QE_RAIL[0], plate.x1, QE_RAIL[1]), "met3", "met4")
+
+    # ports
+    label(cell, "met4", Box(-QE_EDGE, QE_RAIL[0], -QE_EDGE + 1.5, QE_RAIL[1]), "DP")
+    label(cell, "met4", Box(QE_EDGE - 1.5, QE_RAIL[0], QE_EDGE, QE_RAIL[1]), "DN")
+    label(cell, "met2", Box(-QE_EDGE, bias.y0, -QE_EDGE + 1.5, bias.y1), "VBT")
+    label(cell, "met1", Box(-QE_EDGE, strip.y0, QE_EDGE, strip.y1), "VSS")
+    return cell
+
+
+# tuning bank and gain control
+
+UNIT = bank_script.UNIT_UM
+FIXED = bank_script.FIXED_UM
+SWITCH = bank_script.SWITCH_UM_PER_UNIT
+BIAS_LENGTH = bank_script.BIAS_RESISTOR_L_UM
+BITS = 4
+
+SAME = 0.84        # capm spacing under one bottom plate
+APART = 1.6        # capm spacing between plates: other met3 stays 1.34 um from a capm
+CENTRE = 5.5       # capm inner edge from the centre line
+STRAP = 2.0        # tank strap width
+PITCH = 0.6        # met2 track pitch
+RES_PITCH = 1.0    # bias resistors side by side, 0.48 um of poly between them
+
+
+def turned(cell, x, y, kind, width, length, fingers):
+    """mos() turned a quarter left: drain bar on the left, source bar on the right, gate pad below.
+
+    (x, y) is the middle between the two bars, at the half height of the diffusion.
+    """
+    scratch = gdstk.Cell("turned")
+    parts = mos(scratch, 0, 0, kind, width, length, fingers)
+    dx = snap(x - (-parts["drain"].y1 - parts["source"].y0) / 2)
+    dy = snap(y - parts["diff"].width / 2)
+    for polygon in scratch.polygons:
+        points = [(dx - v, dy + u) for u, v in polygon.points]
+        cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
+    return {name: Box(dx - box.y1, dy + box.x0, dx - box.y0, dy + box.x1) for name, box in parts.items()}
+
+
+def side_box(side, u0, y0, u1, y1):
+    """Box by its distance from the centre line; side -1 is the P half, +1 the N half."""
+    return Box(side * u0, y0, side * u1, y1)
+
+
+def landing_box(box):
+    """Landing of 0.32 um square for one via1 on a smaller met1 pad."""
+    return Box(box.cx - 0.16, box.cy - 0.16, box.cx + 0.16, box.cy + 0.16)
+
+
+# tuning bank
+
+def bank_plan(top):
+    """Capm corners (u from the centre line, y, size) of one half, from the dummy row at top down."""
+    span = max(2 * UNIT + SAME, FIXED)
+    first = CENTRE + (span - 2 * UNIT - SAME) / 2
+    plan = {"top": [(first + column * (UNIT + SAME), top - UNIT, UNIT) for column in range(2)]}
+    top -= UNIT + APART
+    plan["fixed"] = [(CENTRE + (span - FIXED) / 2, top - FIXED, FIXED)]
+    cursor = top - FIXED - APART
+    for bit in reversed(range(BITS)):
+        units = 2 ** bit
+        rows = math.ceil(units / 2)
+        corners = []
+        for unit in range(units):
+            row, column = divmod(unit, 2)
+            corners.append((first + column * (UNIT + SAME), cursor - UNIT - row * (UNIT + SAME), UNIT))
+        plan[bit] = corners
+        cursor -= rows * UNIT + (rows - 1) * SAME + APART
+    plan["bottom"] = [(first + column * (UNIT + SAME), cursor - UNIT, UNIT) for column in range(2)]
+    return plan, CENTRE + span
+
+
+def plate(cell, side, corners):
+    """Units that share one bottom plate: met3 and met4 filled over the group."""
+    for u, y, size in corners:
+        mim(cell, side * u if side > 0 else -(u + size), y, size, size)
+    u0 = min(u for u, _, _ in corners)
+    u1 = max(u + size for u, _, size in corners)
+    y0 = min(y for _, y, _ in corners)
+    y1 = max(y + size for _, y, size in corners)
+    rect(cell, "met3", side_box(side, u0 - 0.2, y0 - 0.2, u1 + 0.2, y1 + 0.2))
+    rect(cell, "met4", side_box(side, u0 + 0.2, y0 + 0.2, u1 - 0.2, y1 - 0.2))
+    return u0, y0, u1, y1
+
+
+def bank(lib):
+    cell = lib.new_cell("lna_bank")
+    resistor_y = 3.2
+    height = resistor_y + BIAS_LENGTH + 2.08 + 0.4
+    plan, outer = bank_plan(height - 1.18)
+    gap = [outer + 0.85 + PITCH * (BITS - 1 - bit) for bit in range(BITS)]
+    resistor = [gap[0] + 0.9 + RES_PITCH * bit for bit in range(BITS)]
+    strap_u = resistor[-1] + 0.35 + 0.46 + 0.5
+    half = strap_u + STRAP
+    top_track = [resistor_y + BIAS_LENGTH + 0.5 * bit for bit in range(BITS)]
+    complement_track = [0.75 + 0.67 * bit for bit in range(BITS)]
+    vss_x = -3.75
+    gate_line = {3: -4.95, 2: -4.35, 0: 3.75, 1: 4.35}
+    inverter_gate = {3: -9.5, 2: -6.5, 0: 6.5, 1: 9.5}
+    jog = {3: 12.0, 2: 10.5, 1: 12.0, 0: 10.5}
+
+    rect(cell, "boundary", Box(-half, 0, half, height))
+
+    # tank straps
+    for side, name in ((-1, "DP"), (1, "DN")):
+        label(cell, "met4", side_box(side, strap_u, 0, half, height), name)
+
+    # supply straps
+    tap(cell, Box(-half + 0.13, 0.13, half - 0.13, 0.58), "p")
+    label(cell, "met1", Box(-half, 0, half, 0.58), "VSS")
+
+    for side in (-1, 1):
+        # one implant over the resistor group and the substrate tap, to avoid slivers
+        rect(cell, "psdm", side_box(side, resistor[0] - 0.2, 0, resistor[-1] + 0.55, height - 0.2))
+
+        # fixed plate, its bottom plate crosses to the other side
+        u0, y0, u1, y1 = plate(cell, side, plan["fixed"])
+        rect(cell, "met4", side_box(side, u1 - 0.7, y1 - 1.7, half, y1 - 0.2))
+        band = (y0 + 3.2, y0 + 4.2) if side < 0 else (y0 + 1.1, y0 + 2.1)
+        rect(cell, "met3", side_box(side, u0, band[0], -1.5, band[1]))
+        via(cell, side_box(side, -0.5, band[0], -1.5, band[1]), "met3", "met4")
+        rect(cell, "met4", side_box(side, -0.5, band[0], -(u0 + 0.7), band[1]))
+
+        for bit in range(BITS):
+            u0, y0, u1, y1 = plate(cell, side, plan[bit])
+
+            # top plates to the strap
+            rect(cell, "met4", side_box(side, u1 - 0.7, y1 - 1.7, half, y1 - 0.2))
+
+            # bottom plate to the top of its bias resistor
+            left = resistor[bit] if side > 0 else -resistor[bit] - 0.35
+            ends = poly_resistor(cell, left, resistor_y, 0.35, BIAS_LENGTH)
+            rect(cell, "met3", side_box(side, u1, y0, gap[bit] + 0.185, y0 + 0.5))
+            track = top_track[bit]
+            via(cell, side_box(side, gap[bit] - 0.185, y0 + 0.065, gap[bit] + 0.185, y0 + 0.435), "met2", "met3")
+            rect(cell, "met2", side_box(side, gap[bit] - 0.16, y0 + 0.065, gap[bit] + 0.16, track + 0.32))
+            rect(cell, "met2", side_box(side, gap[bit] - 0.16, track, resistor[bit] + 0.335, track + 0.32))
+            via(cell, Box(ends["top"].cx - 0.16, track, ends["top"].cx + 0.16, track + 0.32), "met1", "met2")
+
+            # bias resistor foot to its complement track
+            foot = complement_track[bit]
+            rect(cell, "met1", Box(ends["bottom"].x0, foot, ends["bottom"].x1, ends["bottom"].y0 + 0.3))
+            via(cell, Box(ends["bottom"].cx - 0.185, foot, ends["bottom"].cx + 0.185, foot + 0.37), "met1", "met3")
+
+    # dummy rows above and below both arrays, both plates on VSS
+    for row, x in (("top", 0), ("bottom", vss_x)):
+        for side in (-1, 1):
+            plate(cell, side, plan[row])
+        middle = plan[row][0][1] + UNIT / 2
+        rect(cell, "met3", Box(-CENTRE - 0.1, middle - 0.4, CENTRE + 0.1, middle + 0.4))
+        rect(cell, "met4", Box(-CENTRE - 0.7, middle - 0.4, CENTRE + 0.7, middle + 0.4))
+        via(cell, Box(1.0, middle - 0.4, 2.0, middle + 0.4), "met3", "met4")
+        via(cell, Box(x - 0.185, middle - 0.185, x + 0.185, middle + 0.185), "met2", "met3")
+
+    # switches on the centre line
+    for bit in range(BITS):
+        units = 2 ** bit
+        fingers = max(1, units // 2)
+        y0 = min(y for _, y, _ in plan[bit])
+        y1 = max(y + size for _, y, size in plan[bit])
+        centre = snap((y0 + y1) / 2)
+        switch = turned(cell, 0, centre, "n", SWITCH * units, 0.15, fingers)
+        for side, bar in ((-1, switch["drain"]), (1, switch["source"])):
+            rect(cell, "met3", side_box(side, bar.cx * side, bar.y0, CENTRE + 0.1, bar.y1))
+            via(cell, Box(bar.cx - 0.185, bar.y0, bar.cx + 0.185, bar.y1), "met1", "met3")
+
+        # body tap above the switch
+        bars_top = max(switch["drain"].y1, switch["source"].y1)
+        strip = tap(cell, Box(vss_x - 0.16, bars_top + 0.3, switch["source"].x1, bars_top + 0.75), "p")
+        via(cell, Box(vss_x - 0.16, strip.y0 + 0.065, vss_x + 0.16, strip.y0 + 0.385), "met1", "met2")
+        if bit == BITS - 1:
+            # the line climbs to the top dummies on the centre line, where it passes under both fixed plate tabs alike
+            turn = strip.y1 + 0.4
+            rect(cell, "met2", Box(vss_x - 0.16, 0, vss_x + 0.16, turn + 0.32))
+            rect(cell, "met2", Box(vss_x - 0.16, turn, 0.16, turn + 0.32))
+            rect(cell, "met2", Box(-0.16, turn, 0.16, plan["top"][0][1] + UNIT / 2 + 0.185))
+
+        # gate down and across to its line
+        gate = switch["gate"]
+        bars_bottom = min(switch["drain"].y0, switch["source"].y0)
+        run = Box(gate.x0, bars_bottom - 0.5, gate_line[bit], bars_bottom - 0.18)
+        rect(cell, "met1", Box(gate.x0, run.y0, gate.x1, gate.y1))
+        rect(cell, "met1", run)
+        line, below = gate_line[bit], inverter_gate[bit]
+        via(cell, Box(line - 0.16, run.y0, line + 0.16, run.y1), "met1", "met2")
+        rect(cell, "met2", Box(line - 0.16, jog[bit], line + 0.16, run.y1))
+        rect(cell, "met2", Box(min(line, below) - 0.16, jog[bit], max(line, below) + 0.16, jog[bit] + 0.32))
+        rect(cell, "met2", Box(below - 0.16, 0, below + 0.16, jog[bit] + 0.32))
+        label(cell, "met2", Box(below - 0.25, 0, below + 0.25, 0.8), f"F{bit}")
+
+        # complement inverter; the pfet's lower bar is the output, shared with the nfet's upper bar
+        x = below + 0.425
+        n = mos(cell, x, 2.0, "n", 0.42, 0.15, 1)
+        p = mos(cell, x, 3.805, "p", 0.84, 0.15, 1)
+        rect(cell, "met1", Box(n["source"].x0, 0.3, n["source"].x1, n["source"].y1))
+        rect(cell, "met1", Box(p["drain"].x0, p["drain"].y0, p["drain"].x1, 5.7))
+        for device in (n, p):
+            via(cell, landing_box(device["gate"]), "met1", "met2")
+        output = rect(cell, "met1", Box(n["drain"].x0, n["drain"].y0, x + 1.6, n["drain"].y1))
+        track = complement_track[bit]
+        column = Box(x + 1.23, track, x + 1.55, output.y1)
+        via(cell, Box(column.x0, output.cy - 0.16, column.x1, output.cy + 0.16), "met1", "met2")
+        rect(cell, "met2", column)
+        via(cell, Box(column.x0 - 0.025, track, column.x1 + 0.025, track + 0.37), "met2", "met3")
+        span = resistor[bit] + 0.175 + 0.185
+        rect(cell, "met3", Box(-span, track, span, track + 0.37))
+
+    # inverter supply
+    rect(cell, "nwell", Box(-10.5, 3.5, 10.5, 6.2))
+    tap(cell, Box(-10.3, 5.5, 10.3, 5.95), "n")
+    label(cell, "met1", Box(-half, 5.5, half, 5.95), "VDD")
+    return cell
+
+
+# gain control
+
+def gainctl(lib):
+    cell = lib.new_cell("lna_gainctl")
+    width, height = 10.2, 16.45
+    rect(cell, "boundary", Box(0, 0, width, height))
+    rect(cell, "nwell", Box(0, 0, width, height))
+    tap(cell, Box(0.2, height - 0.65, width - 0.2, height - 0.2), "n")
+    label(cell, "met1", Box(0, height - 0.65, width, height - 0.2), "VDD")
+
+    # series poly below the switch, its top end on the switch source bar
+    series = poly_resistor(cell, 1.5, 3.08, 5.73, 1.4)
+    switch = mos(cell, 2.5, 7.56, "p", 40, 0.15, 8)
+    rect(cell, "met1", Box(switch["source"].x0, series["top"].y0, switch["source"].x1, switch["source"].y1))
+
+    # drain to DP on the left edge
+    drain = switch["drain"]
+    via(cell, Box(drain.x0, drain.cy - 0.185, drain.x1, drain.cy + 0.185), "met1", "met4")
+    rect(cell, "met4", Box(0, drain.cy - 0.6, drain.x1, drain.cy + 0.6))
+    label(cell, "met4", Box(0, drain.cy - 0.6, 1.2, drain.cy + 0.6), "DP")
+
+    # resistor foot to DN on the right edge
+    foot = series["bottom"]
+    via(cell, Box(foot.x0 + 0.1, foot.y0 + 0.2, foot.x1 - 0.1, foot.y1 - 0.2), "met1", "met4")
+    rect(cell, "met4", Box(foot.x0 + 0.1, foot.y0 + 0.2, width, foot.y1 - 0.2))
+    label(cell, "met4", Box(width - 1.2, foot.y0 + 0.2, width, foot.y1 - 0.2), "DN")
+
+    # gate feed: HG at its top, GS from its foot round the bottom and up the left side
+    feed = poly_resistor(cell, 8.8, 3.08, 0.35, 10)
+    top = landing_box(feed["top"])
+    via(cell, top, "met1", "met2")
+    label(cell, "met2", Box(top.x0, top.y0, width, top.y1), "HG")
+    bottom = Box(feed["bottom"].cx - 0.16, feed["bottom"].y0 + 0.3, feed["bottom"].cx + 0.16, feed["bottom"].y0 + 0.62)
+    via(cell, bottom, "met1", "met2")
+    rect(cell, "met2", Box(bottom.x0, 0.3, bottom.x1, bottom.y1))
+    rect(cell, "met2", Box(0.8, 0.3, bottom.x1, 0.62))
+    gate = switch["gate"]
+    rect(cell, "met2", Box(0.8, 0.3, 1.12, gate.cy + 0.16))
+    via(cell, Box(0.8, gate.cy - 0.16, 1.12, gate.cy + 0.16), "met1", "met2")
+    rect(cell, "met1", Box(0.8, gate.cy - 0.16, gate.x1, gate.cy + 0.16))
+    return cell
+
+
+# bias
+
+def landing(cell, x, y, top="met2"):
+    """met1 up to top, 0.32 um square, centred on (x, y)."""
+    return via(cell, Box(x - 0.16, y - 0.16, x + 0.16, y + 0.16), "met1", top)
+
+
+def wire(cell, layer, x0, y0, x1, y1, width=0.32):
+    """Straight run between two points, horizontal or vertical."""
+    half = width / 2
+    return rect(cell, layer, Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+
+def bias(lib):
+    cell = lib.new_cell("lna_bias")
+
+    # current-source row: legs, reference diode, fixed leg, replica
+    x = 0.0
+    row = {}
+    for name, width, length, fingers in (("MB2", 2, 1, 1), ("MB3", 4, 1, 1), ("MB4", 8, 1, 2),
+                                         ("MB0", 8, 1, 2), ("MB1", 15, 1, 3), ("MR", 8, 0.15, 2)):
+        row[name] = mos(cell, x, 0, "n", width, length, fingers)
+        x = row[name]["diff"].x1 + 1.2
+    left = row["MB2"]["outline"].x0
+    right = row["MR"]["outline"].x1
+    ground = Box(left - 4.0, -1.7, right, -1.29)
+    tap(cell, ground, "p")
+    rect(cell, "met1", Box(left, ground.y0, right, row["MR"]["source"].y1))
+
+    # switches stacked on their legs, sources on the leg drains
+    switch = {}
+    for leg, name, width in (("MB2", "MS2", 1), ("MB3", "MS3", 2), ("MB4", "MS4", 4)):
+        switch[name] = mos(cell, row[leg]["diff"].x0, row[leg]["drain"].y0 + 1.085, "n", width, 0.15, 1)
+    top_switch = max(device["drain"].y1 for device in switch.values())
+
+    # pmos mirror in one well, its tap below on the source bars
+    supply_y = max(top_switch, row["MB1"]["drain"].y1) + 2.2
+    mirror_y = supply_y + 1.5
+    mp1 = mos(cell, 1.0, mirror_y, "p", 24, 0.5, 4)
+    mp2 = mos(cell, right - 0.2 - mp1["diff"].width, mirror_y, "p", 24, 0.5, 4)
+    supply = Box(mp1["outline"].x0, supply_y, mp2["outline"].x1, supply_y + 0.41)
+    tap(cell, supply, "n")
+    rect(cell, "nwell", Box(supply.x0 - 0.18, supply.y0 - 0.18, supply.x1 + 0.18, mp2["diff"].y1 + 0.18))
+    rect(cell, "met1", Box(supply.x0, supply.y0, supply.x1, mp1["source"].y1))
+
+    # iref: diode gate and drain, leg gates, resistor to the tail bias
+    resistor = poly_resistor(cell, left - 3.0, 2.08, 0.35, 53)
+    iref_y = row["MB2"]["gate"].cy
+    for name in ("MB2", "MB3", "MB4", "MB0", "MB1"):
+        landing(cell, row[name]["gate"].cx, iref_y)
+    head = resistor["bottom"]
+    landing(cell, head.cx, head.cy)
+    wire(cell, "met2", head.cx, iref_y, row["MB1"]["gate"].cx, iref_y)
+    wire(cell, "met2", head.cx, iref_y, head.cx, head.cy)
+    diode = row["MB0"]["drain"]
+    landing(cell, diode.x0 + 0.4, diode.cy)
+    wire(cell, "met2", diode.x0 + 0.4, diode.cy, diode.x0 + 0.4, iref_y)
+
+    # sum: fixed-leg and switch drains to the mirror diode, on met3
+    sum_y = supply_y - 1.0
+    drains = [switch[name]["drain"] for name in ("MS2", "MS3", "MS4")] + [row["MB1"]["drain"]]
+    for bar in drains:
+        landing(cell, bar.x1 - 0.3, bar.cy, "met3")
+        wire(cell, "met3", bar.x1 - 0.3, bar.cy, bar.x1 - 0.3, sum_y)
+    wire(cell, "met3", drains[0].x1 - 0.3, sum_y, drains[-1].x1 - 0.3, sum_y)
+    gate_y = mp1["gate"].cy
+    for device in (mp1, mp2):
+        landing(cell, device["gate"].cx, gate_y)
+    wire(cell, "met2", mp1["gate"].cx, gate_y, mp2["gate"].cx, gate_y)
+    sum_x = mp1["gate"].cx
+    via(cell, Box(sum_x - 0.16, gate_y - 0.16, sum_x + 0.16, gate_y + 0.16), "met2", "met3")
+    wire(cell, "met3", sum_x, sum_y, sum_x, gate_y)
+    wire(cell, "met3", sum_x, sum_y, drains[0].x1 - 0.3, sum_y)
+    drain = mp1["drain"]
+    landing(cell, drain.x0 + 0.6, drain.cy)
+    wire(cell, "met2", drain.x0 + 0.6, drain.cy, drain.x0 + 0.6, gate_y)
+
+    # vbcg: replica gate and drain, mirror output, on met3 at the right
+    replica = row["MR"]
+    vbcg_x = replica["drain"].x1 - 0.3
+    landing(cell, vbcg_x, replica["drain"].cy, "met3")
+    landing(cell, replica["gate"].cx, replica["gate"].cy)
+    wire(cell, "met2", replica["gate"].cx, replica["gate"].cy, vbcg_x, replica["gate"].cy)
+    via(cell, Box(vbcg_x - 0.16, replica["gate"].cy - 0.16, vbcg_x + 0.16, replica["gate"].cy + 0.16), "met2", "met3")
+    output = mp2["drain"]
+    landing(cell, vbcg_x, output.cy, "met3")
+    wire(cell, "met3", vbcg_x, replica["gate"].cy, vbcg_x, output.cy)
+
+    # ports
+    label(cell, "met1", ground, "VSS")
+    label(cell, "met1", supply, "VDD")
+    label(cell, "met2", Box(head.cx - 0.16, iref_y - 0.16, head.cx + 0.16, iref_y + 0.16), "IREF")
+    label(cell, "met1", resistor["top"], "VBT")
+    label(cell, "met3", Box(vbcg_x - 0.16, output.cy - 2.0, vbcg_x + 0.16, output.cy - 1.0), "VBCG")
+    # trim inputs leave through the bottom edge on met3, over the iref line and the tap
+    for name, port in (("MS2", "B0"), ("MS3", "B1"), ("MS4", "B2")):
+        pad = switch[name]["gate"]
+        landing(cell, pad.cx, pad.cy, "met3")
+        wire(cell, "met3", pad.cx, pad.cy, pad.cx, ground.y0 - 0.5)
+        label(cell, "met3", Box(pad.cx - 0.16, ground.y0 - 0.8, pad.cx + 0.16, ground.y0 - 0.4), port)
+    return cell
+
+
+# decoupling
+
+DECAP_ROWS = 8
+DECAP_WIDTH = 180
+DECAP_LENGTH = 2
+DECAP_FINGERS = 18
+DAMPER_WIDTH = 3.0
+DAMPER_LENGTH = 28.0
+
+
+def metal_resistor(cell, box):
+    """res_generic_m1: the marked met1 body is the resistor, its two ends extend beyond."""
+    rect(cell, "met1", box.grow(0, 0.5))
+    cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=68, datatype=13))
+    return Box(box.x0, box.y0 - 0.5, box.x1, box.y0), Box(box.x0, box.y1, box.x1, box.y1 + 0.5)
+
+
+def decap(lib):
+    cell = lib.new_cell("lna_decap")
+    plates, grounds = [], []
+    y = 0.0
+    for row in range(DECAP_ROWS):
+        device = mos(cell, 0, y, "n", DECAP_WIDTH, DECAP_LENGTH, DECAP_FINGERS, tied=True)
+        bar = device["drain"]
+        strip = tap(cell, Box(bar.x0, bar.y1 + 0.1, bar.x1, bar.y1 + 0.51), "p")
+        rect(cell, "met1", Box(bar.x0, bar.y0, bar.x1, strip.y1))
+        plates.append(device["gate"])
+        grounds.append(strip)
+        y = strip.y1 + 0.75
+
+    # plates joined on met2 at the left end, ground at the right end
+    left = plates[0].x0
+    rect(cell, "met2", Box(left, plates[0].y0, left + 1.0, plates[-1].y1))
+    for plate in plates:
+        via(cell, Box(left, plate.y0, left + 1.0, plate.y1), "met1", "met2")
+    right = grounds[0].x1
+    ground = rect(cell, "met2", Box(right - 1.0, grounds[0].y0, right, grounds[-1].y1))
+    for strip in grounds:
+        via(cell, Box(right - 1.0, strip.y0, right, strip.y1), "met1", "met2")
+
+    # damping resistor beside the plate strap, supply end at the top
+    body = Box(left - 1.5 - DAMPER_WIDTH, plates[0].y1 + 1.0, left - 1.5, plates[0].y1 + 1.0 + DAMPER_LENGTH)
+    low, high = metal_resistor(cell, body)
+    via(cell, low, "met1", "met2")
+    rect(cell, "met2", Box(low.x0, low.y0, left + 1.0, low.y1))
+    label(cell, "met1", high, "VDD")
+    label(cell, "met2", ground, "VSS")
+    return cell
+
+
+# core
+
+BLOCKS = {
+    "lna_cgpair": cgpair, "lna_qenh": qenh, "lna_bank": bank, "lna_gainctl": gainctl,
+    "lna_bias": bias, "lna_decap": decap,
+}
+METAL = {number: name for name, (number, _) in PIN.items()}
+PLACE = {
+    "lna_cgpair": (0.0, 0.0),
+    "lna_qenh": (0.0, 48.0),
+    "lna_bank": (0.0, 66.5),
+    "lna_gainctl": (-5.1, 127.0),
+    "lna_bias": (-79.3, 52.0),
+    "lna_decap": (43.5, 67.5),
+}
+RAIL = (21.5, 25.5)
+VSS_STRAP = (30.0, 33.0)
+VDD_STRAP = (35.0, 38.0)
+EDGE = 86.0
+
+
+def ports(cell, offset):
+    """Port boxes of a placed block: the pin shape under each label, moved by offset."""
+    found = {}
+    for text in cell.labels:
+        for polygon in cell.polygons:
+            if polygon.datatype != 16 or polygon.layer != text.layer:
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if x0 <= text.origin[0] <= x1 and y0 <= text.origin[1] <= y1:
+                found[text.text] = (METAL[text.layer], Box(x0, y0, x1, y1).moved(*offset))
+    return found
+
+
+def core(lib):
+    top = lib.new_cell("lna_core")
+    blocks = {name: draw(lib) for name, draw in BLOCKS.items()}
+    pin = {}
+    for name, cell in blocks.items():
+        top.add(gdstk.Reference(cell, PLACE[name]))
+        pin[name] = {port: box for port, (_, box) in ports(cell, PLACE[name]).items()}
+    pair, qenh, bank, gain = pin["lna_cgpair"], pin["lna_qenh"], pin["lna_bank"], pin["lna_gainctl"]
+    bias, decap = pin["lna_bias"], pin["lna_decap"]
+    pins = []
+    summit = decap["VSS"].y1 + 0.5
+
+    # tank rails from the cascode drains to the output pins
+    for sign, net in ((-1, "DP"), (1, "DN")):
+        rail = rect(top, "met4", Box(sign * RAIL[0], pair[net].y0, sign * RAIL[1], summit))
+        stub = qenh[net]
+        rect(top, "met4", Box(min(stub.x0, rail.x0), stub.y0, max(stub.x1, rail.x1), stub.y1))
+        stub = gain[net]
+        rect(top, "met4", Box(min(stub.x0, rail.x0), stub.y0, max(stub.x1, rail.x1), stub.y1))
+        pins.append(("met4", Box(rail.x0, summit - 2.0, rail.x1, summit), "OUTP" if net == "DP" else "OUTN"))
+
+    # supply straps on both sides, vss on met2 and vdd on met3
+    for sign in (-1, 1):
+        ground = rect(top, "met2", Box(sign * VSS_STRAP[0], pair["VSS"].y0, sign * VSS_STRAP[1], summit))
+        supply = rect(top, "met3", Box(sign * VDD_STRAP[0], pair["VDD"].y0, sign * VDD_STRAP[1], summit))
+        via(top, Box(ground.x0, pair["VSS"].y0, ground.x1, pair["VSS"].y1), "met1", "met2")
+        via(top, Box(supply.x0, pair["VDD"].y0, supply.x1, pair["VDD"].y1), "met2", "met3")
+        for strip, net in ((bank["VSS"], "VSS"), (bank["VDD"], "VDD"), (gain["VDD"], "VDD")):
+            strap = ground if net == "VSS" else supply
+            far = strap.x1 if sign < 0 else strap.x0
+            rect(top, "met1", Box(min(strip.x0, far), strip.y0, max(strip.x1, far), strip.y1))
+            via(top, Box(strap.x0, strip.y0, strap.x1, strip.y1), "met1", "met2" if net == "VSS" else "met3")
+    pins.append(("met2", Box(-VSS_STRAP[1], summit - 2.0, -VSS_STRAP[0], summit), "VSS"))
+    pins.append(("met3", Box(-VDD_STRAP[1], summit - 2.0, -VDD_STRAP[0], summit), "VDD"))
+
+    # q-enhancement ground onto the pair's tap strip
+    rect(top, "met1", Box(qenh["VSS"].x0, pair["VSS"].y0, qenh["VSS"].x1, qenh["VSS"].y1))
+
+    # bias supplies
+    strip = bias["VSS"]
+    rect(top, "met1", Box(strip.x0, strip.y0, -VSS_STRAP[0], strip.y1))
+    via(top, Box(-VSS_STRAP[1], strip.y0, -VSS_STRAP[0], strip.y1), "met1", "met2")
+    strip = bias["VDD"]
+    rect(top, "met1", Box(strip.x0, strip.y0, -VDD_STRAP[0], strip.y1))
+    via(top, Box(-VDD_STRAP[1], strip.y0, -VDD_STRAP[0], strip.y1), "met1", "met3")
+
+    # decoupling: damped plate from the right vdd strap, ground along its top
+    head = decap["VDD"]
+    rect(top, "met1", Box(VDD_STRAP[0], head.y0, head.x1, head.y1))
+    via(top, Box(VDD_STRAP[0], head.y0, VDD_STRAP[1], head.y1), "met1", "met3")
+    rail = decap["VSS"]
+    rect(top, "met2", Box(VSS_STRAP[0], rail.y1 - 0.5, rail.x1, rail.y1))
+
+    # gate bias of the pair from the replica, down the bias block's right side
+    column = bias["VBCG"]
+    line = pair["VBCG"]
+    # the last step down is on met2, because met3 must keep clear of the Cc plates below
+    landing = line.cy + 1.4
+    wire(top, "met3", column.cx, column.cy, column.cx, landing)
+    via(top, Box(column.cx - 0.2, landing - 0.2, column.cx + 0.2, landing + 0.2), "met2", "met3")
+    wire(top, "met2", column.cx, landing, column.cx, line.cy)
+
+    # tail bias, from the top of the filter resistor across to the q-enhancement tail
+    head = bias["VBT"]
+    drop = -VSS_STRAP[0] + 1.75
+    wire(top, "met1", head.cx, head.cy, drop, head.cy)
+    via(top, Box(drop - 0.2, head.cy - 0.2, drop + 0.2, head.cy + 0.2), "met1", "met2")
+    gate = qenh["VBT"]
+    wire(top, "met2", drop, head.cy, drop, gate.cy)
+    wire(top, "met2", drop, gate.cy, gate.cx, gate.cy)
+
+    # left-edge pins: reference current, bias code, gain mode
+    pad = bias["IREF"]
+    wire(top, "met2", -EDGE, pad.cy, pad.cx, pad.cy)
+    pins.append(("met2", Box(-EDGE, pad.cy - 0.2, -EDGE + 1.0, pad.cy + 0.2), "IREF"))
+    for index, name in enumerate(("B2", "B1", "B0")):
+        pad = bias[name]
+        level = pair["VSS"].y1 + 1.1 + 0.8 * index
+        wire(top, "met3", pad.cx, pad.cy, pad.cx, level)
+        wire(top, "met3", -EDGE, level, pad.cx, level)
+        pins.append(("met3", Box(-EDGE, level - 0.2, -EDGE + 1.0, level + 0.2), name))
+    pad = gain["HG"]
+    level = gain["VDD"].y1 + 1.5
+    jog = pad.x1 + 0.8
+    wire(top, "met2", pad.cx, pad.cy, jog, pad.cy)
+    wire(top, "met2", jog, pad.cy, jog, level)
+    wire(top, "met2", drop, level, jog, level)
+    via(top, Box(drop - 0.2, level - 0.2, drop + 0.2, level + 0.2), "met1", "met2")
+    wire(top, "met1", -EDGE, level, drop, level)
+    pins.append(("met1", Box(-EDGE, level - 0.2, -EDGE + 1.0, level + 0.2), "HG"))
+
+    # right-edge pins: frequency code, under the bank
+    for index, name in enumerate(("F3", "F2", "F0", "F1")):
+        pad = bank[name]
+        level = qenh["DN"].y1 + 1.4 + 0.8 * index
+        wire(top, "met2", pad.cx, pad.y1, pad.cx, level)
+        via(top, Box(pad.cx - 0.2, level - 0.2, pad.cx + 0.2, level + 0.2), "met1", "met2")
+        wire(top, "met1", pad.cx, level, EDGE, level)
+        pins.append(("met1", Box(EDGE - 1.0, level - 0.2, EDGE, level + 0.2), name))
+
+    # input pins on the pair's bottom edge
+    for name in ("RFP", "RFN", "SP", "SN"):
+        layer = "met4" if name.startswith("RF") else "met3"
+        pins.append((layer, pair[name], name))
+
+    # one flat cell carrying only the core's own pins
+    top.flatten()
+    top.remove(*top.labels)
+    top.remove(*[polygon for polygon in top.polygons if polygon.datatype == 16])
+    for layer, box, name in pins:
+        label(top, layer, box, name)
+    return top
+
+
+def write(path):
+    lib = gdstk.Library()
+    top = core(lib)
+    out = gdstk.Library()
+    out.add(top)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    out.write_gds(path)
+
+
+if __name__ == "__main__":
+    write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
