@@ -25,19 +25,24 @@ signoff: layout
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
-# every testbench once at the crossings that the corners leave out
-crossings: setup
+# every testbench once at the crossings that the corners leave out, on the extracted core
+EXTRACTED = build/extracted/lna_core.spice
+
+$(EXTRACTED): layout
+	signoff extract signoff/lna_core.toml lna_core
+
+crossings: $(EXTRACTED)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		echo "== $$bench $$corner"; \
-		$(PYTHON) -m lna.bench $$bench --corner $$corner --dir build/crossings/$$bench.$$corner || echo "FAILED $$bench $$corner"; \
+		$(PYTHON) -m lna.bench $$bench --corner $$corner --netlist $(EXTRACTED) --dir build/crossings/$$bench.$$corner || echo "FAILED $$bench $$corner"; \
 	done; done 2>&1 | tee build/crossings/summary.txt
 
-series-coil: setup
+series-coil: $(EXTRACTED)
 	@mkdir -p build/crossings
 	@for corner in tt ss_hot ff_cold; do for bench in gain stability kick; do \
 		echo "== $$bench $$corner coil_series"; \
-		$(PYTHON) -m lna.bench $$bench --corner $$corner --coil coil_series --dir build/crossings/$$bench.$$corner.series || echo "FAILED $$bench $$corner"; \
+		$(PYTHON) -m lna.bench $$bench --corner $$corner --coil coil_series --netlist $(EXTRACTED) --dir build/crossings/$$bench.$$corner.series || echo "FAILED $$bench $$corner"; \
 	done; done 2>&1 | tee build/crossings/series_coil.txt
 
 review: setup
