@@ -166,10 +166,13 @@ Supply package and decoupling
 Every testbench now feeds the core through its supply pins: the board supply reaches VDD through
 a 1 nH bondwire, and VSS reaches board ground through the 0.3 nH exposed paddle. Each bondwire
 carries 0.2 ohm a nH, the loss of a 25 um gold wire at 2.44 GHz (skin depth 1.6 um). The
-decoupling (lna_decap) is eight nfet_01v8 capacitors of W 180 um, L 2 um and 36 fingers, behind
-48 squares of generic poly (w 48 um, l 1 um). Its test deck reads 23.1, 23.0 and 23.3 pF at tt,
-ss_cold and ff_cold, a real part of 1.03, 1.12 and 0.85 ohm at 1 GHz, and 1.13, 1.21 and
-0.97 ohm at 15 GHz. With the supply pins it resonates at 0.90 GHz.
+decoupling (lna_decap) is eight nfet_01v8 capacitors of W 180 um, L 2 um and 18 fingers, behind
+a res_generic_m1 damping resistor of 9.3 squares (w 3 um, l 28 um). The first version damped
+with 48 squares of generic poly; it was replaced by metal because the poly resistor's contacts
+sit about 2 um from its body in the drawn device, which would add about 4 ohm that the extracted
+netlist does not show. tests/test_decap.py reads 23 pF at tt, ss_cold and ff_cold, a real part
+of 0.7 to 1.5 ohm at 1 GHz (the metal's temperature coefficient gives the low end at ff_cold),
+and less than 5 ohm at 15 GHz. With the supply pins it resonates at 0.90 GHz.
 
 Output ports of the four-port testbench
    A port source keeps its 50 ohm in the operating point, so the first four-port deck blocked

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (findings R1 to R11), and read again against the
-specification (findings S1 and S2). Each finding is kept below with its failing case, its severity,
-the fix and the test or run that covers it here. The last rows are faults that the first simulations
-of the circuit found. Figures are from the schematic with estimated wire loads unless a row says
-otherwise, and each names the run that made it. Runs marked as later parts have not been made yet.
+specification (findings S1 and S2). The first circuit was then reviewed (R12 to R14), a fresh
+reviewer read the revised plan (R15 to R19), and a held-out run added R20. Each finding is kept
+below with its failing case, its severity, the fix and the test or run that covers it here. The
+D rows are faults that the simulations found, and the L rows faults met while the core was drawn.
+Figures name the run that made them and say whether they come from the schematic or the extracted
+layout. Runs marked as later parts have not been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +47,8 @@ otherwise, and each names the run that made it. Runs marked as later parts have 
      - At L 0.3 um the source node reaches 3.3 pF and the 3 nH choke path cannot resonate it.
      - blocks s11_hg, s11_lg
      - M1 at L 0.15 um, source node about 0.6 pF, board choke 4 nH (stated in the README).
-     - s11 testbench prints B 0 and B 7 in both modes at every corner; the extracted repeat
-       comes with the layout.
+     - s11 testbench prints B 0 and B 7 in both modes at every corner; repeated on the
+       extracted core (signoff run).
    * - R5
      - At ss_hot a bare PMOS shunt rises to 390 ohm and the drop falls to 11.4 dB.
      - blocks lg_drop
@@ -77,8 +79,8 @@ otherwise, and each names the run that made it. Runs marked as later parts have 
      - The pad before Cs leaves the pair looking into 65.7 + j41.8 ohm, not 50 ohm.
      - costs margin (nf)
      - Match to 66 ohm (gm(1+A) = 15 mS, Cs 1.56 pF).
-     - ``make review`` (lna.review input) prints Re Z at the M1 source; nf at ss_hot after
-       extraction comes with the layout.
+     - ``make review`` (lna.review input) prints Re Z at the M1 source; nf at ss_hot on the
+       extracted core (signoff run).
    * - R10
      - Trim repeated in every testbench with the kit reloaded per case would take 11 minutes a
        corner for stability alone.
@@ -95,10 +97,11 @@ otherwise, and each names the run that made it. Runs marked as later parts have 
      - Only core_idd would run on the extracted core, so an extraction that adds 35 fF a side
        could pull the peak out of the window unseen.
      - blocks every binding row after layout
-     - Every transistor row's testbench will run on the extracted lna_core at every corner;
-       wire loads stay in every schematic run; the bank keeps three codes in hand at ss
-       (42 fF a side) for extraction.
-     - later part: listed as extracted_rows in signoff/pending until the core is drawn.
+     - Every transistor row's testbench runs on the extracted lna_core at every corner
+       (signoff/lna.toml lists lna_core with its layout); the wire loads inside the core are
+       dropped there and kept in schematic runs.
+     - ``signoff run signoff/lna.toml`` (extracted layout); the schematic against extracted
+       table in design_notes.rst.
    * - S2
      - A three-point parabola fails on tester data: 0.01 dB rounding gives many equal top
        readings, and noise can put the vertex hundreds of MHz away.
@@ -125,3 +128,86 @@ otherwise, and each names the run that made it. Runs marked as later parts have 
      - blocked function
      - Tone windows after 200 ns; start-up recorded in design_notes.rst.
      - tone at every corner.
+   * - R12
+     - With ideal supplies and no decoupling, the common-mode two-port at ff_cold, F 15, B 7,
+       high gain has mu -0.17 at 10 GHz once VDD and VSS sit on 1 nH bondwires.
+     - costs margin
+     - lna_decap (23 pF, damped by a 1.2 ohm metal resistor) inside the core; every testbench
+       feeds VDD through 1 nH and VSS through the 0.3 nH paddle, each with its pad and loss.
+     - stability prints mu_cm_min over all 256 states (project row mu_cm, 1.05 min); kick
+       prints decay_cm_db (project row decay_cm, 12 dB min); ``make review`` records mu_cm
+       against ground inductance (design_notes.rst).
+   * - R13
+     - idd averaged 150 to 200 ns after power-up, before the bias settles (1.281 mA read
+       against 1.360 mA settled at tt); tone at ss_cold crept 0.2 dB in its window.
+     - minor
+     - idd reads 400 to 500 ns, tone 300 to 350 ns (high gain) and 410 to 460 ns (low gain);
+       each prints its drift and fails above 0.1% per 100 ns or 0.05 dB.
+     - idd, tone and core_idd at every corner; tests/test_measure.py (settling, flat and
+       still-drifting traces).
+   * - R14
+     - Extraction adds capacitance on OUTP/OUTN; with the schematic's fixed plates the
+       extracted core trims to F 1 at tt (``signoff sim signoff/lna.toml gain``).
+     - costs margin (peak, freq_code_margin)
+     - Fixed plates re-centred from 5.3 to 4.2 um (spice/lna_bank.py, drawn from the same
+       constant): tt trims to F 7, ss to F 4, ff_cold to F 12 on the extracted core.
+     - gain at every corner on the extracted core; project row freq_code_margin.
+   * - R15
+     - The source resistors' temp=-10.15 was read as an offset from the circuit temperature,
+       which would put them at 348 K at ss_hot.
+     - wrong
+     - None: ngspice 45 reads an instance temp as degrees above 27 C whatever .temp is, so the
+       resistors are at 290 K at every corner. The finding was checked and found wrong.
+     - tests/test_source_noise.py at -40 and 85 C.
+   * - R16
+     - Once lna_core is simulated from its layout, a circuit fault that patches spice/ alone
+       cannot move a row.
+     - blocks the circuit fault entries
+     - A circuit fault patches the schematic and layout/lna_core.py alike and rebuilds the core,
+       so LVS still matches and only a row catches it.
+     - tests/faults/cg_gate_own_source.patch ([[fault]] on s11_hg in signoff/lna.toml).
+   * - R17
+     - The extracted core is flat, so a model that takes its tank from the schematic bank misses
+       the wiring that re-centring removed from the fixed plates.
+     - blocks model_gain
+     - The model takes the pair and the tank from AC runs of the netlist that signoff supplies.
+     - later part: the model testbench (signoff/pending).
+   * - R18
+     - A lossless decoupling capacitor and lossless bondwires resonate near 1 GHz, where only
+       the tank damps the common mode, and a log sweep steps over the dip.
+     - costs margin
+     - Bondwires carry 0.2 ohm a nH; the decoupling is damped; the stability sweep has 5 MHz
+       steps from 0.1 to 20 GHz.
+     - stability (mu_cm_min) at every corner; decay_cm at 0.90 GHz in kick.
+   * - R19
+     - The bank's headroom at ss is two codes (28 fF a side), not three.
+     - minor
+     - Budget restated; the core re-centred after extraction (R14). The claim that mismatch
+       samples run at every corner was wrong: they run at typical, as the row is written.
+     - gain on the extracted core; freq_code_margin.
+   * - R20
+     - Narrow resonances fall between the points of a log sweep: without decoupling, ff_cold,
+       F 0, B 0, low gain has mu_cm 0.08 at 9.2 GHz where 20 points a decade read above 1.1.
+     - blocks mu
+     - Uniform 5 MHz steps from 0.1 to 20 GHz for every state, in the four-port stability
+       testbench.
+     - stability at every corner; the grid and its CPU time in design_notes.rst.
+   * - D4
+     - 0.6 ohm of bondwire loss moved S11 so that the trim picked B 3 at ss_hot, and the noise
+       figure rose from 4.58 to 4.85 dB.
+     - costs margin (nf)
+     - None yet: the row holds (4.83 dB on the extracted core at ss_hot).
+     - nf at every corner; design_notes.rst.
+   * - L1
+     - Magic counts the met4 top plate over the met3 bottom plate of every MIM as a further
+       capacitor, about 4.4% of each Cc and Cs and about 1 fF a bank unit.
+     - costs margin (pessimistic figures)
+     - Kept: the extracted rows are met with it.
+     - extracted rows; design_notes.rst, layout.
+   * - L2
+     - The two gate crossings of the pair cannot be exact mirror images, because the nets that
+       swap sides would meet on one layer; G1 and G2 differ by 0.6% of their capacitance.
+     - minor
+     - Same layers and lengths on both crossings, tracks at different heights.
+     - ``signoff extract`` capacitances in design_notes.rst.
+

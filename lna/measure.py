@@ -493,14 +493,11 @@ def ring_decay_db(time_s, v, t_kick_s, f_tank_hz=None):
     return decay, method, details
 
 
-def dominant_frequency(time_s, v, t_start, t_stop):
-    """Frequency of the strongest component of a trace over a window, its linear trend removed.
-
-    The window must hold at least four periods of the answer.
-    """
+def _trace_window(time_s, values, t_start, t_stop, name="values"):
+    """A transient trace and a non-empty window that lies inside it."""
     time = _array("time_s", time_s)
-    trace = _array("v", v)
-    _same_length(time_s=time, v=trace)
+    data = _array(name, values)
+    _same_length(time_s=time, **{name: data})
     _increasing("time_s", time)
     t_start = _scalar("t_start", t_start)
     t_stop = _scalar("t_stop", t_stop)
@@ -508,6 +505,15 @@ def dominant_frequency(time_s, v, t_start, t_stop):
         raise MeasureError(f"window is empty: {t_start} s to {t_stop} s")
     if t_start < time[0] or t_stop > time[-1] * (1 + EDGE_TOLERANCE):
         raise MeasureError(f"window {t_start} s to {t_stop} s lies outside the trace")
+    return time, data, t_start, t_stop
+
+
+def dominant_frequency(time_s, v, t_start, t_stop):
+    """Frequency of the strongest component of a trace over a window, its linear trend removed.
+
+    The window must hold at least four periods of the answer.
+    """
+    time, trace, t_start, t_stop = _trace_window(time_s, v, t_start, t_stop, "v")
     inside = (time >= t_start) & (time <= t_stop)
     step = float(np.min(np.diff(time[inside]))) if np.count_nonzero(inside) > 1 else t_stop - t_start
     samples = int(min(max((t_stop - t_start) / step, 256), 1 << 14))
@@ -691,16 +697,7 @@ def read_raw(path):
 
 def mean_over(time_s, values, t_start, t_stop):
     """Time average of a transient trace over [t_start, t_stop], trapezoidal on its own steps."""
-    time = _array("time_s", time_s)
-    data = _array("values", values)
-    _same_length(time_s=time, values=data)
-    _increasing("time_s", time)
-    t_start = _scalar("t_start", t_start)
-    t_stop = _scalar("t_stop", t_stop)
-    if not t_start < t_stop:
-        raise MeasureError(f"window is empty: {t_start} s to {t_stop} s")
-    if t_start < time[0] or t_stop > time[-1] * (1 + EDGE_TOLERANCE):
-        raise MeasureError(f"window {t_start} s to {t_stop} s lies outside the trace")
+    time, data, t_start, t_stop = _trace_window(time_s, values, t_start, t_stop)
     inside = (time > t_start) & (time < t_stop)
     grid = np.concatenate([[t_start], time[inside], [min(t_stop, time[-1])]])
     samples = np.interp(grid, time, data)
