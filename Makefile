@@ -51,7 +51,7 @@ review: setup
 	$(PYTHON) -m lna.review states --corner ff_cold
 	$(PYTHON) -m lna.review ground --corner ff_cold
 
-plots: setup
+plots: $(EXTRACTED)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[plot]"
 	$(PYTHON) -m lna.plots
 

@@ -271,3 +271,61 @@ Series-loss coil with the supply package
    1.05 of the mu_cm row. The damping (0.5 to 2 ohm) and twice the decoupling move it by less
    than 0.001; without the decoupling it is 0.78. The common-mode loss of the tank sets it, so
    the crossing stays open for the coil model.
+
+Layout
+------
+
+The core is drawn by layout/lna_core.py (``make layout``, build/gds/lna_core.gds), one gdstk
+script with a function for each device kind and one for each block. The input pair fills the bottom
+172 um of width, with Cs and the four Cc plates along the bottom edge and the CG devices and their
+cascodes above them. The Q-enhancement pair, the bank and the gain control are stacked on the
+centre line between two met4 tank rails (21.5 to 25.5 um either side of it) that run from the
+cascode drains to the OUTP/OUTN pins at the top edge. The bias is placed on the left, the
+decoupling on the right, and VSS (met2) and VDD (met3) straps run on both sides of the rails. The
+core measures 172.3 x 162.1 um, and its drawn area is 27,938 um2 (0.028 mm2, ``signoff run
+signoff/lna_core.toml``, figure lna_core.area_um2). That run reports DRC clean in Magic and
+KLayout, LVS matched, and core_idd 1.354 mA at tt.
+
+Extracted capacitance
+   Wiring capacitance of the extracted core (``signoff extract signoff/lna_core.toml lna_core``,
+   capacitance only, devices excluded):
+
+   ========  ========  ========  ====================================================
+   net       total     to VSS    largest other parts
+   ========  ========  ========  ====================================================
+   OUTP      73.3 fF   27.6 fF   D1 12.2, bank P3 7.6, gain-control NS 6.2, OUTN 5.6
+   OUTN      69.4 fF   29.2 fF   D2 12.2, bank N3 7.6, OUTP 5.6
+   SP        258.8 fF  39.7 fF   G2 131.0 (beside Cc), RFP 67.3 (beside Cs)
+   SN        258.5 fF  39.7 fF   G1 131.0 (beside Cc), RFN 67.3 (beside Cs)
+   ========  ========  ========  ====================================================
+
+   OUTP and OUTN differ by 3.9 fF (5.6% of the wiring). Most of it is the gain control's own
+   PMOS drain-to-source coupling on OUTP, which the switch and its resistor place across the tank
+   in any case; against the tank's own capacitance of about 530 fF a side the difference is 0.7%.
+   The 2% budget on the two sides is therefore met on the tank and missed on the wiring alone.
+   The source node adds 40 fF to ground, well inside its 1.2 pF budget, and S11 holds at every
+   corner on the extracted core.
+
+Frequency code after extraction
+   The extracted core trimmed to F 1 at tt with the schematic's fixed plates (``signoff sim
+   signoff/lna.toml gain --corner tt``, peak 2442.8 MHz), six codes (84 fF a side) below the
+   schematic's F 7, so only one code stayed in hand. The fixed plates were cut from 5.3 to
+   4.2 um, and tt trims to F 7, ss_hot and ss_cold to F 4 and ff_cold to F 12. The drawing takes
+   the plate size from spice/lna_bank.py, so the schematic and the layout cannot drift apart.
+
+MIM top plates counted twice
+   Magic extracts the met4 top plate of every MIM over its met3 bottom plate as one more
+   capacitor, though the capm between them shields the two: 131 fF beside each 3 pF Cc pair
+   (4.4%), 67 fF beside each Cs (4.3%) and about 1 fF for each bank unit. The extra capacitance
+   is kept, so the extracted figures are slightly pessimistic.
+
+Via landings and cut arrays
+   The first bias drawing failed DRC at every met1-to-met3 landing of 0.32 um, which holds a via1
+   but not a via2 with its enclosure. via() now grows a landing to hold one cut of every level it
+   crosses. A MOS capacitor then failed mcon spacing by 5 nm, because each cut of an array was
+   snapped to the grid on its own; the array now starts on the grid and steps by whole pitches.
+
+Gate bias line near the Cc plates
+   The VBCG route from the bias came down on met3 to the pair's met2 line, 1.4 um above the Cc
+   plates, which left it 1.2 um from a MIM bottom plate where Magic asks 1.34 um from the capm.
+   The last 1.4 um of the descent is on met2.

@@ -1,6 +1,6 @@
-"""Datasheet curves from schematic runs of the gain, s11 and nf testbenches at the four corners.
+"""Datasheet curves from runs of the gain, s11 and nf testbenches on the extracted core at the four corners.
 
-python3 -m lna.plots [--out doc]
+python3 -m lna.plots [--out doc] [--netlist build/extracted/lna_core.spice]
 """
 
 import argparse
@@ -17,15 +17,15 @@ from lna.bench import ROOT, Run, bench_gain, bench_nf, bench_s11  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
-def collect(corner):
+def collect(corner, netlist):
     folder = ROOT / "build" / "plots" / corner
-    gain = Run("gain", corner, folder / "gain")
+    gain = Run("gain", corner, folder / "gain", netlist=netlist)
     codes = bench_gain(gain)
     response = measure.read_wrdata(gain.file("gain.txt"), real=["frequency", "gain_db"])
-    noise = Run("nf", corner, folder / "nf")
+    noise = Run("nf", corner, folder / "nf", netlist=netlist)
     bench_nf(noise)
     spectrum = measure.read_wrdata(noise.file("nf.txt"), real=["frequency", "inoise_spectrum"])
-    match = Run("s11", corner, folder / "s11")
+    match = Run("s11", corner, folder / "s11", netlist=netlist)
     bench_s11(match)
     code = codes["bias_code"]
     reflection = measure.read_wrdata(match.file(f"s11_b{code}_m1.txt"), real=["frequency", "s11_db"])
@@ -35,11 +35,13 @@ def collect(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.plots")
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "lna_core.spice"),
+                        help="extracted lna_core (from signoff extract)")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    results = {corner: collect(corner) for corner in CORNERS}
+    results = {corner: collect(corner, args.netlist) for corner in CORNERS}
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=90)
     for corner, (codes, response, _, _) in results.items():
@@ -49,7 +51,7 @@ def main(argv=None):
     axis.axhline(13, color="k", linestyle=":", linewidth=1)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("high-gain voltage gain (dB)")
-    axis.set_title("Gain after trim, schematic (lna.bench gain)", fontsize=10)
+    axis.set_title("Gain after trim, extracted core (lna.bench gain)", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -65,8 +67,8 @@ def main(argv=None):
     left.set_ylabel("S11, high gain (dB)")
     right.set_xlabel("frequency (GHz)")
     right.set_ylabel("noise figure (dB)")
-    left.set_title("S11 after trim (lna.bench s11)", fontsize=10)
-    right.set_title("NF after trim (lna.bench nf)", fontsize=10)
+    left.set_title("S11 after trim, extracted (lna.bench s11)", fontsize=10)
+    right.set_title("NF after trim, extracted (lna.bench nf)", fontsize=10)
     for axis in (left, right):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)

@@ -8,6 +8,11 @@ CWCS2 sn vssc 23f
 CWCC1 sn vssc 45f
 CWCC2 sp vssc 45f
 
+* tank rails, bank and gain-control routing and mim top plates over their bottom plates, 84 fF a
+* side as the extracted core reads it (six codes of the bank at tt), so the schematic trims as the layout does
+CWTP outp vssc 84f
+CWTN outn vssc 84f
+
 * gates of the cg pair
 CWG1 xcore.xpair.g1 vssc 8f
 CWG2 xcore.xpair.g2 vssc 8f

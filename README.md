@@ -1,6 +1,6 @@
 # Ticvane
 
-Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded, matches each 50 ohm side at half the current of a plain common-gate stage and drives a lumped 16 nH differential coil. A cross-coupled NMOS pair across the coil raises its effective Q without cancelling its loss. A 4-bit MIM bank centres the resonance, a 3-bit mirror trims the bias, and a PMOS shunt gives a low-gain mode. The trim codes are found by a Python procedure (lna/trim.py) from tester-style sweeps.
+Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded, matches each 50 ohm side at half the current of a plain common-gate stage and drives a lumped 16 nH differential coil. A cross-coupled NMOS pair across the coil raises its effective Q without cancelling its loss. A 4-bit MIM bank centres the resonance, a 3-bit mirror trims the bias, and a PMOS shunt gives a low-gain mode. A damped 23 pF MOS capacitor decouples the supply inside the core. The trim codes are found by a Python procedure (lna/trim.py) from tester-style sweeps. The core is drawn by a gdstk script (layout/lna_core.py), 172 x 162 um, and every row is simulated on its extracted netlist.
 
 ## Block diagram
 
@@ -12,6 +12,7 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
                         200 fF                                          ├── lna_gainctl: PMOS + 150 ohm poly, HG
                                                                         └── mixer gate pair (load)
  IREF 20 uA ── lna_bias: mirror, B[2:0] legs, replica of M1 ── VBCG to the M1/M2 gates, VBT to M5
+ board supply ── 1 nH ── VDD pad ──┬── lna_decap: 23 pF MOS, 1.2 ohm metal damping ──┬── VSS pad ── 0.3 nH paddle ── board ground
  (N side is the mirror image)
 ```
 
@@ -22,37 +23,43 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
 | lna_bank | spice/lna_bank.spice (typed out by spice/lna_bank.py) | DP DN F0 F1 F2 F3 VDD VSS |
 | lna_gainctl | spice/lna_gainctl.spice | DP DN HG VDD |
 | lna_bias | spice/lna_bias.spice | IREF B0 B1 B2 VBCG VBT VDD VSS |
+| lna_decap | spice/lna_decap.spice | VDD VSS |
 | lna_core | spice/lna_core.spice | RFP RFN SP SN OUTP OUTN IREF F0..F3 B0..B2 HG VDD VSS |
 
-The trim codes and HG are static 1.8 V CMOS inputs held by the host. The board choke on each CHP/CHN pin is 4 nH with a Q of 30; with its 3 nH bondwire it resonates the 0.6 pF source node. IREF is 20 uA into the IREF pin.
+The trim codes and HG are static 1.8 V CMOS inputs held by the host. The board choke on each CHP/CHN pin is 4 nH with a Q of 30; with its 3 nH bondwire it resonates the 0.6 pF source node. IREF is 20 uA into the IREF pin. The figures assume VDD on a 1 nH bondwire and VSS on an exposed paddle of 0.3 nH, each with 200 fF of pad and 0.2 ohm a nH of loss; with the decoupling, the common-mode stability hardly depends on the ground inductance from 0.1 to 1 nH (doc/design_notes.rst, R12).
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (spice/lna_wires.spice), after trim, from `signoff run signoff/lna.toml`. Nothing has run on an extracted layout yet, and the model rows are not built (signoff/pending).
+Every figure below is from the extracted layout of the core (capacitance only) with its supply package, after trim, from `signoff run signoff/lna.toml`; the model rows are not built yet (signoff/pending). The crossings outside the corners are in doc/design_notes.rst.
 
 | figure | limit | tt | spread over tt, ss_hot, ss_cold, ff_cold | testbench |
 |---|---|---|---|---|
-| high-gain gain at 2.44 GHz | 13 dB min | 21.4 dB | 20.1 (ss_hot) to 23.4 dB (ff_cold) | gain |
-| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -18.4 dB | -23.3 to -11.0 dB (ff_cold) | s11 |
-| S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -18.2 dB | -23.0 to -10.9 dB (ff_cold) | s11 |
-| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.46 dB | 2.14 (ff_cold) to 4.58 dB (ss_hot) | nf |
-| supply current, IREF included | 4 mA max at tt | 1.28 mA | | idd |
-| gain peak after trim | 2400 to 2480 MHz | 2446.7 MHz | 2446.7 to 2451.0 MHz | gain |
-| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2446.1 to 2447.5 MHz | gain |
-| low-gain drop at 2.44 GHz | 12 dB min | 16.0 dB | 14.2 (ss_hot) to 18.1 dB | lowgain |
-| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.135 | 1.108 (ff_cold) to 1.147 | stability |
-| ring decay over 10 ns after a kick | 12 dB min | 111 dB | 102 (ff_cold) to 118 dB | kick |
-| whole circuit in transient, 2.44 GHz tone | 13 dB min | 21.3 dB | 19.9 (ss_hot) to 23.4 dB | tone |
-| trimmed codes F, B | F from 1 to 14 | F 7, B 3 | F 3 to 12, B 2 to 4 | gain |
+| high-gain gain at 2.44 GHz | 13 dB min | 21.1 dB | 19.5 (ss_hot) to 23.0 dB (ff_cold) | gain |
+| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -19.1 dB | -24.3 to -12.3 dB (ff_cold) | s11 |
+| S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -18.7 dB | -23.9 to -12.1 dB (ff_cold) | s11 |
+| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.61 dB | 2.31 (ff_cold) to 4.83 dB (ss_hot) | nf |
+| supply current, IREF included, settled | 4 mA max at tt | 1.354 mA | | idd, core_idd |
+| gain peak after trim | 2400 to 2480 MHz | 2458.3 MHz | 2436.4 to 2458.3 MHz | gain |
+| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2421.7 to 2458.7 MHz | gain |
+| low-gain drop at 2.44 GHz | 12 dB min | 15.9 dB | 13.9 (ss_hot) to 17.9 dB | lowgain |
+| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.136 | 1.113 (ff_cold) to 1.147 | stability |
+| common-mode mu, 0.1 to 20 GHz, 256 states (project row) | 1.05 min | 1.136 | 1.134 (ss_cold) to 1.136 | stability |
+| ring decay over 10 ns after a differential kick | 12 dB min | 114 dB | 104 (ff_cold) to 122 dB | kick |
+| decay after a common-mode kick (project row) | 12 dB min | 46 dB | 34 (ff_cold) to 59 dB | kick |
+| whole circuit in transient, 2.44 GHz tone | 13 dB min | 21.0 dB | 19.5 (ss_hot) to 22.9 dB | tone |
+| trimmed codes F, B | F from 1 to 14 | F 7, B 3 | F 4 to 12, B 1 to 4 | gain |
+| core area, drawn | | 27,938 um2 (172 x 162 um) | | signoff/lna_core.toml |
 | low-gain input 1 dB compression (model) | -15 dBm min | not built | | model |
 | model against transistors, gain | 1 dB max | not built | | model |
 | high-gain IIP3 (model, stretch) | -14 dBm min | not built | | model |
+
+The noise-figure stretch is missed by 0.011 dB at tt on the extracted core (3.611 dB, listed in signoff/pending). The curves below are schematic runs from before the supply package was added (`make plots`); they are redrawn with the datasheet.
 
 ![Gain after trim](doc/gain.png)
 
 ![S11 and noise figure after trim](doc/s11_nf.png)
 
-The curves are schematic runs of the gain, s11 and nf testbenches at the four corners (`make plots`).
+
 
 ## Use
 
@@ -61,21 +68,23 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 and t
 | command | what it does |
 |---|---|
 | `make sim` | the whole circuit at typical: trim, then gain, peak, NF, S11 in both modes, supply current and the codes |
+| `make layout` | draws the core into build/gds/lna_core.gds |
 | `make test` | the tests (`python3 -m pytest -q`) |
 
-`make sim CORNER=ss_hot` runs another corner. `make crossings`, `make series-coil` and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
+`make sim CORNER=ss_hot` runs another corner on the schematic; `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff. `make crossings`, `make series-coil` (both on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design: `signoff run signoff/lna.toml` simulates every testbench at every corner of signoff/lna.limits.toml, with the mismatch samples and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses, builds the gm/ID tables, checks that the bank netlist is its script's output, runs `make test` and then `signoff run` on each configuration.
+The project needs `signoff`, the sign-off command of this machine, to judge the design. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the planted circuit fault. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, runs `make test` and then `signoff run` on each configuration.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| spice/ | the blocks, the core and the estimated wire loads |
+| spice/ | the blocks, the core and the estimated wire loads inside it (schematic runs only) |
+| layout/ | the gdstk script that draws the core |
 | passives/ | coil (one-pi and series-loss), choke, package pin and mixer gate pair |
-| benches/ | ngspice decks of the testbenches, the environment and the trim control script |
+| benches/ | ngspice decks of the testbenches, the environment, the routing outside the core and the trim control script |
 | lna/ | trim procedure, measurements, testbench runner, gm/ID tables, review runs and plots |
 | tests/ | pytest tests, their cases and the planted faults |
 | signoff/ | configuration, locked limits and the pending list |
