@@ -306,6 +306,37 @@ Extracted capacitance
    The source node adds 40 fF to ground, well inside its 1.2 pF budget, and S11 holds at every
    corner on the extracted core.
 
+Schematic against extracted
+   Every row at the corner where the extracted core is worst. The extracted figures are from
+   ``signoff run signoff/lna.toml``; the schematic figures from ``lna.bench NAME --corner C``, the
+   same testbenches on the schematic with the estimated wire loads of spice/lna_wires.spice (whose
+   tank estimate of 84 fF a side was itself taken from the extraction). Both trim to F 7, 4 and
+   12 at tt, ss_hot and ff_cold.
+
+   ================  ========  ===========  ===========  =====================
+   row               corner    schematic    extracted    limit
+   ================  ========  ===========  ===========  =====================
+   gain_hg           ss_hot    19.48 dB     19.52 dB     13 dB min
+   s11_hg            ff_cold   -11.35 dB    -12.30 dB    -9 dB max
+   s11_lg            ff_cold   -11.23 dB    -12.06 dB    -9 dB max
+   nf                ss_hot    4.86 dB      4.83 dB      5.0 dB max
+   nf_stretch        tt        3.53 dB      3.61 dB      3.6 dB max (stretch)
+   idd               tt        1.354 mA     1.354 mA     4 mA max
+   peak              tt        2451.3 MHz   2458.3 MHz   2400 to 2480 MHz
+   lg_drop           ss_hot    14.03 dB     13.91 dB     12 dB min
+   mu                ff_cold   1.107        1.113        1.05 min
+   ringdown          ff_cold   102.0 dB     104.4 dB     12 dB min
+   function          ss_hot    19.45 dB     19.48 dB     13 dB min
+   mu_cm             ss_cold   1.145        1.134        1.05 min (project)
+   decay_cm          ff_cold   34.1 dB      34.2 dB      12 dB min (project)
+   ================  ========  ===========  ===========  =====================
+
+   The mismatch run (ten samples at tt, extracted) trims to F 7 in nine samples and F 8 in one,
+   with peaks from 2421.7 to 2458.7 MHz. The whole ``signoff run signoff/lna.toml`` took 621 s of
+   wall time on an 8-core machine while other runs shared it; the stability testbench costs about
+   2.2 s of CPU a state on the extracted core (about 9.4 minutes a corner), against 0.36 s on the
+   schematic.
+
 Frequency code after extraction
    The extracted core trimmed to F 1 at tt with the schematic's fixed plates (``signoff sim
    signoff/lna.toml gain --corner tt``, peak 2442.8 MHz), six codes (84 fF a side) below the
