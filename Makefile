@@ -54,6 +54,7 @@ review: setup
 plots: $(EXTRACTED)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[plot]"
 	$(PYTHON) -m lna.plots
+	klayout -zz -r layout/render.py -rd gds=build/gds/lna_core.gds -rd png=doc/layout.png
 
 clean:
 	rm -rf build

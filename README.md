@@ -53,11 +53,15 @@ Every figure below is from the extracted layout of the core (capacitance only) w
 | model against transistors, gain | 1 dB max | not built | | model |
 | high-gain IIP3 (model, stretch) | -14 dBm min | not built | | model |
 
-The noise-figure stretch is missed by 0.011 dB at tt on the extracted core (3.611 dB, listed in signoff/pending). The curves below are schematic runs from before the supply package was added (`make plots`); they are redrawn with the datasheet.
+The noise-figure stretch is missed by 0.011 dB at tt on the extracted core (3.611 dB, listed in signoff/pending). The curves below are runs of the gain, s11 and nf testbenches on the extracted core at the four corners (`make plots`).
 
 ![Gain after trim](doc/gain.png)
 
 ![S11 and noise figure after trim](doc/s11_nf.png)
+
+![The drawn core, 172 x 162 um](doc/layout.png)
+
+The picture of the core is drawn from build/gds/lna_core.gds by layout/render.py (KLayout, with the kit's layer colours), also by `make plots`. The input pair and its Cs/Cc plates fill the bottom, the tank rails run up to OUTP/OUTN at the top edge with the Q-enhancement pair, the bank and the gain control between them, the bias sits on the left and the decoupling on the right.
 
 
 
@@ -82,7 +86,7 @@ The project needs `signoff`, the sign-off command of this machine, to judge the 
 | folder | contents |
 |---|---|
 | spice/ | the blocks, the core and the estimated wire loads inside it (schematic runs only) |
-| layout/ | the gdstk script that draws the core |
+| layout/ | the gdstk script that draws the core, and the script that pictures it |
 | passives/ | coil (one-pi and series-loss), choke, package pin and mixer gate pair |
 | benches/ | ngspice decks of the testbenches, the environment, the routing outside the core and the trim control script |
 | lna/ | trim procedure, measurements, testbench runner, gm/ID tables, review runs and plots |
