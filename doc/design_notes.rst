@@ -116,28 +116,19 @@ R9, input network
    the source through Cs is 65.67 + j0.37 ohm at 2.44 GHz.
 
 R10, run time
-   CPU time (user plus system, signoff included) of ``signoff sim signoff/lna.toml BENCH
-   --corner ss_cold``, one after another on an 8-core machine:
-
-   =========  =========  ==================================================
-   testbench  CPU (s)    note
-   =========  =========  ==================================================
-   gain       20.2       includes the ten mismatch samples
-   s11        3.3
-   nf         3.2
-   idd        3.8        two power-up transients
-   lowgain    3.3
-   stability  4.4        512 S-parameter sweeps in one process
-   kick       6.6        four transients
-   tone       12.1       400 ns at 10 ps steps
-   =========  =========  ==================================================
-
-   A whole ``signoff run signoff/lna.toml`` took 61 s of wall time with the fault. The whole of
-   .ci/run in a fresh clone with an empty HOME took 78 s of wall time (printed at its end),
-   against the 30-minute aim.
+   On the extracted core the stability testbench dominates: 256 four-port sweeps of 3981 points
+   cost about 2.2 s of CPU a state, about 9.4 minutes a corner (a reduced deck of two and four
+   states, timed alone; ngspice's KLU solver was slower than the default here). The other
+   testbenches take seconds to a minute each. The whole of .ci/run in a fresh clone with an empty
+   HOME took 667 s of wall time on an 8-core machine (printed at its end): 604 s for the rows of
+   signoff/lna.toml with its fault, and 30 s for signoff/lna_core.toml. A machine with 2 cores
+   will take about four times as long, still inside the 30-minute aim only with nothing else
+   running. The schematic figures of the first cut (61 s for a whole signoff run) no longer
+   apply.
 
 R11, supply current
-   ``lna.bench idd --corner tt``: 1.28 mA at the trimmed B 3 and 1.74 mA at B 7.
+   ``signoff run signoff/lna.toml`` (idd, extracted, settled): 1.354 mA at the trimmed B 3 and
+   1.768 mA at B 7 at tt. The first cut's 1.28 mA was read before the bias had settled (R13).
 
 Crossings
 ---------
