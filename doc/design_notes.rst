@@ -121,9 +121,10 @@ R10, run time
    states, timed alone; ngspice's KLU solver was slower than the default here). The other
    testbenches take seconds to a minute each. The whole of .ci/run in a fresh clone with an empty
    HOME took 667 s of wall time on an 8-core machine (printed at its end): 604 s for the rows of
-   signoff/lna.toml with its fault, and 30 s for signoff/lna_core.toml. A machine with 2 cores
-   will take about four times as long, still inside the 30-minute aim only with nothing else
-   running. The schematic figures of the first cut (61 s for a whole signoff run) no longer
+   signoff/lna.toml with its fault, and 30 s for signoff/lna_core.toml. On a machine with 2 cores
+   the four stability corners alone need about 19 minutes, so the whole run is estimated at 25 to
+   40 minutes, at or past the 30-minute aim; a coarse sweep refined around each dip would halve
+   the stability time. The schematic figures of the first cut (61 s for a whole signoff run) no longer
    apply.
 
 R11, supply current
