@@ -134,23 +134,39 @@ R11, supply current
 Crossings
 ---------
 
-``make crossings`` ran every testbench once at ff_hot (1.62 V, 85 C, res and cap low) and at
-ss_cold with res and cap low, and ``make series-coil`` ran gain, stability and kick with the
-series-loss coil at tt, ss_hot and ff_cold. Every row held:
+``make crossings`` runs every testbench once at two crossings that the sign-off corners leave
+out: ff_hot (ff devices, res and cap low, 85 C, 1.62 V) and ss_cold with res and cap low (ss
+devices, -40 C, 1.62 V). ``make series-coil`` runs gain, stability and kick with the series-loss
+coil (passives/coil_series.spice) at tt, ss_hot and ff_cold. Both targets simulate the extracted
+layout, build/extracted/lna_core.spice from ``signoff extract signoff/lna_core.toml lna_core``,
+through ``lna.bench NAME --corner C --netlist``, and write to build/crossings. Every run
+completed. Figures from the extracted layout:
 
-=====================  ========  ========  =======  ========  =========  ======  =======  ========
-crossing               F, B      gain      S11      NF        drop       mu      decay    tone
-=====================  ========  ========  =======  ========  =========  ======  =======  ========
-ff_hot                 12, 3     20.8 dB   -22.3    4.09 dB   16.5 dB    1.127   113 dB   20.8 dB
-ss_cold, res/cap low   12, 3     21.4 dB   -19.9    3.14 dB   16.4 dB    1.120   106 dB   21.4 dB
-series coil, tt        8, 3      21.0 dB                                 1.070   136 dB
-series coil, ss_hot    4, 4      19.7 dB                                 1.065   148 dB
-series coil, ff_cold   13, 2     23.4 dB                                 1.057   123 dB
-=====================  ========  ========  =======  ========  =========  ======  =======  ========
+=====================  ======  =====  =====  ====  =====  =====  =====  =====  ========  =====  =====
+run                    F, B    gain   S11    NF    drop   mu     mu_cm  decay  decay_cm  tone   idd
+                               (dB)   (dB)   (dB)  (dB)                 (dB)   (dB)      (dB)   (mA)
+=====================  ======  =====  =====  ====  =====  =====  =====  =====  ========  =====  =====
+ff_hot                 11, 3   20.7   -23.2  4.20  16.5   1.127  1.137  115    46.5      20.7   1.39
+ss_cold, res/cap low   11, 3   21.3   -22.3  3.31  16.5   1.117  1.132  107    33.7      21.2   1.05
+series coil, tt        8, 3    20.8                       1.063  1.016  139    46.5
+series coil, ss_hot    5, 4    19.3                       1.060  1.014  152    59.9
+series coil, ff_cold   12, 1   23.0                       1.058  1.015  125    34.4
+=====================  ======  =====  =====  ====  =====  =====  =====  =====  ========  =====  =====
 
-S11 is the worse of the two modes. Supply current at the trimmed codes was 1.35 mA at ff_hot and
-1.05 mA at ss_cold with res and cap low. Note that mu with the series-loss coil at ff_cold
-(1.057, F 1, B 7, high gain, 5.6 GHz) has the least margin of any case run.
+S11 is the worse of the two modes from 2.40 to 2.48 GHz, and idd is the supply current at the
+trimmed codes (1.80 and 1.39 mA at B 7). Without the series-loss coil the least mu is in high
+gain at F 0, B 0 (3.70 and 3.75 GHz) and the least mu_cm in high gain at F 15, B 0 (4.18 and
+4.15 GHz). decay_cm is read on the supply resonance at 0.89 GHz.
+
+One figure misses its limit. With the series-loss coil, mu_cm is below 1.05 at every corner
+run, always in low gain: 1.016 at tt (14.59 GHz, F 15, B 5), 1.014 at ss_hot (13.45 GHz, F 7,
+B 7) and 1.015 at ff_cold (16.22 GHz, F 15, B 0). Every other figure meets its limit. The least
+margin among them is mu with the series-loss coil at ff_cold, 1.058 at 5.78 GHz (F 0, B 0, high
+gain). On the schematic with estimated wire loads the series-loss coil had given mu_cm 1.043 at
+ff_cold (8.03 GHz, F 15, B 7, high gain).
+
+The crossings took 26 minutes of wall time and the series-coil runs 31 minutes, most of it in
+the stability testbench (about 9 minutes a corner).
 
 Supply package and decoupling
 -----------------------------
