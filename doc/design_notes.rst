@@ -278,7 +278,9 @@ Series-loss coil with the supply package
    (F 1, B 7, high gain), mu_cm_min 1.043 at 8030 MHz (F 15, B 7, high gain), below the
    1.05 of the mu_cm row. The damping (0.5 to 2 ohm) and twice the decoupling move it by less
    than 0.001; without the decoupling it is 0.78. The common-mode loss of the tank sets it, so
-   the crossing stays open for the coil model.
+   the crossing stays open for the coil model. On the extracted core the
+   same crossing reads 1.014 to 1.016 above 13 GHz in low gain (Crossings below), and it is
+   listed in signoff/pending.
 
 Layout
 ------
@@ -357,6 +359,15 @@ MIM top plates counted twice
    capacitor, though the capm between them shields the two: 131 fF beside each 3 pF Cc pair
    (4.4%), 67 fF beside each Cs (4.3%) and about 1 fF for each bank unit. The extra capacitance
    is kept, so the extracted figures are slightly pessimistic.
+
+Matching as drawn
+   The pair, the Q-enhancement pair and the bank are drawn as mirror images about the centre
+   line, with the same MIM orientation on both sides and one dummy row of bank units (both plates
+   on VSS) above and below each array. Three items of the floorplan were not drawn: end dummies
+   beside M1/M2, the replica of M1 beside the pair (it sits in the bias block on the left), and
+   an interleaved ABBA M3/M4 (they are mirrored side by side, 1.72 um apart, each a single
+   finger as in the schematic). The mismatch run covers only the bank, so none of these is held
+   by a row.
 
 Via landings and cut arrays
    The first bias drawing failed DRC at every met1-to-met3 landing of 0.32 um, which holds a via1
