@@ -860,10 +860,12 @@ def ports(cell, offset):
 def core(lib):
     top = lib.new_cell("lna_core")
     blocks = {name: draw(lib) for name, draw in BLOCKS.items()}
-    pin = {}
+    pin, metal = {}, {}
     for name, cell in blocks.items():
         top.add(gdstk.Reference(cell, PLACE[name]))
-        pin[name] = {port: box for port, (_, box) in ports(cell, PLACE[name]).items()}
+        found = ports(cell, PLACE[name])
+        pin[name] = {port: box for port, (_, box) in found.items()}
+        metal[name] = {port: layer for port, (layer, _) in found.items()}
     pair, qenh, bank, gain = pin["lna_cgpair"], pin["lna_qenh"], pin["lna_bank"], pin["lna_gainctl"]
     bias, decap = pin["lna_bias"], pin["lna_decap"]
     pins = []
@@ -959,8 +961,7 @@ def core(lib):
 
     # input pins on the pair's bottom edge
     for name in ("RFP", "RFN", "SP", "SN"):
-        layer = "met4" if name.startswith("RF") else "met3"
-        pins.append((layer, pair[name], name))
+        pins.append((metal["lna_cgpair"][name], pair[name], name))
 
     # one flat cell carrying only the core's own pins
     top.flatten()
