@@ -373,7 +373,9 @@ Via landings and cut arrays
    The first bias drawing failed DRC at every met1-to-met3 landing of 0.32 um, which holds a via1
    but not a via2 with its enclosure. via() now grows a landing to hold one cut of every level it
    crosses. A MOS capacitor then failed mcon spacing by 5 nm, because each cut of an array was
-   snapped to the grid on its own; the array now starts on the grid and steps by whole pitches.
+   snapped to the grid on its own; the array now starts on the grid and steps by whole pitches. The
+   bias mirror's well first stopped short of its tap's own well, leaving a 0.2 um step that failed
+   the 0.84 um nwell width; one well now covers the tap and both PMOS devices.
 
 Gate bias line near the Cc plates
    The VBCG route from the bias came down on met3 to the pair's met2 line, 1.4 um above the Cc
