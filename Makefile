@@ -4,7 +4,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout signoff crossings series-coil review plots clean
+.PHONY: setup sim test gmid layout model signoff crossings series-coil review plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -21,7 +21,13 @@ gmid: setup
 layout: setup
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 
-signoff: layout
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf model/lna.va -o $@
+
+signoff: layout model
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 

@@ -1,4 +1,4 @@
-* ticvane stability testbench: four-port S-parameters in all 256 code and mode states
+* ticvane stability testbench: four-port S-parameters in all 256 code and mode states or in a given list
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/passives/@COIL@.spice
@@ -10,19 +10,16 @@
 set num_threads=1
 set filetype=binary
 shell mkdir -p sp
-foreach fc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach bc 0 1 2 3 4 5 6 7
-    foreach mode 1 0
-      setplot const
-      let fcode = $fc
-      let bcode = $bc
-      let hgmode = $mode
-      @CODES@
-      @SWEEP@
-      write sp/state_{$fc}_{$bc}_{$mode}.raw @SPARAMS@
-      destroy all
-    end
-  end
+* a state is numbered 16 F + 2 B + 1 - HG
+foreach state @STATES@
+  setplot const
+  let fcode = floor($state/16)
+  let bcode = floor($state/2) - 8*fcode
+  let hgmode = 1 - $state + 2*floor($state/2)
+  @CODES@
+  @SWEEP@
+  write sp/state_{$&fcode}_{$&bcode}_{$&hgmode}.raw @SPARAMS@
+  destroy all
 end
 .endc
 .end

@@ -36,6 +36,7 @@ SPARAMS = " ".join(f"s_{row}_{column}" for row in range(1, 5) for column in rang
 # low gain 15 ns after HG falls at 360 ns
 IDD_WINDOW_S = (400e-9, 500e-9)
 IDD_DRIFT_MAX = 1e-3
+STARTUP_TOLERANCE = 0.01
 TONE_WINDOWS_S = {"gain_db": (300e-9, 350e-9), "gain_lg_db": (410e-9, 460e-9)}
 GAIN_DRIFT_MAX_DB = 0.05
 
@@ -96,6 +97,13 @@ def sweep_command():
     return f"sp lin {points} {CM_BAND_HZ[0]:g} {CM_BAND_HZ[1]:g}"
 
 
+def state_number(fcode, bcode, mode):
+    """A state's number in the stability deck, which counts the full sweep in the order of STATES."""
+    if not (0 <= fcode < 16 and 0 <= bcode < 8 and mode in (0, 1)):
+        raise BenchError(f"no such state: F {fcode} B {bcode} HG {mode}")
+    return 16 * fcode + 2 * bcode + 1 - mode
+
+
 def render(template, values):
     text = template
     for _ in range(4):
@@ -107,9 +115,10 @@ def render(template, values):
 
 
 class Run:
-    def __init__(self, name, corner=None, workdir=None, coil="coil", netlist=None):
+    def __init__(self, name, corner=None, workdir=None, coil="coil", netlist=None, states=None):
         self.name = name
         self.corner = corner
+        self.states = list(states) if states else STATES
         if corner:
             header, vdd = kit_header(corner)
             self.dir = Path(workdir or ROOT / "build" / "bench" / f"{name}.{corner}").resolve()
@@ -148,6 +157,7 @@ class Run:
             "SWEEP": sweep_command(),
             "SPARAMS": SPARAMS,
             "GROUNDS": " ".join(f"{ground:g}n" for ground in GROUNDS_NH),
+            "STATES": " ".join(str(state_number(*state)) for state in self.states),
         }
 
     def simulate(self, deck_name=None):
@@ -242,6 +252,10 @@ def bench_idd(run):
         figures[name] = 1e3 * mean
         figures[name.replace("_ma", "_drift_pct")] = 100 * drift
         require_settled(name, 100 * drift, 100 * IDD_DRIFT_MAX, "% per 100 ns")
+        if label == "trim":
+            # the supply ramp starts at time zero
+            startup = measure.startup_time(data["time"], data["idd"], mean, STARTUP_TOLERANCE)
+            figures["startup_ns"] = 1e9 * startup
     return figures
 
 
@@ -284,7 +298,7 @@ def bench_stability(run, report=None):
     run.simulate()
     cases = []
     lines = []
-    for (fcode, bcode, mode), freq, s in stability_states(run):
+    for (fcode, bcode, mode), freq, s in stability_states(run, run.states):
         figures = measure.four_port_stability(freq, s, DIFF_BAND_HZ, CM_BAND_HZ)
         figures.update(freq_code=fcode, bias_code=bcode, hg=mode)
         cases.append(figures)

@@ -291,6 +291,16 @@ def mixed_mode(s):
     return mixed[:, :2, :2], mixed[:, 2:, 2:]
 
 
+def four_port_mu(freq_hz, s):
+    """Differential and common-mode mu of a four-port at every frequency point, as two arrays."""
+    freq = _frequency(freq_hz, least=1)
+    sdd, scc = mixed_mode(s)
+    _same_length(freq_hz=freq, s=sdd)
+    mu_dd = mu_factor(sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1])
+    mu_cc = mu_factor(scc[:, 0, 0], scc[:, 0, 1], scc[:, 1, 0], scc[:, 1, 1])
+    return np.atleast_1d(mu_dd), np.atleast_1d(mu_cc)
+
+
 def four_port_stability(freq_hz, s, diff_band, cm_band):
     """Least differential and common-mode mu of one state, where each falls, and max abs(Sdd22).
 
@@ -302,8 +312,7 @@ def four_port_stability(freq_hz, s, diff_band, cm_band):
     for name, band in (("diff_band", diff_band), ("cm_band", cm_band)):
         if band is None or np.shape(band) != (2,):
             raise MeasureError(f"{name} must be (f_lo, f_hi)")
-    mu_dd = mu_factor(sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1])
-    mu_cc = mu_factor(scc[:, 0, 0], scc[:, 0, 1], scc[:, 1, 0], scc[:, 1, 1])
+    mu_dd, mu_cc = four_port_mu(freq, s)
     mu_min, f_mu = worst_mu(freq, mu_dd, *diff_band)
     mu_cm_min, f_mu_cm = worst_mu(freq, mu_cc, *cm_band)
     lo, hi = _band(freq, *diff_band)
@@ -755,3 +764,30 @@ def settled_tone(time_s, values, f_hz, t_start, t_stop):
     if first == 0 or second == 0:
         raise MeasureError("no tone in half of the window")
     return amplitude, 20 * math.log10(second / first)
+
+
+def startup_time(time_s, values, settled, tolerance=0.01):
+    """First time after which a trace stays within tolerance of its settled value to the end.
+
+    The band is relative to the settled value. The time is interpolated on the
+    last step at which the trace comes back into the band.
+    """
+    time = _array("time_s", time_s)
+    data = _array("values", values)
+    _same_length(time_s=time, values=data)
+    _increasing("time_s", time)
+    settled = _scalar("settled", settled)
+    tolerance = _scalar("tolerance", tolerance, positive=True)
+    if settled == 0:
+        raise MeasureError("the settled value is zero, so no relative band")
+    band = tolerance * abs(settled)
+    outside = np.flatnonzero(np.abs(data - settled) > band)
+    if not len(outside):
+        return float(time[0])
+    last = int(outside[-1])
+    if last == len(data) - 1:
+        raise MeasureError(
+            f"the trace ends {data[-1]:.6g}, outside {settled:.6g} +/- {100 * tolerance:g}%, so it never settles")
+    edge = settled + math.copysign(band, data[last] - settled)
+    fraction = (edge - data[last]) / (data[last + 1] - data[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))

@@ -1,6 +1,8 @@
-"""Datasheet curves from runs of the gain, s11 and nf testbenches on the extracted core at the four corners.
+"""Datasheet curves from runs of the gain, s11, nf and stability testbenches on the extracted core at
+the four corners. The stability deck is run only in the two states of the trimmed codes (high and low
+gain) that the gain testbench picks at each corner.
 
-python3 -m lna.plots [--out doc] [--netlist build/extracted/lna_core.spice]
+python3 -m lna.plots [--out doc] [--runs build/plots] [--netlist build/extracted/lna_core.spice]
 """
 
 import argparse
@@ -12,13 +14,29 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from lna import measure  # noqa: E402
-from lna.bench import ROOT, Run, bench_gain, bench_nf, bench_s11  # noqa: E402
+from lna.bench import (CM_BAND_HZ, DIFF_BAND_HZ, ROOT, Run, bench_gain, bench_nf, bench_s11,  # noqa: E402
+                       bench_stability)
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+MU_LIMIT = 1.05
 
 
-def collect(corner, netlist):
-    folder = ROOT / "build" / "plots" / corner
+def stability_curves(corner, codes, folder, netlist):
+    """Differential and common-mode mu against frequency at the trimmed codes, by mode."""
+    fcode, bcode = codes["freq_code"], codes["bias_code"]
+    run = Run("stability", corner, folder, netlist=netlist, states=[(fcode, bcode, 1), (fcode, bcode, 0)])
+    curves = {}
+
+    def keep(state, freq, s, figures):
+        mu, mu_cm = measure.four_port_mu(freq, s)
+        curves[state[2]] = (freq, mu, mu_cm)
+
+    bench_stability(run, keep)
+    return curves
+
+
+def collect(corner, netlist, runs):
+    folder = Path(runs) / corner
     gain = Run("gain", corner, folder / "gain", netlist=netlist)
     codes = bench_gain(gain)
     response = measure.read_wrdata(gain.file("gain.txt"), real=["frequency", "gain_db"])
@@ -29,7 +47,13 @@ def collect(corner, netlist):
     bench_s11(match)
     code = codes["bias_code"]
     reflection = measure.read_wrdata(match.file(f"s11_b{code}_m1.txt"), real=["frequency", "s11_db"])
-    return codes, response, spectrum, reflection
+    stability = stability_curves(corner, codes, folder / "stability", netlist)
+    return codes, response, spectrum, reflection, stability
+
+
+def in_band(freq, values, band):
+    inside = (freq >= band[0] * (1 - measure.EDGE_TOLERANCE)) & (freq <= band[1] * (1 + measure.EDGE_TOLERANCE))
+    return freq[inside] / 1e9, values[inside]
 
 
 def main(argv=None):
@@ -37,14 +61,15 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "lna_core.spice"),
                         help="extracted lna_core (from signoff extract)")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "plots"), help="folder for the testbench runs")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    results = {corner: collect(corner, args.netlist) for corner in CORNERS}
+    results = {corner: collect(corner, args.netlist, args.runs) for corner in CORNERS}
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=90)
-    for corner, (codes, response, _, _) in results.items():
+    for corner, (codes, response, _, _, _) in results.items():
         label = f"{corner} (F {codes['freq_code']}, B {codes['bias_code']})"
         axis.plot(response["frequency"] / 1e9, response["gain_db"], label=label)
     axis.axvspan(2.40, 2.48, color="0.9")
@@ -58,7 +83,7 @@ def main(argv=None):
     figure.savefig(out / "gain.png")
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=90)
-    for corner, (_, _, spectrum, reflection) in results.items():
+    for corner, (_, _, spectrum, reflection, _) in results.items():
         left.plot(reflection["frequency"] / 1e9, reflection["s11_db"], label=corner)
         right.plot(spectrum["frequency"] / 1e9, measure.noise_figure_db(spectrum["inoise_spectrum"]), label=corner)
     left.axhline(-9, color="k", linestyle=":", linewidth=1)
@@ -74,7 +99,34 @@ def main(argv=None):
         axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "s11_nf.png")
-    print(f"wrote {out / 'gain.png'} and {out / 's11_nf.png'}")
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=90)
+    for index, (corner, (codes, _, _, _, stability)) in enumerate(results.items()):
+        colour = f"C{index}"
+        for mode, style in ((1, "-"), (0, "--")):
+            freq, mu, mu_cm = stability[mode]
+            label = f"{corner} (F {codes['freq_code']}, B {codes['bias_code']})" if mode else None
+            left.plot(*in_band(freq, mu, DIFF_BAND_HZ), color=colour, linestyle=style, linewidth=1, label=label)
+            right.plot(*in_band(freq, mu_cm, CM_BAND_HZ), color=colour, linestyle=style, linewidth=1)
+    right.plot([], [], color="0.3", linestyle="-", linewidth=1, label="high gain")
+    right.plot([], [], color="0.3", linestyle="--", linewidth=1, label="low gain")
+    for axis, band in ((left, DIFF_BAND_HZ), (right, CM_BAND_HZ)):
+        limit = f"limit {MU_LIMIT:g}" if axis is right else None
+        axis.axhline(MU_LIMIT, color="k", linestyle=":", linewidth=1, label=limit)
+        axis.set_xscale("log")
+        axis.set_xlim(band[0] / 1e9, band[1] / 1e9)
+        # the common-mode peak near 1 GHz reaches about 25, so the axis is cut to show the margin
+        axis.set_ylim(0.9, 4)
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=7)
+    left.set_ylabel("differential mu")
+    right.set_ylabel("common-mode mu")
+    left.set_title("Differential mu\nextracted core, lna.bench stability states", fontsize=9)
+    right.set_title("Common-mode mu\nextracted core, lna.bench stability states", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "mu.png")
+    print(f"wrote {out / 'gain.png'}, {out / 's11_nf.png'} and {out / 'mu.png'}")
 
 
 if __name__ == "__main__":

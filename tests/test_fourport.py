@@ -172,6 +172,15 @@ def test_four_port_stability_finds_worst_in_both_orders(losses):
     assert figures["f_mu_min_hz"] != figures["f_mu_cm_min_hz"]
 
 
+def test_four_port_mu_per_point():
+    losses = np.array([0.5, 0.8, 0.6, 0.7, 0.9, 0.55])
+    mu, mu_cm = measure.four_port_mu(FREQ, np.array([coupled(loss) for loss in losses]))
+    np.testing.assert_allclose(mu, 1 / losses ** 2, atol=1e-12)
+    np.testing.assert_allclose(mu_cm, 1 / losses ** 2, atol=1e-12)
+    with pytest.raises(MeasureError):
+        measure.four_port_mu(FREQ[:-1], np.array([coupled(loss) for loss in losses]))
+
+
 def test_four_port_stability_modes_apart():
     # own side 0.3 and other side 0.6: differential S21 = -0.3, common 0.9
     s = np.array([coupled(0.3, 0.6) for _ in FREQ])

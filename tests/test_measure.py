@@ -563,3 +563,42 @@ def test_slow_ring_limits():
 def test_dominant_frequency_rejects_bad_input(time, trace, start, stop):
     with pytest.raises(MeasureError):
         measure.dominant_frequency(time, trace, start, stop)
+
+
+# start-up time
+
+def test_startup_time_exponential():
+    tau = 20 * NS
+    time = np.linspace(0, 500 * NS, 5001)
+    current = 4e-3 * (1 - np.exp(-time / tau))
+    found = measure.startup_time(time, current, 4e-3)
+    assert found == pytest.approx(tau * math.log(1 / 0.01), rel=0.01)
+    assert measure.startup_time(time, current, 4e-3, tolerance=0.05) == pytest.approx(tau * math.log(20), rel=0.01)
+
+
+def test_startup_time_after_overshoot():
+    # up to 1.2 by 10 ns and back to 1.0 by 30 ns, so the band is entered at 8.25 ns and again, for good, at 29 ns
+    time = np.linspace(0, 100 * NS, 1001)
+    trace = np.interp(time, [0, 10 * NS, 30 * NS, 100 * NS], [0.0, 1.2, 1.0, 1.0])
+    assert measure.startup_time(time, trace, 1.0) == pytest.approx(29 * NS, rel=1e-6)
+    assert measure.startup_time(time, -trace, -1.0) == pytest.approx(29 * NS, rel=1e-6)
+
+
+def test_startup_time_never_settles():
+    time = np.linspace(0, 100 * NS, 1001)
+    with pytest.raises(MeasureError):
+        measure.startup_time(time, 1 + 0.05 * np.cos(2 * np.pi * 0.1e9 * time), 1.0)
+    with pytest.raises(MeasureError):
+        measure.startup_time(time, 1 - np.exp(-time / (50 * NS)), 1.0)
+
+
+@pytest.mark.parametrize("time, trace, settled", [
+    (np.linspace(0, 1e-7, 11), np.where(np.arange(11) == 4, np.nan, 1.0), 1.0),
+    (np.linspace(0, 1e-7, 11), np.ones(10), 1.0),
+    (np.linspace(0, 1e-7, 11)[::-1], np.ones(11), 1.0),
+    (np.linspace(0, 1e-7, 11), np.ones(11), 0.0),
+    (np.linspace(0, 1e-7, 11), np.ones(11), np.nan),
+])
+def test_startup_time_rejects_bad_input(time, trace, settled):
+    with pytest.raises(MeasureError):
+        measure.startup_time(time, trace, settled)

@@ -1,0 +1,337 @@
+"""Model testbench: model/lna.va takes every parameter from runs of the core that the rows simulate,
+at the codes that the trim picks, then runs in the testbench environment in place of the core and
+its coil.
+
+Under signoff it reads SIGNOFF_HEADER and SIGNOFF_NETLIST; outside, give --corner and --netlist.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lna import measure, modelfit
+from lna.bench import F_CENTRE, ROOT, BenchError, Run, show, trim_summary
+
+OSDI = ROOT / "build" / "model" / "lna.osdi"
+
+# admittances over the trim sweep's band, the resonator fitted over the pass band
+AC_POINTS, AC_START_HZ, AC_STOP_HZ = 51, 2.2e9, 2.7e9
+RESONATOR_BAND_HZ = (2.34e9, 2.54e9)
+OMEGA = 2 * math.pi * F_CENTRE
+
+# forced sines for the cubic terms, differential amplitudes in volts; a cubic is local, so high gain
+# takes its cubic terms from small swings (its intercept is read at small signals) and low gain from
+# swings out to its 1 dB point near 0 dBm
+SWINGS_IN_SMALL_V = (0.02, 0.05, 0.08, 0.11, 0.14)
+SWINGS_IN_LARGE_V = (0.25, 0.4, 0.6)
+SWINGS_OUT_V = {1: (0.1, 0.2, 0.3, 0.4, 0.5), 0: (0.1, 0.4, 0.7, 1.0)}
+SWING_STEP_S = 4e-12
+SWING_STOP_S = 3.075e-9
+SWING_WINDOW_S = (1.23e-9, 3.075e-9)
+
+# model transients: one tone for compression, two for the intercept; the environment rings for
+# about 60 ns after the tones start (third-order bins read -50 dBc before, -75 dBc after), so the
+# two-tone window opens late
+ONE_STEP_S = 5e-12
+ONE_TONE_DBM = (-30, -20, -15, -10, -8, -6, -4, -2, 0, 2, 4, 6, 8, 10)
+ONE_STOP_S = 24e-9
+ONE_WINDOW_S = (16e-9, 24e-9)
+TWO_STEP_S = 2e-12
+TWO_TONE_HZ = (2.43e9, 2.45e9)
+TWO_TONE_DBM = (-45, -40, -35, -30)
+TWO_STOP_S = 110e-9
+TWO_WINDOW_S = (60e-9, 110e-9)
+
+PORTS = ("r", "s", "o")
+
+
+class ModelRun(Run):
+    """A testbench run whose decks take more placeholders than the others."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.extra = {}
+
+    def values(self):
+        values = super().values()
+        values.update(self.extra)
+        return values
+
+
+def _list(values):
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+# transistors
+
+def reference(run):
+    log = run.simulate("model_reference")
+    figures = trim_summary(log)
+    for mode, name in ((1, "hg"), (0, "lg")):
+        data = measure.read_wrdata(run.file(f"reference_m{mode}.txt"), real=["frequency", "gain_db"])
+        figures[f"gain_{name}_db"] = float(measure.interp_at(data["frequency"], data["gain_db"], F_CENTRE))
+        figures[f"response_{name}"] = data
+    noise = measure.read_wrdata(run.file("reference_nf.txt"), real=["frequency", "inoise_spectrum"])
+    figures["nf_2440_db"] = float(measure.interp_at(
+        noise["frequency"], measure.noise_figure_db(noise["inoise_spectrum"]), F_CENTRE))
+    return figures
+
+
+# parameters
+
+def admittances(run, mode):
+    """Differential admittance matrix of the core with its coil (ports RF, S, OUT) against frequency."""
+    names = ["i(vrp)", "i(vrn)", "i(vsp)", "i(vsn)", "i(vop)", "i(von)"]
+    columns = []
+    for port in PORTS:
+        data = measure.read_wrdata(run.file(f"admittance_m{mode}_{port}.txt"), real=["frequency"], complex=names)
+        freq = data["frequency"]
+        # a port source's current leaves the core, and each port is driven 1 V differentially
+        columns.append([(data[names[2 * k + 1]] - data[names[2 * k]]) / 2 for k in range(3)])
+    y = np.moveaxis(np.array(columns), 0, 1)
+    return freq, np.moveaxis(y, -1, 0)
+
+
+def at_centre(freq, values):
+    return complex(np.interp(F_CENTRE, freq, values.real) + 1j * np.interp(F_CENTRE, freq, values.imag))
+
+
+def conductance_and_capacitance(y):
+    return y.real, y.imag / OMEGA
+
+
+def linear_parameters(freq, y):
+    """Cs, the RF pins, the pair's two-port and the resonator from the admittance matrix."""
+    centre = {(row, column): at_centre(freq, y[:, row, column]) for row in range(3) for column in range(3)}
+    y_cs = -centre[(0, 1)]
+    params = {}
+    params["gcs"], params["ccs"] = conductance_and_capacitance(y_cs)
+    params["grf"], params["crf"] = conductance_and_capacitance(centre[(0, 0)] - y_cs)
+    params["g11"], params["c11"] = conductance_and_capacitance(centre[(1, 1)] - y_cs)
+    params["g12"], params["c12"] = conductance_and_capacitance(centre[(1, 2)])
+    params["g21"], params["c21"] = conductance_and_capacitance(centre[(2, 1)])
+    band = (freq >= RESONATOR_BAND_HZ[0]) & (freq <= RESONATOR_BAND_HZ[1])
+    tank = modelfit.fit_parallel_rlc(freq[band], y[band, 2, 2])
+    params.update(l=tank["l"], c=tank["c"], g=tank["g"])
+    params["resonator_misfit"] = tank["misfit"]
+    params["feedthrough"] = max(abs(centre[(0, 2)]), abs(centre[(2, 0)])) / abs(centre[(2, 1)])
+    return params
+
+
+def shunt_parameters(freq, y_high, y_low):
+    shunt = at_centre(freq, y_low[:, 2, 2] - y_high[:, 2, 2])
+    gsh, csh = conductance_and_capacitance(shunt)
+    return {"gsh": gsh, "csh": csh}
+
+
+def noise_parameters(run):
+    """Port noise densities at 2.44 GHz, with the correlated part put on one shared source.
+
+    The cross-spectrum of the two short-circuit currents comes from two more outputs, their
+    sum and the sources' current plus the drains' turned by -90 degrees.
+    """
+    psd = {}
+    for name in ("nis", "nio", "nix", "niy"):
+        data = measure.read_wrdata(run.file(f"noise_{name}.txt"), real=["frequency", "psd"])
+        psd[name] = float(data["psd"][0])
+    if psd["nis"] <= 0 or psd["nio"] <= 0:
+        raise BenchError(f"short-circuit noise is not positive: {psd}")
+    cross = complex(psd["nix"] - psd["nis"] - psd["nio"], psd["nis"] + psd["nio"] - psd["niy"]) / 2
+    rho = abs(cross) / math.sqrt(psd["nis"] * psd["nio"])
+    if rho > 1 + 1e-3:
+        raise BenchError(f"noise correlation {rho:.4f} is above 1")
+    rho = min(rho, 1.0)
+    share = math.sqrt(rho * psd["nis"])
+    drains = cross.conjugate() / share if share else 0j
+    return {"noise_in": psd["nis"] * (1 - rho), "noise_out": psd["nio"] * (1 - rho),
+            "channel_in": share, "channel_out": drains.real, "channel_out_q": drains.imag,
+            "noise_correlation": rho, "noise_correlation_deg": math.degrees(math.atan2(cross.imag, cross.real))}
+
+
+def swing_file(run, name):
+    data = measure.read_wrdata(run.file(name), real=["time", "i(vsp)", "i(vsn)", "i(vop)", "i(von)"]
+                               if name.startswith("swing_in") else ["time", "i(vop)", "i(von)"])
+    return data
+
+
+def fundamental(time, current, swing):
+    """In-phase and whole fundamental of a port current per volt of a forced differential sine."""
+    phasor = modelfit.phasors(time, current, [F_CENTRE], *SWING_WINDOW_S)[F_CENTRE]
+    drive = -1j * swing
+    return phasor / drive
+
+
+def cubic_parameters(run):
+    """Cubic terms from the forced sines: the input conductance and the transfer at the sources,
+    the output conductance in each mode at the drains."""
+    swings = SWINGS_IN_SMALL_V + SWINGS_IN_LARGE_V
+    input_ratio, transfer_ratio = [], []
+    for swing in swings:
+        data = swing_file(run, f"swing_in_{swing / 2:.6g}.txt")
+        time = data["time"]
+        i_in = (data["i(vsn)"] - data["i(vsp)"]) / 2
+        i_out = (data["i(von)"] - data["i(vop)"]) / 2
+        input_ratio.append(fundamental(time, i_in, swing).real)
+        transfer_ratio.append(abs(fundamental(time, i_out, swing)))
+    small = len(SWINGS_IN_SMALL_V)
+    fits = {"": (swings[:small], slice(0, small), 5), "_lg": (swings, slice(None), 3)}
+    params = {}
+    for suffix, (amplitudes, points, order) in fits.items():
+        fit_in = modelfit.odd_describing_fit(amplitudes, input_ratio[points], order)
+        fit_transfer = modelfit.odd_describing_fit(amplitudes, transfer_ratio[points], order)
+        params[f"g3in{suffix}"] = fit_in["g3"]
+        params[f"k3{suffix}"] = fit_transfer["g3"] / fit_transfer["g1"]
+
+    output = {}
+    for mode, order in ((1, 5), (0, 3)):
+        ratio = []
+        for swing in SWINGS_OUT_V[mode]:
+            data = swing_file(run, f"swing_out_m{mode}_{swing / 2:.6g}.txt")
+            i_out = (data["i(von)"] - data["i(vop)"]) / 2
+            ratio.append(fundamental(data["time"], i_out, swing).real)
+        output[mode] = modelfit.odd_describing_fit(SWINGS_OUT_V[mode], ratio, order)
+    params["g3n"] = output[1]["g3"]
+    params["g3sh"] = output[0]["g3"] - output[1]["g3"]
+    return params
+
+
+def extract(run, codes):
+    run.extra.update({
+        "FCODE": str(codes["freq_code"]), "BCODE": str(codes["bias_code"]),
+        "POINTS": str(AC_POINTS), "FSTART": f"{AC_START_HZ:g}", "FSTOP": f"{AC_STOP_HZ:g}",
+        "TSTOP": f"{SWING_STOP_S:g}", "SWINGSTEP": f"{SWING_STEP_S:g}",
+        "SWINGSIN": _list(swing / 2 for swing in SWINGS_IN_SMALL_V + SWINGS_IN_LARGE_V),
+        "SWINGSHG": _list(swing / 2 for swing in SWINGS_OUT_V[1]),
+        "SWINGSLG": _list(swing / 2 for swing in SWINGS_OUT_V[0]),
+    })
+    run.simulate("model_extract")
+    freq, y_high = admittances(run, 1)
+    freq_low, y_low = admittances(run, 0)
+    if not np.array_equal(freq, freq_low):
+        raise BenchError("the two modes were swept on different grids")
+    params = linear_parameters(freq, y_high)
+    params.update(shunt_parameters(freq, y_high, y_low))
+    params.update(noise_parameters(run))
+    params.update(cubic_parameters(run))
+    return params
+
+
+# model
+
+MODEL_KEYS = ("gcs", "ccs", "grf", "crf", "g11", "c11", "g12", "c12", "g21", "c21", "k3", "g3in",
+              "l", "c", "g", "g3n", "gsh", "csh", "g3sh", "noise_in", "noise_out", "channel_in", "channel_out", "channel_out_q")
+
+
+def cards(params):
+    """One card a mode; low gain carries the cubic terms of its own swings."""
+    text = ""
+    for mode, suffix in (("hg", ""), ("lg", "_lg")):
+        card = {key: params.get(f"{key}{suffix}", params[key]) for key in MODEL_KEYS}
+        values = " ".join(f"{key}={value:.9g}" for key, value in card.items())
+        text += f".model lna_{mode} lna_model hg={int(mode == 'hg')} {values}\n"
+    return text
+
+
+def tone_gain_db(data, freqs, emf, window):
+    tones = modelfit.phasors(data["time"], data["vd"], freqs, *window)
+    return {f: 20 * math.log10(abs(tones[f]) / (emf / 2)) for f in freqs}
+
+
+def run_model(run, params, mode, one_dbm=(), two_dbm=()):
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing: run make model")
+    run.file("cards.spice").write_text(cards(params))
+    one = [modelfit.emf_amplitude_v(power) for power in one_dbm]
+    two = [modelfit.emf_amplitude_v(power) for power in two_dbm]
+    run.extra.update({
+        "CARDS": str(run.file("cards.spice")), "CARD": f"lna_{mode}",
+        "OSDI": f"pre_osdi {OSDI}", "STEPONE": f"{ONE_STEP_S:g}", "STEPTWO": f"{TWO_STEP_S:g}",
+        "EMFSONE": _list(one), "EMFSTWO": _list(two),
+        "STOPONE": f"{ONE_STOP_S:g}", "STOPTWO": f"{TWO_STOP_S:g}",
+        "FLOW": f"{TWO_TONE_HZ[0]:g}", "FHIGH": f"{TWO_TONE_HZ[1]:g}",
+    })
+    run.simulate("model_run")
+    run.file(f"model_gain_{mode}.txt").write_bytes(run.file("model_gain.txt").read_bytes())
+    gain = measure.read_wrdata(run.file("model_gain.txt"), real=["frequency", "gain_db"])
+    noise = measure.read_wrdata(run.file("model_nf.txt"), real=["frequency", "inoise_spectrum"])
+    result = {"gain_db": float(measure.interp_at(gain["frequency"], gain["gain_db"], F_CENTRE)),
+              "response": gain,
+              "nf_2440_db": float(measure.interp_at(noise["frequency"],
+                                                    measure.noise_figure_db(noise["inoise_spectrum"]), F_CENTRE))}
+
+    if one:
+        gains = []
+        for emf in one:
+            data = measure.read_wrdata(run.file(f"one_{emf:.6g}.txt"), real=["time", "vd"])
+            gains.append(tone_gain_db(data, [F_CENTRE, 3 * F_CENTRE], emf, ONE_WINDOW_S)[F_CENTRE])
+        result["one_tone"] = (np.array(one_dbm, dtype=float), np.array(gains))
+        result["one_db_dbm"], result["one_db_kind"] = modelfit.one_db_point_dbm(one_dbm, gains)
+
+    if two:
+        low, high = TWO_TONE_HZ
+        products = [2 * low - high, 2 * high - low]
+        sweep = {"fund_low": [], "fund_high": [], "im3_low": [], "im3_high": []}
+        for emf, power in zip(two, two_dbm):
+            data = measure.read_wrdata(run.file(f"two_{emf:.6g}.txt"), real=["time", "vd"])
+            gains = tone_gain_db(data, [low, high] + products, emf, TWO_WINDOW_S)
+            sweep["fund_low"].append(power + gains[low])
+            sweep["fund_high"].append(power + gains[high])
+            sweep["im3_low"].append(power + gains[products[0]])
+            sweep["im3_high"].append(power + gains[products[1]])
+        result["two_tone"] = sweep
+        result["iip3_dbm"], result["iip3_side"] = modelfit.worst_iip3(
+            two_dbm, sweep["fund_low"], sweep["im3_low"], sweep["fund_high"], sweep["im3_high"])
+    return result
+
+
+def bench_model(run):
+    transistors = reference(run)
+    codes = {key: transistors[key] for key in ("freq_code", "bias_code")}
+    params = extract(run, codes)
+    high = run_model(run, params, "hg", two_dbm=TWO_TONE_DBM)
+    low = run_model(run, params, "lg", one_dbm=ONE_TONE_DBM)
+
+    figures = dict(codes)
+    figures["gain_transistors_db"] = transistors["gain_hg_db"]
+    figures["gain_model_db"] = high["gain_db"]
+    figures["gain_err_db"] = modelfit.gain_error_db(high["gain_db"], transistors["gain_hg_db"])
+    figures["lg_ip1db_dbm"] = low["one_db_dbm"]
+    figures["lg_1db_kind"] = low["one_db_kind"]
+    figures["hg_iip3_dbm"] = high["iip3_dbm"]
+    figures["hg_iip3_side"] = high["iip3_side"]
+    figures["nf_transistors_db"] = transistors["nf_2440_db"]
+    figures["nf_model_db"] = high["nf_2440_db"]
+    figures["drop_transistors_db"] = transistors["gain_hg_db"] - transistors["gain_lg_db"]
+    figures["drop_model_db"] = high["gain_db"] - low["gain_db"]
+    figures["gain_lg_transistors_db"] = transistors["gain_lg_db"]
+    figures["gain_lg_model_db"] = low["gain_db"]
+    for key in MODEL_KEYS + ("k3_lg", "g3in_lg", "resonator_misfit", "feedthrough", "noise_correlation",
+                                                  "noise_correlation_deg"):
+        figures[f"param_{key}"] = params[key]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.model")
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--netlist", help="extracted lna_core; default the schematic blocks")
+    parser.add_argument("--dir", help="run folder outside signoff")
+    args = parser.parse_args(argv)
+    try:
+        run = ModelRun("model", args.corner, args.dir, netlist=args.netlist)
+        figures = bench_model(run)
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"model testbench failed: {error}", file=sys.stderr)
+        return 1
+    figures["hg_iip3_side"] = f"IIP3 taken from the {figures['hg_iip3_side']} third-order product"
+    figures["lg_1db_kind"] = (f"the low-gain gain first moves 1 dB by {figures['lg_1db_kind']}; "
+                              f"lg_ip1db_dbm is that point, never above the 1 dB compression point")
+    show(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
