@@ -32,6 +32,12 @@ CIQ niq 0 {1/(6.283185307*2.44e9)}
 RIQ niq 0 1e12
 EIY niy 0 poly(2) nis 0 niq 0 0 1 1
 
+* coil alone across its ends, centre tap at ac ground, for the loss that damps its common mode
+XCOILT coilp coiln coilct 0 coil
+VCT coilct 0 0
+VCP coilp 0 dc 0 ac 0.5
+VCN coiln 0 dc 0 ac 0.5 180
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -55,7 +61,7 @@ foreach mode 1 0
     alter @v{$port}n[acmag] = 0.5
     alter @v{$port}n[acphase] = 180
     ac lin @POINTS@ @FSTART@ @FSTOP@
-    wrdata admittance_m{$mode}_{$port}.txt i(vrp) i(vrn) i(vsp) i(vsn) i(vop) i(von)
+    wrdata admittance_m{$mode}_{$port}.txt i(vrp) i(vrn) i(vsp) i(vsn) i(vop) i(von) i(vcp) i(vcn)
     destroy all
   end
 end

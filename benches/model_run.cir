@@ -24,7 +24,8 @@ set wr_singlescale
 
 ac lin 101 2.2G 2.7G
 let gain_db = db((v(outp) - v(outn))/0.5)
-wrdata model_gain.txt gain_db
+let sources_db = db((v(sp) - v(sn))/0.5)
+wrdata model_gain.txt gain_db sources_db
 destroy all
 
 noise v(outp,outn) vin lin 41 2.40G 2.48G
@@ -32,14 +33,8 @@ setplot noise1
 wrdata model_nf.txt inoise_spectrum
 destroy all
 
-* single tone, available power swept
-foreach emf @EMFSONE@
-  alter @vin[sin] = [ 0 $emf 2.44G ]
-  tran @STEPONE@ @STOPONE@ 0 @STEPONE@
-  let vd = v(outp) - v(outn)
-  wrdata one_{$emf}.txt vd
-  destroy all
-end
+* single tone, available power swept, each drive with the cubic terms of its own swings
+@ONETONE@
 
 * two tones, each of the same available power
 foreach emf @EMFSTWO@

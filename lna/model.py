@@ -26,8 +26,8 @@ OMEGA = 2 * math.pi * F_CENTRE
 # takes its cubic terms from small swings (its intercept is read at small signals) and low gain from
 # swings out to its 1 dB point near 0 dBm
 SWINGS_IN_SMALL_V = (0.02, 0.05, 0.08, 0.11, 0.14)
-SWINGS_IN_LARGE_V = (0.25, 0.4, 0.6)
-SWINGS_OUT_V = {1: (0.1, 0.2, 0.3, 0.4, 0.5), 0: (0.1, 0.4, 0.7, 1.0)}
+SWINGS_IN_LARGE_V = (0.25, 0.4, 0.6, 0.8, 1.1, 1.6, 2.2)
+SWINGS_OUT_V = {1: (0.1, 0.2, 0.3, 0.4, 0.5), 0: (0.1, 0.4, 0.7, 1.0, 1.4, 2.0, 2.6, 3.4)}
 SWING_STEP_S = 4e-12
 SWING_STOP_S = 3.075e-9
 SWING_WINDOW_S = (1.23e-9, 3.075e-9)
@@ -36,7 +36,9 @@ SWING_WINDOW_S = (1.23e-9, 3.075e-9)
 # about 60 ns after the tones start (third-order bins read -50 dBc before, -75 dBc after), so the
 # two-tone window opens late
 ONE_STEP_S = 5e-12
-ONE_TONE_DBM = (-30, -20, -15, -10, -8, -6, -4, -2, 0, 2, 4, 6, 8, 10)
+ONE_TONE_DBM = (-30, -24, -20, -17, -14, -11, -8, -5, -2, 0, 2, 4, 7, 10)
+PASSES = 3
+PASS_TOLERANCE_DB = 0.5
 ONE_STOP_S = 24e-9
 ONE_WINDOW_S = (16e-9, 24e-9)
 TWO_STEP_S = 2e-12
@@ -83,8 +85,9 @@ def reference(run):
 # parameters
 
 def admittances(run, mode):
-    """Differential admittance matrix of the core with its coil (ports RF, S, OUT) against frequency."""
-    names = ["i(vrp)", "i(vrn)", "i(vsp)", "i(vsn)", "i(vop)", "i(von)"]
+    """Differential admittance matrix of the core with its coil (ports RF, S, OUT) against frequency,
+    and the coil's own admittance across its ends."""
+    names = ["i(vrp)", "i(vrn)", "i(vsp)", "i(vsn)", "i(vop)", "i(von)", "i(vcp)", "i(vcn)"]
     columns = []
     for port in PORTS:
         data = measure.read_wrdata(run.file(f"admittance_m{mode}_{port}.txt"), real=["frequency"], complex=names)
@@ -92,7 +95,8 @@ def admittances(run, mode):
         # a port source's current leaves the core, and each port is driven 1 V differentially
         columns.append([(data[names[2 * k + 1]] - data[names[2 * k]]) / 2 for k in range(3)])
     y = np.moveaxis(np.array(columns), 0, 1)
-    return freq, np.moveaxis(y, -1, 0)
+    coil = (data["i(vcn)"] - data["i(vcp)"]) / 2
+    return freq, np.moveaxis(y, -1, 0), coil
 
 
 def at_centre(freq, values):
@@ -165,8 +169,9 @@ def fundamental(time, current, swing):
 
 
 def cubic_parameters(run):
-    """Cubic terms from the forced sines: the input conductance and the transfer at the sources,
-    the output conductance in each mode at the drains."""
+    """Describing functions of the forced sines: the input conductance and the transfer at the
+    sources, the output conductance in each mode at the drains. High gain takes its cubic terms
+    from the small swings, where its intercept is read."""
     swings = SWINGS_IN_SMALL_V + SWINGS_IN_LARGE_V
     input_ratio, transfer_ratio = [], []
     for swing in swings:
@@ -176,26 +181,34 @@ def cubic_parameters(run):
         i_out = (data["i(von)"] - data["i(vop)"]) / 2
         input_ratio.append(fundamental(time, i_in, swing).real)
         transfer_ratio.append(abs(fundamental(time, i_out, swing)))
-    small = len(SWINGS_IN_SMALL_V)
-    fits = {"": (swings[:small], slice(0, small), 5), "_lg": (swings, slice(None), 3)}
-    params = {}
-    for suffix, (amplitudes, points, order) in fits.items():
-        fit_in = modelfit.odd_describing_fit(amplitudes, input_ratio[points], order)
-        fit_transfer = modelfit.odd_describing_fit(amplitudes, transfer_ratio[points], order)
-        params[f"g3in{suffix}"] = fit_in["g3"]
-        params[f"k3{suffix}"] = fit_transfer["g3"] / fit_transfer["g1"]
-
-    output = {}
-    for mode, order in ((1, 5), (0, 3)):
+    described = {"input": (swings, input_ratio), "transfer": (swings, transfer_ratio)}
+    for mode in (1, 0):
         ratio = []
         for swing in SWINGS_OUT_V[mode]:
             data = swing_file(run, f"swing_out_m{mode}_{swing / 2:.6g}.txt")
             i_out = (data["i(von)"] - data["i(vop)"]) / 2
             ratio.append(fundamental(data["time"], i_out, swing).real)
-        output[mode] = modelfit.odd_describing_fit(SWINGS_OUT_V[mode], ratio, order)
-    params["g3n"] = output[1]["g3"]
-    params["g3sh"] = output[0]["g3"] - output[1]["g3"]
-    return params
+        described[f"output_m{mode}"] = (SWINGS_OUT_V[mode], ratio)
+
+    small = len(SWINGS_IN_SMALL_V)
+    fit_in = modelfit.odd_describing_fit(swings[:small], input_ratio[:small])
+    fit_transfer = modelfit.odd_describing_fit(swings[:small], transfer_ratio[:small])
+    fit_out = modelfit.odd_describing_fit(*described["output_m1"])
+    return {"g3in": fit_in["g3"], "k3": fit_transfer["g3"] / fit_transfer["g1"], "g3n": fit_out["g3"],
+            "g3sh": 0.0, "describing": described}
+
+
+def cubic_at(params, swing_in, swing_out):
+    """Low-gain cubic terms whose describing functions pass through the ports' own at the given
+    swings, or None where a swing lies beyond the forced sines."""
+    described = params["describing"]
+    small = params["small_signal"]
+    if swing_in > described["input"][0][-1] or swing_out > described["output_m0"][0][-1]:
+        return None
+    output = modelfit.secant_cubic(*described["output_m0"], small["output_m0"], swing_out)
+    return {"g3in": modelfit.secant_cubic(*described["input"], small["input"], swing_in),
+            "k3": modelfit.secant_cubic(*described["transfer"], small["transfer"], swing_in) / small["transfer"],
+            "g3sh": output - params["g3n"]}
 
 
 def extract(run, codes):
@@ -208,12 +221,17 @@ def extract(run, codes):
         "SWINGSLG": _list(swing / 2 for swing in SWINGS_OUT_V[0]),
     })
     run.simulate("model_extract")
-    freq, y_high = admittances(run, 1)
-    freq_low, y_low = admittances(run, 0)
+    freq, y_high, coil = admittances(run, 1)
+    freq_low, y_low, _ = admittances(run, 0)
     if not np.array_equal(freq, freq_low):
         raise BenchError("the two modes were swept on different grids")
     params = linear_parameters(freq, y_high)
+    # the halves' series loss in parallel, from the coil's differential impedance
+    params["rtap"] = (1 / at_centre(freq, coil)).real / 4
     params.update(shunt_parameters(freq, y_high, y_low))
+    params["small_signal"] = {"input": at_centre(freq, y_high[:, 1, 1]).real,
+                              "transfer": abs(at_centre(freq, y_high[:, 2, 1])),
+                              "output_m0": at_centre(freq, y_low[:, 2, 2]).real}
     params.update(noise_parameters(run))
     params.update(cubic_parameters(run))
     return params
@@ -222,17 +240,13 @@ def extract(run, codes):
 # model
 
 MODEL_KEYS = ("gcs", "ccs", "grf", "crf", "g11", "c11", "g12", "c12", "g21", "c21", "k3", "g3in",
-              "l", "c", "g", "g3n", "gsh", "csh", "g3sh", "noise_in", "noise_out", "channel_in", "channel_out", "channel_out_q")
+              "l", "c", "g", "g3n", "rtap", "gsh", "csh", "g3sh", "noise_in", "noise_out", "channel_in", "channel_out", "channel_out_q")
 
 
 def cards(params):
-    """One card a mode; low gain carries the cubic terms of its own swings."""
-    text = ""
-    for mode, suffix in (("hg", ""), ("lg", "_lg")):
-        card = {key: params.get(f"{key}{suffix}", params[key]) for key in MODEL_KEYS}
-        values = " ".join(f"{key}={value:.9g}" for key, value in card.items())
-        text += f".model lna_{mode} lna_model hg={int(mode == 'hg')} {values}\n"
-    return text
+    values = " ".join(f"{key}={params[key]:.9g}" for key in MODEL_KEYS)
+    return (f".model lna_hg lna_model hg=1 {values}\n"
+            f".model lna_lg lna_model hg=0 {values}\n")
 
 
 def tone_gain_db(data, freqs, emf, window):
@@ -240,35 +254,54 @@ def tone_gain_db(data, freqs, emf, window):
     return {f: 20 * math.log10(abs(tones[f]) / (emf / 2)) for f in freqs}
 
 
-def run_model(run, params, mode, one_dbm=(), two_dbm=()):
+def one_tone_block(card, one, cubics):
+    lines = []
+    for emf, cubic in zip(one, cubics):
+        if cubic:
+            lines.append(f"altermod {card} " + " ".join(f"{key}={value:.9g}" for key, value in cubic.items()))
+        lines += [f"alter @vin[sin] = [ 0 {emf:.6g} 2.44G ]",
+                  f"tran {ONE_STEP_S:g} {ONE_STOP_S:g} 0 {ONE_STEP_S:g}",
+                  "let vd = v(outp) - v(outn)", "let vs = v(sp) - v(sn)",
+                  f"wrdata one_{emf:.6g}.txt vd vs", "destroy all"]
+    return "\n".join(lines)
+
+
+def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None, small_signal_db=None):
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing: run make model")
     run.file("cards.spice").write_text(cards(params))
     one = [modelfit.emf_amplitude_v(power) for power in one_dbm]
+    cubics = cubics or [None] * len(one)
     two = [modelfit.emf_amplitude_v(power) for power in two_dbm]
     run.extra.update({
         "CARDS": str(run.file("cards.spice")), "CARD": f"lna_{mode}",
         "OSDI": f"pre_osdi {OSDI}", "STEPONE": f"{ONE_STEP_S:g}", "STEPTWO": f"{TWO_STEP_S:g}",
-        "EMFSONE": _list(one), "EMFSTWO": _list(two),
-        "STOPONE": f"{ONE_STOP_S:g}", "STOPTWO": f"{TWO_STOP_S:g}",
+        "ONETONE": one_tone_block(f"lna_{mode}", one, cubics), "EMFSTWO": _list(two),
+        "STOPTWO": f"{TWO_STOP_S:g}",
         "FLOW": f"{TWO_TONE_HZ[0]:g}", "FHIGH": f"{TWO_TONE_HZ[1]:g}",
     })
     run.simulate("model_run")
     run.file(f"model_gain_{mode}.txt").write_bytes(run.file("model_gain.txt").read_bytes())
-    gain = measure.read_wrdata(run.file("model_gain.txt"), real=["frequency", "gain_db"])
+    gain = measure.read_wrdata(run.file("model_gain.txt"), real=["frequency", "gain_db", "sources_db"])
     noise = measure.read_wrdata(run.file("model_nf.txt"), real=["frequency", "inoise_spectrum"])
     result = {"gain_db": float(measure.interp_at(gain["frequency"], gain["gain_db"], F_CENTRE)),
+              "sources_db": float(measure.interp_at(gain["frequency"], gain["sources_db"], F_CENTRE)),
               "response": gain,
               "nf_2440_db": float(measure.interp_at(noise["frequency"],
                                                     measure.noise_figure_db(noise["inoise_spectrum"]), F_CENTRE))}
 
     if one:
-        gains = []
+        gains, swing_in, swing_out = [], [], []
         for emf in one:
-            data = measure.read_wrdata(run.file(f"one_{emf:.6g}.txt"), real=["time", "vd"])
-            gains.append(tone_gain_db(data, [F_CENTRE, 3 * F_CENTRE], emf, ONE_WINDOW_S)[F_CENTRE])
+            data = measure.read_wrdata(run.file(f"one_{emf:.6g}.txt"), real=["time", "vd", "vs"])
+            tones = {name: modelfit.phasors(data["time"], data[name], [F_CENTRE, 3 * F_CENTRE], *ONE_WINDOW_S)
+                     for name in ("vd", "vs")}
+            gains.append(20 * math.log10(abs(tones["vd"][F_CENTRE]) / (emf / 2)))
+            swing_out.append(abs(tones["vd"][F_CENTRE]))
+            swing_in.append(abs(tones["vs"][F_CENTRE]))
         result["one_tone"] = (np.array(one_dbm, dtype=float), np.array(gains))
-        result["one_db_dbm"], result["one_db_kind"] = modelfit.one_db_point_dbm(one_dbm, gains)
+        result["swings"] = (swing_in, swing_out)
+        result["one_db_dbm"], result["one_db_kind"] = modelfit.one_db_point_dbm(one_dbm, gains, small_signal_db)
 
     if two:
         low, high = TWO_TONE_HZ
@@ -287,12 +320,34 @@ def run_model(run, params, mode, one_dbm=(), two_dbm=()):
     return result
 
 
+def low_gain_compression(run, params):
+    """Low-gain sweep in which each drive takes the cubic terms that pass through the ports'
+    describing functions at its own swings: first the linear swings, then those of the last pass."""
+    linear = run_model(run, params, "lg")
+    scale = {"in": 10 ** (linear["sources_db"] / 20) / 2, "out": 10 ** (linear["gain_db"] / 20) / 2}
+    swings = [(scale["in"] * emf, scale["out"] * emf) for emf in map(modelfit.emf_amplitude_v, ONE_TONE_DBM)]
+    passes = []
+    for _ in range(PASSES):
+        cubics = [cubic_at(params, *swing) for swing in swings]
+        # drives whose swings lie beyond the forced sines end the sweep
+        count = next((index for index, cubic in enumerate(cubics) if cubic is None), len(cubics))
+        low = run_model(run, params, "lg", one_dbm=ONE_TONE_DBM[:count], cubics=cubics[:count],
+                        small_signal_db=linear["gain_db"])
+        passes.append(low["one_db_dbm"])
+        if len(passes) > 1 and abs(passes[-1] - passes[-2]) <= PASS_TOLERANCE_DB:
+            low["passes"] = passes
+            return low
+        swings = list(zip(*low["swings"])) + swings[count:]
+    raise BenchError("the low-gain 1 dB point did not settle over the passes: "
+                     + ", ".join(f"{point:.2f}" for point in passes) + " dBm")
+
+
 def bench_model(run):
     transistors = reference(run)
     codes = {key: transistors[key] for key in ("freq_code", "bias_code")}
     params = extract(run, codes)
     high = run_model(run, params, "hg", two_dbm=TWO_TONE_DBM)
-    low = run_model(run, params, "lg", one_dbm=ONE_TONE_DBM)
+    low = low_gain_compression(run, params)
 
     figures = dict(codes)
     figures["gain_transistors_db"] = transistors["gain_hg_db"]
@@ -300,6 +355,7 @@ def bench_model(run):
     figures["gain_err_db"] = modelfit.gain_error_db(high["gain_db"], transistors["gain_hg_db"])
     figures["lg_ip1db_dbm"] = low["one_db_dbm"]
     figures["lg_1db_kind"] = low["one_db_kind"]
+    figures["lg_1db_passes"] = "1 dB point over the passes: " + ", ".join(f"{point:.2f}" for point in low["passes"]) + " dBm"
     figures["hg_iip3_dbm"] = high["iip3_dbm"]
     figures["hg_iip3_side"] = high["iip3_side"]
     figures["nf_transistors_db"] = transistors["nf_2440_db"]
@@ -308,8 +364,7 @@ def bench_model(run):
     figures["drop_model_db"] = high["gain_db"] - low["gain_db"]
     figures["gain_lg_transistors_db"] = transistors["gain_lg_db"]
     figures["gain_lg_model_db"] = low["gain_db"]
-    for key in MODEL_KEYS + ("k3_lg", "g3in_lg", "resonator_misfit", "feedthrough", "noise_correlation",
-                                                  "noise_correlation_deg"):
+    for key in MODEL_KEYS + ("resonator_misfit", "feedthrough", "noise_correlation", "noise_correlation_deg"):
         figures[f"param_{key}"] = params[key]
     return figures
 

@@ -177,6 +177,22 @@ def odd_describing_fit(amplitudes, ratio, order=5):
     return {"g1": float(solution[0]), "g3": float(solution[1]) / peak ** 2, "g5": g5}
 
 
+def secant_cubic(amplitudes, ratio, g1, amplitude):
+    """The cubic term whose describing function passes through the measured one at amplitude,
+    g1 + 3/4 g3 A**2 = ratio(A), with ratio interpolated in A**2 between the swings and g1 at A = 0,
+    so that a cubic's own describing function comes back exactly."""
+    swings, values = _sweep(amplitudes=amplitudes, ratio=ratio)
+    _increasing("amplitudes", swings)
+    g1 = _scalar("g1", g1)
+    amplitude = _scalar("amplitude", amplitude, positive=True)
+    if swings[0] <= 0:
+        raise MeasureError("amplitudes must be positive")
+    if amplitude > swings[-1] * (1 + EDGE_TOLERANCE):
+        raise MeasureError(f"amplitude {amplitude:.4g} lies beyond the largest swing {swings[-1]:.4g}")
+    at = float(np.interp(amplitude ** 2, np.concatenate([[0.0], swings ** 2]), np.concatenate([[g1], values])))
+    return (at - g1) / (0.75 * amplitude ** 2)
+
+
 # compression and intercept
 
 def p1db_dbm(pin_dbm, gain_db):
@@ -199,24 +215,31 @@ def p1db_dbm(pin_dbm, gain_db):
     return float(pin[before] + fraction * (pin[after] - pin[before]))
 
 
-def one_db_point_dbm(pin_dbm, gain_db):
-    """Input power where the gain first moves 1 dB from its value at the lowest power, up or
-    down, and which way it moved ("compression" or "expansion").
+def one_db_point_dbm(pin_dbm, gain_db, small_signal_db=None):
+    """Input power where the gain first moves 1 dB from its small-signal value, up or down, and
+    which way it moved ("compression" or "expansion").
 
-    A gain that expands before it compresses reaches this point before its P1dB, so the
-    figure is never above the 1 dB compression point.
+    The small-signal gain is given, or else read at the lowest power, whose next step must then
+    stay within SMALL_SIGNAL_STEP_DB. A gain that expands before it compresses reaches this point
+    before its P1dB, so the figure is never above the 1 dB compression point.
     """
     pin, gain = _sweep(pin_dbm=pin_dbm, gain_db=gain_db)
     _increasing("pin_dbm", pin, least=3)
-    if abs(gain[1] - gain[0]) > SMALL_SIGNAL_STEP_DB:
-        raise MeasureError(
-            f"gain moves {gain[1] - gain[0]:+.3f} dB over the first step, "
-            f"the sweep does not start small-signal")
-    change = gain - gain[0]
+    if small_signal_db is None:
+        if abs(gain[1] - gain[0]) > SMALL_SIGNAL_STEP_DB:
+            raise MeasureError(
+                f"gain moves {gain[1] - gain[0]:+.3f} dB over the first step, "
+                f"the sweep does not start small-signal")
+        reference = gain[0]
+    else:
+        reference = _scalar("small_signal_db", small_signal_db)
+    change = gain - reference
+    if abs(change[0]) >= 1:
+        raise MeasureError(f"the lowest power is already {change[0]:+.2f} dB from the small-signal gain")
     beyond = np.flatnonzero(np.abs(change) >= 1)
     if not len(beyond):
         raise MeasureError(
-            f"gain stays within 1 dB of {gain[0]:.3f} dB up to {pin[-1]:.3g} dBm, "
+            f"gain stays within 1 dB of {reference:.3f} dB up to {pin[-1]:.3g} dBm, "
             f"no 1 dB point in the sweep")
     after = int(beyond[0])
     before = after - 1

@@ -7,7 +7,7 @@
 module lna_model(rfp, rfn, sp, sn, outp, outn, vdd);
     inout rfp, rfn, sp, sn, outp, outn, vdd;
     electrical rfp, rfn, sp, sn, outp, outn, vdd;
-    electrical channel;
+    electrical channel, tap;
 
     // series capacitors Cs, RF pins to the sources
     parameter real gcs = 0.0;
@@ -34,6 +34,9 @@ module lna_model(rfp, rfn, sp, sn, outp, outn, vdd);
     parameter real c = 0.0;
     parameter real g = 0.0;
     parameter real g3n = 0.0;
+
+    // centre-tap resistance of the coil, seen by the common mode alone
+    parameter real rtap = 1.0 from (0:inf);
 
     // low-gain shunt
     parameter integer hg = 1 from [0:1];
@@ -70,8 +73,9 @@ module lna_model(rfp, rfn, sp, sn, outp, outn, vdd);
 
         // resonator
         I(outp, outn) <+ g * vo + g3n * pow(vo, 3) + c * ddt(vo);
-        V(outp, vdd) <+ 0.5 * l * ddt(I(outp, vdd));
-        V(outn, vdd) <+ 0.5 * l * ddt(I(outn, vdd));
+        V(outp, tap) <+ 0.5 * l * ddt(I(outp, tap));
+        V(outn, tap) <+ 0.5 * l * ddt(I(outn, tap));
+        I(tap, vdd) <+ V(tap, vdd) / rtap;
 
         // low-gain shunt
         I(outp, outn) <+ lowgain * (gsh * vo + g3sh * pow(vo, 3) + csh * ddt(vo));

@@ -14,6 +14,7 @@ from lna.modelfit import (
     one_db_point_dbm,
     p1db_dbm,
     phasors,
+    secant_cubic,
     worst_iip3,
 )
 
@@ -251,6 +252,14 @@ def test_one_db_point_takes_the_first_departure_either_way():
     assert one_db_point_dbm(pin, gain)[0] == pytest.approx(p1db_dbm(pin, gain), abs=1e-12)
 
 
+def test_one_db_point_against_a_given_small_signal_gain():
+    pin = np.arange(-30.0, -25, 1.0)
+    gain = [19.8, 19.6, 19.3, 18.9, 18.5]
+    assert one_db_point_dbm(pin, gain, small_signal_db=20.0) == pytest.approx((-27.25, "compression"))
+    with pytest.raises(MeasureError, match="lowest power"):
+        one_db_point_dbm(pin, gain, small_signal_db=21.0)
+
+
 @pytest.mark.parametrize("gain, message", [
     ([20.0, 20.0, 20.5, 20.9, 19.2], "no 1 dB point"),
     ([20.0, 20.2, 20.5, 21.0, 22.0], "small-signal"),
@@ -258,6 +267,23 @@ def test_one_db_point_takes_the_first_departure_either_way():
 def test_one_db_point_rejects_sweep(gain, message):
     with pytest.raises(MeasureError, match=message):
         one_db_point_dbm(np.arange(-30.0, -25, 1.0), gain)
+
+
+@pytest.mark.parametrize("g3", [0.08, -0.08])
+def test_secant_cubic_of_a_known_cubic(g3):
+    amplitudes = np.array([0.05, 0.1, 0.2, 0.4])
+    ratio = 0.01 + 0.75 * g3 * amplitudes ** 2
+    assert secant_cubic(amplitudes, ratio, 0.01, 0.2) == pytest.approx(g3, rel=1e-9)
+    # between swings, and below the first, the interpolation in A**2 keeps a cubic exact
+    assert secant_cubic(amplitudes, ratio, 0.01, 0.3) == pytest.approx(g3, rel=1e-9)
+    assert secant_cubic(amplitudes, ratio, 0.01, 0.02) == pytest.approx(g3, rel=1e-9)
+
+
+def test_secant_cubic_refuses_to_extrapolate():
+    with pytest.raises(MeasureError, match="beyond"):
+        secant_cubic([0.1, 0.2, 0.3], [1.0, 1.1, 1.2], 1.0, 0.5)
+    with pytest.raises(MeasureError):
+        secant_cubic([0.1, 0.2, 0.3], [1.0, float("nan"), 1.2], 1.0, 0.2)
 
 
 def test_gain_error_db():
