@@ -4,7 +4,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout model signoff crossings series-coil review plots clean
+.PHONY: setup sim test gmid layout model model-sweeps signoff crossings series-coil review plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -51,13 +51,26 @@ series-coil: $(EXTRACTED)
 		$(PYTHON) -m lna.bench $$bench --corner $$corner --coil coil_series --netlist $(EXTRACTED) --dir build/crossings/$$bench.$$corner.series || echo "FAILED $$bench $$corner"; \
 	done; done 2>&1 | tee build/crossings/series_coil.txt
 
+# model records too long for CI, beside the transistors where they are short enough
+MODEL_SWEEPS = compression intercept bias codes
+
+model-sweeps: $(EXTRACTED) model
+	@mkdir -p build/sweeps
+	@for sweep in $(MODEL_SWEEPS); do \
+		echo "== $$sweep $(CORNER)"; \
+		$(PYTHON) -m lna.sweeps $$sweep --corner $(CORNER) --netlist $(EXTRACTED) || echo "FAILED $$sweep $(CORNER)"; \
+	done 2>&1 | tee build/sweeps/summary_$(CORNER).txt
+
 review: setup
 	$(PYTHON) -m lna.review input --corner tt
 	$(PYTHON) -m lna.review modes --corner tt
 	$(PYTHON) -m lna.review states --corner ff_cold
 	$(PYTHON) -m lna.review ground --corner ff_cold
 
-plots: $(EXTRACTED)
+build/sweeps/compression_tt.txt: $(EXTRACTED) model
+	$(PYTHON) -m lna.sweeps compression --corner tt --netlist $(EXTRACTED)
+
+plots: $(EXTRACTED) build/sweeps/compression_tt.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[plot]"
 	$(PYTHON) -m lna.plots
 	klayout -zz -r layout/render.py -rd gds=build/gds/lna_core.gds -rd png=doc/layout.png

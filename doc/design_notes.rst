@@ -68,6 +68,36 @@ Testbench control scripts
    so the trim's report goes to the ngspice log; and ``$&code.txt`` reads a vector named
    ``code.txt``, so file names are written as ``{$&code}.txt``.
 
+Model testbench
+   Six faults were met while the model testbench was brought up (``python3 -m lna.model --corner
+   C --netlist build/extracted/lna_core.spice``), and each is fixed as follows.
+
+   * The ports were first held through 1 uF and 10 mH bias tees. In transient the current through
+     a 1 uF capacitor is computed from node voltages a few nanovolts apart, and the input
+     conductance of a known stand-in core read 16 mS instead of 5 mS. The ports are now held by
+     sources at the pins' own bias, and the stand-in gives back every parameter to 2%
+     (tests/test_model_extract.py).
+   * The stand-in core's transconductors, first referred to VSS, fed the paddle a negative
+     conductance, and its common mode oscillated. They now sense the differential input.
+   * The third-order products of the model's two-tone runs read -50 dBc at -50 dBm, with slope
+     below 1. The environment rings for about 60 ns after the tones start, and the default
+     tolerances leave errors of the same size. The intercept window now opens at 60 ns, and the
+     model decks run at reltol 1e-5 and chgtol 1e-20. The products then read -75 dBc at -50 dBm
+     with slope 2.96.
+   * The model's noise figure read 3.06 dB at tt against 3.60 dB on the transistors. The coil sat
+     outside the parameter runs, so its loss was in the resonator but its noise was not. With
+     the coil on the drains in the parameter runs the model gave 2.80 dB, because the real part
+     of the port correlation alone cancels too much. With the correlation taken with its phase
+     (-168 degrees) the model gives 3.57 dB.
+   * At ff_cold the two-tone residual stayed near -50 dBc and the intercept could not be read.
+     The model's coil halves were lossless, so the output common mode rang undamped. The coil's
+     series loss now sits in the model's centre tap, where the differential path does not see it.
+   * The low-gain gain of the model expands. A cubic fitted to small swings expands without
+     bound, and one fitted over all the swings gave a 1 dB point of +3.8 dBm or none at all. With
+     that fit the planted gain-control fault read -12.1 dBm and was not caught. Each drive of the
+     one-tone sweep now takes the cubic terms that pass through the ports' describing functions
+     at its own swings. The model then reads -6.6 dBm at tt, and -20.2 dBm with the fault.
+
 Runs for the design review
 --------------------------
 
@@ -130,6 +160,60 @@ R10, run time
 R11, supply current
    ``signoff run signoff/lna.toml`` (idd, extracted, settled): 1.354 mA at the trimmed B 3 and
    1.768 mA at B 7 at tt. The first cut's 1.28 mA was read before the bias had settled (R13).
+
+Model records
+-------------
+
+``make model-sweeps`` (python3 -m lna.sweeps, extracted core, tt) records what the model
+testbench is too short to hold. Each record lies in build/sweeps and names its run.
+
+Compression, F 7, B 3, gain in dB against available power:
+
+==========  ==============  ==============  ==============  ==============
+pin (dBm)   high, model     high, trans.    low, model      low, trans.
+==========  ==============  ==============  ==============  ==============
+-40         21.12           21.05
+-30         20.99           20.88           5.26            5.18
+-24         20.60           20.55           5.27            5.19
+-20                                         5.30            5.20
+-18         19.57           20.17
+-15         18.73           20.04           5.39            5.22
+-12         17.70           19.89
+-10                                         5.69            5.34
+-9          16.55           19.30
+-6                                          6.37            5.61
+-3                                          7.16            5.89
+0                                           8.21            6.19
+3                                           9.24            6.35
+6                                           9.97            6.20
+==========  ==============  ==============  ==============  ==============
+
+The 1 dB points are -20.75 dBm (model) and -15.25 dBm (transistors) in high gain, by compression,
+and -6.66 dBm (model) and -0.02 dBm (transistors) in low gain, by expansion. The model is
+pessimistic in both modes by 5.5 and 6.6 dB. Its cubic terms come from one port at a time with
+the other held at ac ground, which the working circuit never does; the cause has not been
+isolated further. The transistor sweep (benches/compression.cir) reads 45 to 60 ns after the
+tone starts. In low gain at 10 dBm the transistors are still within 0.3 dB of their small-signal
+gain, so their 1 dB compression point lies above 10 dBm.
+
+High-gain IIP3 against the bias code at F 7: -11.18, -11.62, -12.00, -12.29, -12.55, -12.75,
+-13.14 and -13.30 dBm for B 0 to 7, as the gain rises from 20.08 to 21.87 dB. The model's gain
+is 0.06 to 0.07 dB above the transistors' at every code.
+
+Response over every frequency code at B 3: the model's gain at 2.44 GHz is 0.07 to 0.08 dB above
+the transistors' at every code from F 0 to F 15. Its peak is 10 to 20 MHz below theirs (2440
+against 2460 MHz at F 7), because the resonator is a parallel L, C and G fitted from 2.34 to
+2.54 GHz while the coil's loss is in series.
+
+The planted gain-control fault (tests/faults/gainctl_shunt_same_side.patch), run by hand on its
+extracted core: the model's low-gain 1 dB point is -20.2 dBm at tt and -25.2 dBm at ff_cold, by
+compression, against -15 dBm. On the transistors the same sweep in high gain, which the fault
+leaves in low gain too, reads -15.3 dBm at tt, about -22.5 dBm at ff_cold and above -13 dBm at
+ss_hot (benches/compression.cir).
+
+The model testbench costs 80 to 120 s of CPU a corner on the extracted core, timed by hand at tt
+and ff_cold: about 10 s for the transistor reference, 40 s for the parameter runs (twenty-five
+forced-sine transients), 20 s for the two-tone runs and 10 s a pass for the low-gain sweep.
 
 Crossings
 ---------

@@ -5,9 +5,9 @@ The plan was reviewed before any circuit existed (findings R1 to R11), and read 
 specification (findings S1 and S2). The first circuit was then reviewed (R12 to R14), a fresh
 reviewer read the revised plan (R15 to R19), and a held-out run added R20. Each finding is kept
 below with its failing case, its severity, the fix and the test or run that covers it here. The
-D rows are faults that the simulations found, and the L rows faults met while the core was drawn.
-Figures name the run that made them and say whether they come from the schematic or the extracted
-layout. Runs marked as later parts have not been made yet.
+D rows are faults that the simulations found, the M rows findings on the model, and the L rows
+faults met while the core was drawn. Figures name the run that made them and say whether they come
+from the schematic, the extracted layout or the model.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +66,11 @@ layout. Runs marked as later parts have not been made yet.
      - A model whose common-gate stage is only an input conductance misses the pair's two-port
        behaviour by up to 2.5 dB.
      - blocks model_gain
-     - The model takes the pair's Y-parameters from an AC run of lna_cgpair at the same corner.
-     - later part: the model testbench (signoff/pending).
+     - The model takes the pair's two-port admittances, source port to drain port, from AC runs
+       at the same corner and the trimmed codes (of the whole extracted core, R17).
+     - model testbench at every corner (signoff sim, bench model): gain_err_db 0.05 to 0.08 dB,
+       and the low-gain drop printed beside the transistors' (15.88 against 15.89 dB at tt);
+       tests/test_model_extract.py gives back a known stand-in's two-port.
    * - R8
      - Fixed capacitance built from small units moves with MIM density, and code 15 at
        ff_cold misses the window.
@@ -87,7 +90,9 @@ layout. Runs marked as later parts have not been made yet.
      - costs the CI aim
      - One ngspice process a testbench: alter on the code sources, trim called from the
        control script; 41 log points plus 41 in-band points for the S-parameters.
-     - CPU time per testbench at ss_cold and the CI wall time in design_notes.rst.
+     - CPU time per testbench at ss_cold and the CI wall time in design_notes.rst. The model
+       testbench runs once a corner (80 to 120 s); the second circuit fault is aimed at its
+       lg_ip1db row, a model row as the specification asks, rather than at model_gain.
    * - R11
      - Supply current at B 7 is 2.28 mA with the first sizes, not 2.2 mA.
      - minor
@@ -170,8 +175,11 @@ layout. Runs marked as later parts have not been made yet.
      - The extracted core is flat, so a model that takes its tank from the schematic bank misses
        the wiring that re-centring removed from the fixed plates.
      - blocks model_gain
-     - The model takes the pair and the tank from AC runs of the netlist that signoff supplies.
-     - later part: the model testbench (signoff/pending).
+     - The model takes the pair and the tank from AC runs of the netlist that signoff supplies,
+       with the coil on the drains; noise from .noise and cubic terms from forced-sine runs of the
+       same netlist. No parameter is typed in.
+     - model_gain at every corner on the extracted core (0.08 dB at worst, ff_cold); over every
+       frequency code at tt within 0.08 dB (``make model-sweeps``, design_notes.rst).
    * - R18
      - A lossless decoupling capacitor and lossless bondwires resonate near 1 GHz, where only
        the tank damps the common mode, and a log sweep steps over the dip.
@@ -198,6 +206,25 @@ layout. Runs marked as later parts have not been made yet.
      - costs margin (nf)
      - None yet: the row holds (4.83 dB on the extracted core at ss_hot).
      - nf at every corner; design_notes.rst.
+   * - M1
+     - The model's compression disagrees with the transistors': at tt its 1 dB points are
+       -20.8 dBm in high gain and -6.7 dBm in low gain, against -15.3 and 0.0 dBm.
+     - costs margin (pessimistic model figures)
+     - None yet. The low-gain row is met with the model as it is (-8.2 dBm at worst, ss_cold).
+     - ``make model-sweeps`` (compression, model beside transistors), design_notes.rst.
+   * - M2
+     - The model's peak is 10 to 20 MHz below the transistors', because its resonator is a
+       parallel L, C and G while the coil's loss is in series.
+     - minor
+     - Kept: the gain at 2.44 GHz, the row's figure, agrees within 0.08 dB at every code.
+     - ``make model-sweeps`` (codes), design_notes.rst.
+   * - M3
+     - The planted gain-control fault was not caught while the low-gain cubic was fitted over
+       every swing (-12.1 dBm).
+     - blocks the model fault entry
+     - Each drive takes the cubic terms through the ports' describing functions at its own
+       swings (-20.2 dBm at tt with the fault).
+     - [[fault]] tests/faults/gainctl_shunt_same_side.patch on lg_ip1db (signoff run).
    * - L1
      - Magic counts the met4 top plate over the met3 bottom plate of every MIM as a further
        capacitor, about 4.4% of each Cc and Cs and about 1 fF a bank unit.

@@ -69,9 +69,20 @@ def _list(values):
 
 # transistors
 
-def reference(run):
+FIXED_CODES = """setplot const
+let fcode = {freq_code}
+let bcode = {bias_code}
+let hgmode = 1
+@CODES@
+"""
+
+
+def reference(run, codes=None):
+    """Transistor gain in both modes and noise, after trim or at the given codes."""
+    if codes:
+        run.extra["TRIM"] = FIXED_CODES.format(**codes)
     log = run.simulate("model_reference")
-    figures = trim_summary(log)
+    figures = dict(codes) if codes else trim_summary(log)
     for mode, name in ((1, "hg"), (0, "lg")):
         data = measure.read_wrdata(run.file(f"reference_m{mode}.txt"), real=["frequency", "gain_db"])
         figures[f"gain_{name}_db"] = float(measure.interp_at(data["frequency"], data["gain_db"], F_CENTRE))
@@ -168,11 +179,11 @@ def fundamental(time, current, swing):
     return phasor / drive
 
 
-def cubic_parameters(run):
+def cubic_parameters(run, swings_in, swings_out):
     """Describing functions of the forced sines: the input conductance and the transfer at the
     sources, the output conductance in each mode at the drains. High gain takes its cubic terms
     from the small swings, where its intercept is read."""
-    swings = SWINGS_IN_SMALL_V + SWINGS_IN_LARGE_V
+    swings = tuple(swings_in)
     input_ratio, transfer_ratio = [], []
     for swing in swings:
         data = swing_file(run, f"swing_in_{swing / 2:.6g}.txt")
@@ -184,41 +195,50 @@ def cubic_parameters(run):
     described = {"input": (swings, input_ratio), "transfer": (swings, transfer_ratio)}
     for mode in (1, 0):
         ratio = []
-        for swing in SWINGS_OUT_V[mode]:
+        for swing in swings_out[mode]:
             data = swing_file(run, f"swing_out_m{mode}_{swing / 2:.6g}.txt")
             i_out = (data["i(von)"] - data["i(vop)"]) / 2
             ratio.append(fundamental(data["time"], i_out, swing).real)
-        described[f"output_m{mode}"] = (SWINGS_OUT_V[mode], ratio)
+        described[f"output_m{mode}"] = (tuple(swings_out[mode]), ratio)
 
-    small = len(SWINGS_IN_SMALL_V)
-    fit_in = modelfit.odd_describing_fit(swings[:small], input_ratio[:small])
-    fit_transfer = modelfit.odd_describing_fit(swings[:small], transfer_ratio[:small])
-    fit_out = modelfit.odd_describing_fit(*described["output_m1"])
+    small = [index for index, swing in enumerate(swings) if swing in SWINGS_IN_SMALL_V]
+    fit_in = modelfit.odd_describing_fit([swings[index] for index in small], [input_ratio[index] for index in small])
+    fit_transfer = modelfit.odd_describing_fit([swings[index] for index in small],
+                                               [transfer_ratio[index] for index in small])
+    high = [index for index, swing in enumerate(swings_out[1]) if swing in SWINGS_OUT_V[1]]
+    fit_out = modelfit.odd_describing_fit([swings_out[1][index] for index in high],
+                                          [described["output_m1"][1][index] for index in high])
     return {"g3in": fit_in["g3"], "k3": fit_transfer["g3"] / fit_transfer["g1"], "g3n": fit_out["g3"],
             "g3sh": 0.0, "describing": described}
 
 
-def cubic_at(params, swing_in, swing_out):
-    """Low-gain cubic terms whose describing functions pass through the ports' own at the given
-    swings, or None where a swing lies beyond the forced sines."""
+def cubic_at(params, swing_in, swing_out, mode=0):
+    """Cubic terms whose describing functions pass through the ports' own at the given swings, in
+    the given mode, or None where a swing lies beyond the forced sines."""
     described = params["describing"]
     small = params["small_signal"]
-    if swing_in > described["input"][0][-1] or swing_out > described["output_m0"][0][-1]:
+    output = f"output_m{mode}"
+    if swing_in > described["input"][0][-1] or swing_out > described[output][0][-1]:
         return None
-    output = modelfit.secant_cubic(*described["output_m0"], small["output_m0"], swing_out)
-    return {"g3in": modelfit.secant_cubic(*described["input"], small["input"], swing_in),
-            "k3": modelfit.secant_cubic(*described["transfer"], small["transfer"], swing_in) / small["transfer"],
-            "g3sh": output - params["g3n"]}
+    cubic = {"g3in": modelfit.secant_cubic(*described["input"], small["input"], swing_in),
+             "k3": modelfit.secant_cubic(*described["transfer"], small["transfer"], swing_in) / small["transfer"]}
+    g3 = modelfit.secant_cubic(*described[output], small[output], swing_out)
+    if mode:
+        cubic["g3n"] = g3
+    else:
+        cubic["g3sh"] = g3 - params["g3n"]
+    return cubic
 
 
-def extract(run, codes):
+def extract(run, codes, swings_in=SWINGS_IN_SMALL_V + SWINGS_IN_LARGE_V, swings_out=SWINGS_OUT_V):
+    """Every parameter at the given codes; the swings must hold the small ones of the defaults."""
     run.extra.update({
         "FCODE": str(codes["freq_code"]), "BCODE": str(codes["bias_code"]),
         "POINTS": str(AC_POINTS), "FSTART": f"{AC_START_HZ:g}", "FSTOP": f"{AC_STOP_HZ:g}",
         "TSTOP": f"{SWING_STOP_S:g}", "SWINGSTEP": f"{SWING_STEP_S:g}",
-        "SWINGSIN": _list(swing / 2 for swing in SWINGS_IN_SMALL_V + SWINGS_IN_LARGE_V),
-        "SWINGSHG": _list(swing / 2 for swing in SWINGS_OUT_V[1]),
-        "SWINGSLG": _list(swing / 2 for swing in SWINGS_OUT_V[0]),
+        "SWINGSIN": _list(swing / 2 for swing in swings_in),
+        "SWINGSHG": _list(swing / 2 for swing in swings_out[1]),
+        "SWINGSLG": _list(swing / 2 for swing in swings_out[0]),
     })
     run.simulate("model_extract")
     freq, y_high, coil = admittances(run, 1)
@@ -231,9 +251,10 @@ def extract(run, codes):
     params.update(shunt_parameters(freq, y_high, y_low))
     params["small_signal"] = {"input": at_centre(freq, y_high[:, 1, 1]).real,
                               "transfer": abs(at_centre(freq, y_high[:, 2, 1])),
-                              "output_m0": at_centre(freq, y_low[:, 2, 2]).real}
+                              "output_m0": at_centre(freq, y_low[:, 2, 2]).real,
+                              "output_m1": at_centre(freq, y_high[:, 2, 2]).real}
     params.update(noise_parameters(run))
-    params.update(cubic_parameters(run))
+    params.update(cubic_parameters(run, swings_in, swings_out))
     return params
 
 
@@ -320,25 +341,27 @@ def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None, small_sign
     return result
 
 
-def low_gain_compression(run, params):
-    """Low-gain sweep in which each drive takes the cubic terms that pass through the ports'
+def compression(run, params, mode="lg", powers=ONE_TONE_DBM):
+    """One-tone sweep in which each drive takes the cubic terms that pass through the ports'
     describing functions at its own swings: first the linear swings, then those of the last pass."""
-    linear = run_model(run, params, "lg")
+    number = int(mode == "hg")
+    linear = run_model(run, params, mode)
     scale = {"in": 10 ** (linear["sources_db"] / 20) / 2, "out": 10 ** (linear["gain_db"] / 20) / 2}
-    swings = [(scale["in"] * emf, scale["out"] * emf) for emf in map(modelfit.emf_amplitude_v, ONE_TONE_DBM)]
+    swings = [(scale["in"] * emf, scale["out"] * emf) for emf in map(modelfit.emf_amplitude_v, powers)]
     passes = []
     for _ in range(PASSES):
-        cubics = [cubic_at(params, *swing) for swing in swings]
+        cubics = [cubic_at(params, *swing, number) for swing in swings]
         # drives whose swings lie beyond the forced sines end the sweep
         count = next((index for index, cubic in enumerate(cubics) if cubic is None), len(cubics))
-        low = run_model(run, params, "lg", one_dbm=ONE_TONE_DBM[:count], cubics=cubics[:count],
-                        small_signal_db=linear["gain_db"])
-        passes.append(low["one_db_dbm"])
+        result = run_model(run, params, mode, one_dbm=powers[:count], cubics=cubics[:count],
+                           small_signal_db=linear["gain_db"])
+        passes.append(result["one_db_dbm"])
         if len(passes) > 1 and abs(passes[-1] - passes[-2]) <= PASS_TOLERANCE_DB:
-            low["passes"] = passes
-            return low
-        swings = list(zip(*low["swings"])) + swings[count:]
-    raise BenchError("the low-gain 1 dB point did not settle over the passes: "
+            result["passes"] = passes
+            result["small_signal_db"] = linear["gain_db"]
+            return result
+        swings = list(zip(*result["swings"])) + swings[count:]
+    raise BenchError(f"the {mode} 1 dB point did not settle over the passes: "
                      + ", ".join(f"{point:.2f}" for point in passes) + " dBm")
 
 
@@ -347,7 +370,7 @@ def bench_model(run):
     codes = {key: transistors[key] for key in ("freq_code", "bias_code")}
     params = extract(run, codes)
     high = run_model(run, params, "hg", two_dbm=TWO_TONE_DBM)
-    low = low_gain_compression(run, params)
+    low = compression(run, params)
 
     figures = dict(codes)
     figures["gain_transistors_db"] = transistors["gain_hg_db"]

@@ -195,26 +195,6 @@ def secant_cubic(amplitudes, ratio, g1, amplitude):
 
 # compression and intercept
 
-def p1db_dbm(pin_dbm, gain_db):
-    """Input power where the gain first falls 1 dB below its value at the lowest power."""
-    pin, gain = _sweep(pin_dbm=pin_dbm, gain_db=gain_db)
-    _increasing("pin_dbm", pin, least=3)
-    if abs(gain[1] - gain[0]) > SMALL_SIGNAL_STEP_DB:
-        raise MeasureError(
-            f"gain moves {gain[1] - gain[0]:+.3f} dB over the first step, "
-            f"the sweep does not start small-signal")
-    target = gain[0] - 1
-    below = np.flatnonzero(gain <= target)
-    if not len(below):
-        raise MeasureError(
-            f"gain never falls 1 dB below {gain[0]:.3f} dB up to {pin[-1]:.3g} dBm, "
-            f"no P1dB in the sweep")
-    after = int(below[0])
-    before = after - 1
-    fraction = (gain[before] - target) / (gain[before] - gain[after])
-    return float(pin[before] + fraction * (pin[after] - pin[before]))
-
-
 def one_db_point_dbm(pin_dbm, gain_db, small_signal_db=None):
     """Input power where the gain first moves 1 dB from its small-signal value, up or down, and
     which way it moved ("compression" or "expansion").

@@ -1,8 +1,10 @@
 """Datasheet curves from runs of the gain, s11, nf and stability testbenches on the extracted core at
 the four corners. The stability deck is run only in the two states of the trimmed codes (high and low
-gain) that the gain testbench picks at each corner.
+gain) that the gain testbench picks at each corner. The compression curves are read from the record
+of ``python3 -m lna.sweeps compression`` (make model-sweeps).
 
 python3 -m lna.plots [--out doc] [--runs build/plots] [--netlist build/extracted/lna_core.spice]
+                     [--compression build/sweeps/compression_tt.txt]
 """
 
 import argparse
@@ -56,15 +58,50 @@ def in_band(freq, values, band):
     return freq[inside] / 1e9, values[inside]
 
 
+def read_compression(path):
+    """Gain against available power by mode, model and transistors, from a compression record."""
+    rows = {"hg": [], "lg": []}
+    lines = Path(path).read_text().splitlines()
+    title = lines[0].lstrip("# ")
+    for line in lines[2:]:
+        if line.startswith("#"):
+            continue
+        mode, *values = line.split()
+        rows[mode].append([float(value) for value in values])
+    if not rows["hg"] or not rows["lg"]:
+        raise SystemExit(f"{path} holds no sweep in one of the modes")
+    return title, {mode: list(zip(*values)) for mode, values in rows.items()}
+
+
+def plot_compression(out, compression):
+    title, rows = compression
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=90)
+    for index, (mode, name) in enumerate((("hg", "high gain"), ("lg", "low gain"))):
+        power, model, transistors = rows[mode]
+        axis.plot(power, model, color=f"C{index}", label=f"{name}, model")
+        axis.plot(power, transistors, color=f"C{index}", linestyle="--", label=f"{name}, transistors")
+    axis.axvline(-15, color="k", linestyle=":", linewidth=1)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("voltage gain at 2.44 GHz (dB)")
+    axis.set_title(f"Gain against input power, {title}\n(lna.sweeps compression)", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "compression.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.plots")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "lna_core.spice"),
                         help="extracted lna_core (from signoff extract)")
     parser.add_argument("--runs", default=str(ROOT / "build" / "plots"), help="folder for the testbench runs")
+    parser.add_argument("--compression", default=str(ROOT / "build" / "sweeps" / "compression_tt.txt"),
+                        help="record of python3 -m lna.sweeps compression")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    compression = read_compression(args.compression)
 
     results = {corner: collect(corner, args.netlist, args.runs) for corner in CORNERS}
 
@@ -126,7 +163,8 @@ def main(argv=None):
     right.set_title("Common-mode mu\nextracted core, lna.bench stability states", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "mu.png")
-    print(f"wrote {out / 'gain.png'}, {out / 's11_nf.png'} and {out / 'mu.png'}")
+    plot_compression(out, compression)
+    print(f"wrote {out / 'gain.png'}, {out / 's11_nf.png'}, {out / 'mu.png'} and {out / 'compression.png'}")
 
 
 if __name__ == "__main__":

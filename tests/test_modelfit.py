@@ -12,7 +12,6 @@ from lna.modelfit import (
     iip3_dbm,
     odd_describing_fit,
     one_db_point_dbm,
-    p1db_dbm,
     phasors,
     secant_cubic,
     worst_iip3,
@@ -147,7 +146,8 @@ def test_p1db_of_cubic():
         fundamental = phasors(time, output, [TONE_HZ, 3 * TONE_HZ], 0.5 * NS, 4 * NS)[TONE_HZ]
         gain.append(20 * math.log10(abs(fundamental) / amplitude))
     assert gain[0] == pytest.approx(20.0, abs=0.01)
-    result = p1db_dbm(available_power_dbm(emf), gain)
+    result, kind = one_db_point_dbm(available_power_dbm(emf), gain)
+    assert kind == "compression"
     assert result == pytest.approx(dbm_of_emf(amplitude_1db), abs=0.1)
 
 
@@ -228,28 +228,13 @@ def test_iip3_rejects_flat_im3():
         iip3_dbm(PIN, PIN + 20, np.full_like(PIN, -90.0))
 
 
-def test_p1db_with_expansion():
-    pin = np.arange(-30.0, -23, 1.0)
-    gain = [20.0, 20.0, 20.5, 20.0, 19.5, 18.5, 18.0]
-    assert p1db_dbm(pin, gain) == pytest.approx(-25.5, abs=1e-12)
-
-
-@pytest.mark.parametrize("gain, message", [
-    ([20.0, 20.0, 19.9, 19.5, 19.2], "never falls"),
-    ([20.0, 19.8, 19.5, 19.0, 18.0], "small-signal"),
-])
-def test_p1db_rejects_sweep(gain, message):
-    with pytest.raises(MeasureError, match=message):
-        p1db_dbm(np.arange(-30.0, -25, 1.0), gain)
-
-
 def test_one_db_point_takes_the_first_departure_either_way():
     pin = np.arange(-30.0, -23, 1.0)
     assert one_db_point_dbm(pin, [20.0, 20.0, 20.5, 21.5, 21.0, 18.5, 18.0]) == pytest.approx((-27.5, "expansion"))
     assert one_db_point_dbm(pin, [20.0, 20.0, 19.5, 18.5, 21.0, 21.5, 18.0]) == pytest.approx((-27.5, "compression"))
-    # the compressive cubic's 1 dB point is its P1dB
+    # interpolated between the points around the crossing
     gain = [20.0, 19.98, 19.9, 19.6, 19.2, 18.6, 17.9]
-    assert one_db_point_dbm(pin, gain)[0] == pytest.approx(p1db_dbm(pin, gain), abs=1e-12)
+    assert one_db_point_dbm(pin, gain)[0] == pytest.approx(-26.0 + 0.2 / 0.6, abs=1e-12)
 
 
 def test_one_db_point_against_a_given_small_signal_gain():

@@ -1,0 +1,348 @@
+Ticvane datasheet
+=================
+
+Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the
+receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded,
+matches each 50 ohm side of a 100 ohm differential source and drives a 16 nH differential coil
+outside the core. A cross-coupled NMOS pair across the coil raises its effective Q, a 4-bit MIM bank
+centres the resonance, a 3-bit mirror trims the bias current, and a PMOS shunt gives a low-gain
+mode. The core decouples its own supply with 23 pF of damped MOS capacitance. It is drawn as one
+cell, lna_core, 172 x 162 um.
+
+The trim codes are found once by the host from tester sweeps (the procedure is lna/trim.py): the
+frequency code first, at bias code 4, for the largest output at 2.44 GHz, then the bias code for
+the input match. The codes and HG are static inputs.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 64
+
+   * - pin
+     - direction
+     - type
+     - level and use
+   * - RFP, RFN
+     - input
+     - RF
+     - differential input from the 100 ohm source through the package, ac-coupled inside by Cs
+       (1.56 pF a side); dc 0 V
+   * - SP, SN
+     - bidirectional
+     - RF, dc return
+     - sources of the input pair; each takes a 4 nH board choke (Q 30) to ground through its
+       own pad and bondwire, which carries the pair's 0.57 mA a side
+   * - OUTP, OUTN
+     - output
+     - RF
+     - tank and mixer-gate node; the 16 nH differential coil (Q 5) connects across them with
+       its centre tap at VDD; dc at VDD less the coil's drop
+   * - IREF
+     - input
+     - current
+     - 20 uA reference current into the pin
+   * - F0 to F3
+     - input
+     - 1.8 V CMOS, static
+     - frequency code, F0 the least significant bit; a code adds about 14 fF a side
+   * - B0 to B2
+     - input
+     - 1.8 V CMOS, static
+     - bias code, B0 the least significant bit
+   * - HG
+     - input
+     - 1.8 V CMOS, static
+     - high gain when high, low gain when low
+   * - VDD
+     - supply
+     - power
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground
+     - exposed paddle
+
+Operating conditions
+--------------------
+
+The figures below hold over these conditions, with the package and board parts that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - condition
+     - value
+     - note
+   * - supply VDD
+     - 1.62 to 1.98 V
+     - 1.8 V typical
+   * - temperature
+     - -40 to 85 C
+     -
+   * - process
+     - ss, tt, ff
+     - with resistors and MIM capacitors at their high, typical and low corners
+   * - source
+     - 100 ohm differential
+     - through a 3 nH bondwire and 200 fF pad on each RF pin
+   * - load
+     - coil and mixer gates
+     - 16 nH differential, Q 5 at 2.44 GHz (a one-pi model, self-resonance 7.0 GHz), and a pair
+       of nfet_01v8 W 10 um L 0.15 um gates
+   * - supply package
+     - VDD on 1 nH, VSS on 0.3 nH
+     - each with 200 fF of pad and 0.2 ohm a nH of bondwire loss; codes, HG and IREF are held
+       against the die's own pins
+   * - board chokes
+     - 4 nH, Q 30
+     - one on each of SP and SN
+
+The corners are named process_temperature: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
+(1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+
+Results
+-------
+
+Every figure is after trim. Transistor figures are simulations of the extracted layout of the core
+(capacitance only) with its package, from ``signoff run signoff/lna.toml``; model figures come from
+model/lna.va with every parameter taken at that corner from runs of the same extracted netlist
+(the model testbench, below). The run that made each column is named under the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 22 22
+
+   * - figure
+     - limit
+     - tt
+     - worst (corner)
+     - source
+   * - high-gain gain at 2.44 GHz
+     - 13 dB min
+     - 21.07 dB
+     - 19.52 dB (ss_hot)
+     - extracted, gain
+   * - S11, 2.40 to 2.48 GHz, high gain
+     - -9 dB max
+     - -19.1 dB
+     - -12.30 dB (ff_cold)
+     - extracted, s11
+   * - S11, 2.40 to 2.48 GHz, low gain
+     - -9 dB max
+     - -18.7 dB
+     - -12.06 dB (ff_cold)
+     - extracted, s11
+   * - noise figure, 2.40 to 2.48 GHz
+     - 5.0 dB max
+     - 3.61 dB
+     - 4.83 dB (ss_hot)
+     - extracted, nf
+   * - supply current, IREF included
+     - 4 mA max
+     - 1.354 mA
+     -
+     - extracted, idd and core_idd
+   * - gain peak
+     - 2400 to 2480 MHz
+     - 2458.3 MHz
+     - 2436.4 to 2458.3 MHz
+     - extracted, gain
+   * - gain peak over 10 mismatch samples at tt
+     - 2400 to 2480 MHz
+     -
+     - 2421.7 to 2458.7 MHz
+     - extracted, gain
+   * - low-gain drop at 2.44 GHz
+     - 12 dB min
+     - 15.9 dB
+     - 13.9 dB (ss_hot)
+     - extracted, lowgain
+   * - stability factor mu, 0.1 to 10 GHz, 256 states
+     - 1.05 min
+     - 1.136
+     - 1.113 (ff_cold)
+     - extracted, stability
+   * - common-mode mu, 0.1 to 20 GHz, 256 states
+     - 1.05 min
+     - 1.136
+     - 1.134 (ss_cold)
+     - extracted, stability
+   * - ring decay over 10 ns after a differential kick
+     - 12 dB min
+     - 114 dB
+     - 104 dB (ff_cold)
+     - extracted, kick
+   * - decay after a common-mode kick
+     - 12 dB min
+     - 46 dB
+     - 34 dB (ff_cold)
+     - extracted, kick
+   * - whole circuit in transient, 2.44 GHz tone
+     - 13 dB min
+     - 21.0 dB
+     - 19.5 dB (ss_hot)
+     - extracted, tone
+   * - low-gain input 1 dB point
+     - -15 dBm min
+     - -6.6 dBm
+     - -8.2 dBm (ss_cold)
+     - model
+   * - model against transistors, high-gain gain at 2.44 GHz
+     - 1 dB max
+     - 0.07 dB
+     - 0.08 dB (ff_cold)
+     - model and extracted
+   * - high-gain IIP3 (stretch)
+     - -14 dBm min
+     - -12.3 dBm
+     - -16.3 dBm (ff_cold)
+     - model
+   * - noise figure at tt (stretch)
+     - 3.6 dB max
+     - 3.611 dB
+     -
+     - extracted, nf
+
+The transistor rows are from the ``signoff run signoff/lna.toml`` of CI at commit 6688d1b; the
+core has not changed since. The model rows are from ``signoff sim signoff/lna.toml model`` at
+each corner. Two stretch rows are missed: the noise figure at tt by 0.011 dB, and the high-gain
+IIP3 at ff_cold, where the gain is 23 dB (the IIP3 falls as the bias code raises the gain, see the
+model records below).
+
+The low-gain 1 dB point is the input power at which the gain first moves 1 dB from its
+small-signal value, in either direction. In low gain the gain expands before it compresses, so
+the figure is the 1 dB expansion point and the 1 dB compression point lies above it.
+
+.. image:: gain.png
+
+.. image:: s11_nf.png
+
+.. image:: mu.png
+
+.. image:: compression.png
+
+The compression curves are the model and the transistors at tt over the same one-tone sweep
+(``make model-sweeps``, record build/sweeps/compression_tt.txt). The model is pessimistic in
+both modes: its high-gain 1 dB point is -20.8 dBm against -15.3 dBm on the transistors, and its
+low-gain 1 dB point (expansion) is -6.7 dBm against 0.0 dBm.
+
+Trim codes
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - F
+     - B
+   * - tt
+     - 7
+     - 3
+   * - ss_hot
+     - 4
+     - 4
+   * - ss_cold
+     - 4
+     - 3
+   * - ff_cold
+     - 12
+     - 1
+
+Over the 10 mismatch samples at tt the trimmed peak lies from 2421.7 to 2458.7 MHz. The gain
+testbench prints each sample's codes in the sign-off report (build/signoff/lna/report.json).
+The frequency code keeps at least one code of range at each end at every corner (project row
+freq_code_margin, 1 to 14).
+
+Start-up
+--------
+
+From the start of a 10 ns supply ramp, the supply current is within 1% of its settled value
+after 224 ns at tt, 259 ns at ss_hot, 273 ns at ss_cold and 203 ns at ff_cold (``python3 -m
+lna.bench idd --corner C --netlist build/extracted/lna_core.spice``, figure startup_ns). The
+bias slews while the replica mirror charges the 3 pF coupling capacitor of each gate.
+
+Area
+----
+
+The core is 172 x 162 um, 27,938 um2 of drawn area (lna_core.area_um2 in ``signoff run
+signoff/lna_core.toml``). Its layout is drawn by layout/lna_core.py.
+
+.. image:: layout.png
+
+Model
+-----
+
+model/lna.va (OpenVAF, ``make model``) models the core with its coil as a differential network
+about 2.44 GHz. It has five parts:
+
+* the series capacitors Cs between the RF pins and the sources;
+* the pair as its two-port admittances, source port to drain port, with a cubic term on the
+  transfer and on the input conductance;
+* the resonator as parallel L, C and G, where G holds the negative conductance of the
+  Q-enhancement pair, with a cubic term, and the coil's centre-tap loss for the common mode;
+* the low-gain shunt as a conductance and capacitance with a cubic term;
+* the noise as the short-circuit noise currents of the two ports, with their correlation on one
+  shared source.
+
+The model testbench (``python3 -m lna.model``, bench model in signoff/lna.toml) trims the
+transistors, takes the three-port admittance of the core and coil from AC runs at the trimmed
+codes, the noise currents from .noise, and the describing functions of each port from transients
+with a forced sine, all on the netlist that signoff supplies. No parameter is typed in. High
+gain takes its cubic terms from swings up to 0.14 V at the sources and 0.5 V at the drains, where
+its intercept is read. In low gain each drive of the one-tone sweep takes the cubic terms that
+pass through the ports' describing functions at the swings the model itself sees there, in
+passes until the 1 dB point moves less than 0.5 dB. The IIP3 is read from two tones 20 MHz
+apart at 2.43 and 2.45 GHz, after the 60 ns in which the environment settles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain, transistors
+     - gain, model
+     - noise figure at 2.44 GHz, transistors / model
+     - low-gain drop, transistors / model
+   * - tt
+     - 21.07 dB
+     - 21.14 dB
+     - 3.60 / 3.57 dB
+     - 15.89 / 15.88 dB
+   * - ss_hot
+     - 19.52 dB
+     - 19.57 dB
+     - 4.81 / 4.72 dB
+     - 13.91 / 13.90 dB
+   * - ss_cold
+     - 20.30 dB
+     - 20.37 dB
+     - 3.34 / 3.28 dB
+     - 14.49 / 14.50 dB
+   * - ff_cold
+     - 23.02 dB
+     - 23.10 dB
+     - 2.29 / 2.30 dB
+     - 17.94 / 17.93 dB
+
+Over every frequency code at tt the model's gain at 2.44 GHz is within 0.08 dB of the
+transistors', and its peak lies 10 to 20 MHz below theirs, because the resonator is fitted as
+parallel L, C and G from 2.34 to 2.54 GHz while the coil's loss is in series (record
+build/sweeps/codes_tt.txt). The high-gain IIP3 at tt falls from -11.2 dBm at bias code 0 to
+-13.3 dBm at bias code 7 (build/sweeps/bias_tt.txt).
+
+Not covered
+-----------
+
+* No transistor-level two-tone run has been made, so the model's IIP3 is not checked against
+  the transistors.
+* The model is differential only. The common mode of its ports is left to the environment,
+  apart from the coil's centre-tap loss.
+* The model's cubic terms are taken one port at a time with the other port held at ac ground,
+  and its compression differs from the transistors' by 5 to 7 dB (above); the cause has not
+  been isolated.
+* Electrostatic discharge protection, the pads themselves and the routing to them are outside
+  the macro. The board chokes, the coil and the mixer are modelled parts, not drawn ones.
+* Mismatch runs are made at tt only, as the specification's rows are written.
+* The stretch rows nf_stretch and the high-gain IIP3 at ff_cold are missed (signoff/pending).

@@ -30,7 +30,7 @@ The trim codes and HG are static 1.8 V CMOS inputs held by the host. The board c
 
 ## Results
 
-Every figure below is from the extracted layout of the core (capacitance only) with its supply package, after trim, from `signoff run signoff/lna.toml`; the model rows are not built yet (signoff/pending). The crossings outside the corners are in doc/design_notes.rst.
+Every transistor figure below is from the extracted layout of the core (capacitance only) with its supply package, after trim, from `signoff run signoff/lna.toml`. The model rows come from model/lna.va, whose parameters are taken at each corner from runs of the same extracted netlist. The full datasheet, with the pins, operating conditions, trim codes, start-up time and the model's agreement with the transistors, is doc/datasheet.rst. The crossings outside the corners are in doc/design_notes.rst.
 
 | figure | limit | tt | spread over tt, ss_hot, ss_cold, ff_cold | testbench |
 |---|---|---|---|---|
@@ -49,15 +49,19 @@ Every figure below is from the extracted layout of the core (capacitance only) w
 | whole circuit in transient, 2.44 GHz tone | 13 dB min | 21.0 dB | 19.5 (ss_hot) to 22.9 dB | tone |
 | trimmed codes F, B | F from 1 to 14 | F 7, B 3 | F 4 to 12, B 1 to 4 | gain |
 | core area, drawn | | 27,938 um2 (172 x 162 um) | | signoff/lna_core.toml |
-| low-gain input 1 dB compression (model) | -15 dBm min | not built | | model |
-| model against transistors, gain | 1 dB max | not built | | model |
-| high-gain IIP3 (model, stretch) | -14 dBm min | not built | | model |
+| low-gain input 1 dB point (model) | -15 dBm min | -6.6 dBm | -8.2 (ss_cold) to -5.5 dBm | model |
+| model against transistors, gain | 1 dB max | 0.07 dB | 0.05 to 0.08 dB (ff_cold) | model |
+| high-gain IIP3 (model, stretch) | -14 dBm min | -12.3 dBm | -16.3 (ff_cold) to -9.0 dBm | model |
 
-The noise-figure stretch is missed by 0.011 dB at tt on the extracted core (3.611 dB, listed in signoff/pending). The curves below are runs of the gain, s11 and nf testbenches on the extracted core at the four corners (`make plots`).
+The noise-figure stretch is missed by 0.011 dB at tt on the extracted core (3.611 dB, listed in signoff/pending). The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
 
 ![Gain after trim](doc/gain.png)
 
 ![S11 and noise figure after trim](doc/s11_nf.png)
+
+![Differential and common-mode mu at the trimmed codes](doc/mu.png)
+
+![Gain against input power, model and transistors at tt](doc/compression.png)
 
 ![The drawn core, 172 x 162 um](doc/layout.png)
 
@@ -73,13 +77,14 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 and t
 |---|---|
 | `make sim` | the whole circuit at typical: trim, then gain, peak, NF, S11 in both modes, supply current and the codes |
 | `make layout` | draws the core into build/gds/lna_core.gds |
+| `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi |
 | `make test` | the tests (`python3 -m pytest -q`) |
 
-`make sim CORNER=ss_hot` runs another corner on the schematic; `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff. `make crossings`, `make series-coil` (both on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
+`make sim CORNER=ss_hot` runs another corner on the schematic; `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff. `python3 -m lna.model --corner C --netlist build/extracted/lna_core.spice` runs the model testbench the same way. `make crossings`, `make series-coil`, `make model-sweeps` (all on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the planted circuit fault. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, runs `make test` and then `signoff run` on each configuration. It took 667 s of wall time in a fresh clone on an 8-core machine; the stability testbench on the extracted core is most of it.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, runs `make test` and then `signoff run` on each configuration. It took 667 s of wall time in a fresh clone on an 8-core machine; the stability testbench on the extracted core is most of it.
 
 ## Layout of the repository
 
@@ -92,4 +97,5 @@ The project needs `signoff`, the sign-off command of this machine, to judge the 
 | lna/ | trim procedure, measurements, testbench runner, gm/ID tables, review runs and plots |
 | tests/ | pytest tests, their cases and the planted faults |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| model/ | the Verilog-A model of the core and its coil |
+| doc/ | datasheet, design review, design notes and plots |
