@@ -335,8 +335,9 @@ build/sweeps/codes_tt.txt). The high-gain IIP3 at tt falls from -11.2 dBm at bia
 Not covered
 -----------
 
-* No transistor-level two-tone run has been made, so the model's IIP3 is not checked against
-  the transistors.
+* The model's high-gain IIP3 is 1.5 dB above the transistors' at tt: -12.3 dBm against
+  -13.8 dBm from the same two tones on the extracted core (``make model-sweeps``, intercept). The
+  stretch row is judged on the model, as the specification writes it.
 * The model is differential only. The common mode of its ports is left to the environment,
   apart from the coil's centre-tap loss.
 * The model's cubic terms are taken one port at a time with the other port held at ac ground,

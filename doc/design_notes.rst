@@ -196,6 +196,10 @@ isolated further. The transistor sweep (benches/compression.cir) reads 45 to 60 
 tone starts. In low gain at 10 dBm the transistors are still within 0.3 dB of their small-signal
 gain, so their 1 dB compression point lies above 10 dBm.
 
+High-gain intercept at F 7, B 3, two tones at 2.43 and 2.45 GHz read from 60 to 110 ns: the
+transistors give -13.77 dBm, from third-order products of -85.4 to -57.7 dBm at -45 to -35 dBm a
+tone, and the model -12.29 dBm, both on the high side. The transistor deck runs at reltol 1e-5.
+
 High-gain IIP3 against the bias code at F 7: -11.18, -11.62, -12.00, -12.29, -12.55, -12.75,
 -13.14 and -13.30 dBm for B 0 to 7, as the gain rises from 20.08 to 21.87 dB. The model's gain
 is 0.06 to 0.07 dB above the transistors' at every code.

@@ -225,6 +225,12 @@ from the schematic, the extracted layout or the model.
      - Each drive takes the cubic terms through the ports' describing functions at its own
        swings (-20.2 dBm at tt with the fault).
      - [[fault]] tests/faults/gainctl_shunt_same_side.patch on lg_ip1db (signoff run).
+   * - M4
+     - The model's high-gain IIP3 is 1.5 dB above the transistors' at tt (-12.3 against
+       -13.8 dBm).
+     - minor (stretch row, judged on the model)
+     - None; the transistors' figure is recorded beside it.
+     - ``make model-sweeps`` (intercept), design_notes.rst.
    * - L1
      - Magic counts the met4 top plate over the met3 bottom plate of every MIM as a further
        capacitor, about 4.4% of each Cc and Cs and about 1 fF a bank unit.
