@@ -153,7 +153,7 @@ model/lna.va with every parameter taken at that corner from runs of the same ext
    * - gain peak over 10 mismatch samples at tt
      - 2400 to 2480 MHz
      -
-     - 2421.7 to 2458.7 MHz
+     - 2421.6 to 2459.0 MHz
      - extracted, gain
    * - low-gain drop at 2.44 GHz
      - 12 dB min
@@ -192,8 +192,8 @@ model/lna.va with every parameter taken at that corner from runs of the same ext
      - model
    * - model against transistors, high-gain gain at 2.44 GHz
      - 1 dB max
-     - 0.07 dB
-     - 0.08 dB (ff_cold)
+     - 0.068 dB
+     - 0.079 dB (ff_cold)
      - model and extracted
    * - high-gain IIP3 (stretch)
      - -14 dBm min
@@ -206,9 +206,9 @@ model/lna.va with every parameter taken at that corner from runs of the same ext
      -
      - extracted, nf
 
-The transistor rows are from the ``signoff run signoff/lna.toml`` of CI at commit 6688d1b; the
-core has not changed since. The model rows are from ``signoff sim signoff/lna.toml model`` at
-each corner. Two stretch rows are missed: the noise figure at tt by 0.011 dB, and the high-gain
+Every row is from the clean run of ``signoff run signoff/lna.toml --only faults`` at commit
+3c3fce1, which runs the whole specification before it plants the faults. Two stretch rows are
+missed: the noise figure at tt by 0.011 dB, and the high-gain
 IIP3 at ff_cold, where the gain is 23 dB (the IIP3 falls as the bias code raises the gain, see the
 model records below).
 
@@ -251,8 +251,9 @@ Trim codes
      - 12
      - 1
 
-Over the 10 mismatch samples at tt the trimmed peak lies from 2421.7 to 2458.7 MHz. The gain
-testbench prints each sample's codes in the sign-off report (build/signoff/lna/report.json).
+Over the 10 mismatch samples at tt the trim picks F 7 in eight samples and F 8 in two, and
+B 3 in eight and B 2 in two; the trimmed peak lies from 2421.6 to 2459.0 MHz (gain testbench of
+``signoff run signoff/lna.toml --only faults``, its clean run).
 The frequency code keeps at least one code of range at each end at every corner (project row
 freq_code_margin, 1 to 14).
 

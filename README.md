@@ -40,7 +40,7 @@ Every transistor figure below is from the extracted layout of the core (capacita
 | noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.61 dB | 2.31 (ff_cold) to 4.83 dB (ss_hot) | nf |
 | supply current, IREF included, settled | 4 mA max at tt | 1.354 mA | | idd, core_idd |
 | gain peak after trim | 2400 to 2480 MHz | 2458.3 MHz | 2436.4 to 2458.3 MHz | gain |
-| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2421.7 to 2458.7 MHz | gain |
+| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2421.6 to 2459.0 MHz | gain |
 | low-gain drop at 2.44 GHz | 12 dB min | 15.9 dB | 13.9 (ss_hot) to 17.9 dB | lowgain |
 | stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.136 | 1.113 (ff_cold) to 1.147 | stability |
 | common-mode mu, 0.1 to 20 GHz, 256 states (project row) | 1.05 min | 1.136 | 1.134 (ss_cold) to 1.136 | stability |
