@@ -207,7 +207,8 @@ model/lna.va with every parameter taken at that corner from runs of the same ext
      - extracted, nf
 
 Every row is from the clean run of ``signoff run signoff/lna.toml --only faults`` at commit
-3c3fce1, which runs the whole specification before it plants the faults. Two stretch rows are
+3c3fce1, which runs the whole specification before it plants the faults; .ci/run at commit
+686beb9 gave the same figures to the last digit. Two stretch rows are
 missed: the noise figure at tt by 0.011 dB, and the high-gain
 IIP3 at ff_cold, where the gain is 23 dB (the IIP3 falls as the bias code raises the gain, see the
 model records below).

@@ -154,7 +154,8 @@ R10, run time
    signoff/lna.toml with its fault, and 30 s for signoff/lna_core.toml. On a machine with 2 cores
    the four stability corners alone need about 19 minutes, so the whole run is estimated at 25 to
    40 minutes, at or past the 30-minute aim; a coarse sweep refined around each dip would halve
-   the stability time. The schematic figures of the first cut (61 s for a whole signoff run) no longer
+   the stability time. With the model testbench and its fault added, .ci/run took 991 s in a fresh
+clone (608 s for the rows of signoff/lna.toml, 333 s for its two faults). The schematic figures of the first cut (61 s for a whole signoff run) no longer
    apply.
 
 R11, supply current

@@ -84,7 +84,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 and t
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, runs `make test` and then `signoff run` on each configuration. It took 667 s of wall time in a fresh clone on an 8-core machine; the stability testbench on the extracted core is most of it.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, runs `make test` and then `signoff run` on each configuration. It took 991 s of wall time in a fresh clone on an 8-core machine; the stability testbench on the extracted core and the model testbench are most of it.
 
 ## Layout of the repository
 
