@@ -275,6 +275,22 @@ def tone_gain_db(data, freqs, emf, window):
     return {f: 20 * math.log10(abs(tones[f]) / (emf / 2)) for f in freqs}
 
 
+def two_tone_sweep(paths, powers):
+    """Output power of each tone and third-order product over a two-tone sweep, one trace a power,
+    and the worse side's IIP3."""
+    low, high = TWO_TONE_HZ
+    tones = {"fund_low": low, "im3_low": 2 * low - high, "fund_high": high, "im3_high": 2 * high - low}
+    sweep = {name: [] for name in tones}
+    for path, power in zip(paths, powers):
+        data = measure.read_wrdata(path, real=["time", "vd"])
+        gains = tone_gain_db(data, list(tones.values()), modelfit.emf_amplitude_v(power), TWO_WINDOW_S)
+        for name, tone in tones.items():
+            sweep[name].append(power + gains[tone])
+    sweep["iip3"] = modelfit.worst_iip3(powers, sweep["fund_low"], sweep["im3_low"],
+                                        sweep["fund_high"], sweep["im3_high"])
+    return sweep
+
+
 def one_tone_block(card, one, cubics):
     lines = []
     for emf, cubic in zip(one, cubics):
@@ -302,7 +318,6 @@ def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None, small_sign
         "FLOW": f"{TWO_TONE_HZ[0]:g}", "FHIGH": f"{TWO_TONE_HZ[1]:g}",
     })
     run.simulate("model_run")
-    run.file(f"model_gain_{mode}.txt").write_bytes(run.file("model_gain.txt").read_bytes())
     gain = measure.read_wrdata(run.file("model_gain.txt"), real=["frequency", "gain_db", "sources_db"])
     noise = measure.read_wrdata(run.file("model_nf.txt"), real=["frequency", "inoise_spectrum"])
     result = {"gain_db": float(measure.interp_at(gain["frequency"], gain["gain_db"], F_CENTRE)),
@@ -325,19 +340,8 @@ def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None, small_sign
         result["one_db_dbm"], result["one_db_kind"] = modelfit.one_db_point_dbm(one_dbm, gains, small_signal_db)
 
     if two:
-        low, high = TWO_TONE_HZ
-        products = [2 * low - high, 2 * high - low]
-        sweep = {"fund_low": [], "fund_high": [], "im3_low": [], "im3_high": []}
-        for emf, power in zip(two, two_dbm):
-            data = measure.read_wrdata(run.file(f"two_{emf:.6g}.txt"), real=["time", "vd"])
-            gains = tone_gain_db(data, [low, high] + products, emf, TWO_WINDOW_S)
-            sweep["fund_low"].append(power + gains[low])
-            sweep["fund_high"].append(power + gains[high])
-            sweep["im3_low"].append(power + gains[products[0]])
-            sweep["im3_high"].append(power + gains[products[1]])
-        result["two_tone"] = sweep
-        result["iip3_dbm"], result["iip3_side"] = modelfit.worst_iip3(
-            two_dbm, sweep["fund_low"], sweep["im3_low"], sweep["fund_high"], sweep["im3_high"])
+        result["two_tone"] = two_tone_sweep([run.file(f"two_{emf:.6g}.txt") for emf in two], two_dbm)
+        result["iip3_dbm"], result["iip3_side"] = result["two_tone"]["iip3"]
     return result
 
 
@@ -358,7 +362,6 @@ def compression(run, params, mode="lg", powers=ONE_TONE_DBM):
         passes.append(result["one_db_dbm"])
         if len(passes) > 1 and abs(passes[-1] - passes[-2]) <= PASS_TOLERANCE_DB:
             result["passes"] = passes
-            result["small_signal_db"] = linear["gain_db"]
             return result
         swings = list(zip(*result["swings"])) + swings[count:]
     raise BenchError(f"the {mode} 1 dB point did not settle over the passes: "

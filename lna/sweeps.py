@@ -10,7 +10,6 @@ python3 -m lna.sweeps NAME --corner tt --netlist build/extracted/lna_core.spice 
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -18,8 +17,9 @@ import numpy as np
 
 from lna import measure, modelfit
 from lna.bench import F_CENTRE, ROOT, BenchError
-from lna.model import (SWINGS_IN_SMALL_V, SWINGS_OUT_V, TWO_STEP_S, TWO_STOP_S, TWO_TONE_DBM, TWO_TONE_HZ,
-                       TWO_WINDOW_S, ModelRun, _list, compression, extract, reference, run_model, tone_gain_db)
+from lna.model import (FIXED_CODES, SWINGS_IN_SMALL_V, SWINGS_OUT_V, TWO_STEP_S, TWO_STOP_S, TWO_TONE_DBM,
+                       TWO_TONE_HZ, ModelRun, _list, compression, extract, reference, run_model, tone_gain_db,
+                       two_tone_sweep)
 
 # wider forced sines, so that high gain can be followed past its 1 dB point
 SWINGS_OUT_WIDE_V = {1: SWINGS_OUT_V[1] + (0.7, 1.0, 1.4, 2.0, 2.6, 3.4), 0: SWINGS_OUT_V[0]}
@@ -37,12 +37,11 @@ def folder(args, name, *parts):
 def transistor_run(args, name, codes, mode, emfs, tones):
     """The transistors at the given codes over a sweep of one tone or two (benches/compression.cir)."""
     run = ModelRun("compression", args.corner, folder(args, name, "transistors", mode), netlist=args.netlist)
-    trim = "setplot const\nlet fcode = {freq_code}\nlet bcode = {bias_code}\nlet hgmode = 1\n@CODES@\n"
     second = f"alter @vsecond[sin] = [ 0 $emf {tones[1]:g} ]" if len(tones) > 1 else ""
     step, stop = (TRANSISTOR_STEP_S, TRANSISTOR_STOP_S) if len(tones) == 1 else (TWO_STEP_S, TWO_STOP_S)
     # third-order products sit 50 to 80 dB under two tones, below the default tolerances' error
     options = ".options reltol=1e-5" if len(tones) > 1 else ""
-    run.extra.update({"TRIM": trim.format(**codes), "MODES": str(int(mode == "hg")), "EMFS": _list(emfs),
+    run.extra.update({"TRIM": FIXED_CODES.format(**codes), "MODES": str(int(mode == "hg")), "EMFS": _list(emfs),
                       "OPTIONS": options,
                       "FIRST": f"{tones[0]:g}", "SECOND": second, "TSTEP": f"{step:g}", "TSTOP": f"{stop:g}"})
     run.simulate("compression")
@@ -56,8 +55,7 @@ def transistor_compression(args, codes, mode, powers):
     gains = []
     for emf in emfs:
         data = measure.read_wrdata(run.file(f"compression_m{int(mode == 'hg')}_{emf:.6g}.txt"), real=["time", "vd"])
-        tone = modelfit.phasors(data["time"], data["vd"], [F_CENTRE, 3 * F_CENTRE], *TRANSISTOR_WINDOW_S)[F_CENTRE]
-        gains.append(20 * math.log10(abs(tone) / (emf / 2)))
+        gains.append(tone_gain_db(data, [F_CENTRE, 3 * F_CENTRE], emf, TRANSISTOR_WINDOW_S)[F_CENTRE])
     return gains
 
 
@@ -94,21 +92,15 @@ def sweep_intercept(args):
     model = run_model(run, params, "hg", two_dbm=TWO_TONE_DBM)
     emfs = [modelfit.emf_amplitude_v(power) for power in TWO_TONE_DBM]
     measured = transistor_run(args, "intercept", codes, "hg", emfs, TWO_TONE_HZ)
+    sweep = two_tone_sweep([measured.file(f"compression_m1_{emf:.6g}.txt") for emf in emfs], TWO_TONE_DBM)
     low, high = TWO_TONE_HZ
-    tones = [low, high, 2 * low - high, 2 * high - low]
-    sweep = {"fund_low": [], "fund_high": [], "im3_low": [], "im3_high": []}
     lines = [f"# high-gain two tones at {low / 1e9:g} and {high / 1e9:g} GHz, {args.corner}, "
              f"F {codes['freq_code']}, B {codes['bias_code']}, extracted core",
              "pin_dbm fund_low_dbm im3_low_dbm fund_high_dbm im3_high_dbm (transistors)"]
-    for power, emf in zip(TWO_TONE_DBM, emfs):
-        data = measure.read_wrdata(measured.file(f"compression_m1_{emf:.6g}.txt"), real=["time", "vd"])
-        gains = tone_gain_db(data, tones, emf, TWO_WINDOW_S)
-        row = [power + gains[tone] for tone in (low, tones[2], high, tones[3])]
-        for key, value in zip(("fund_low", "im3_low", "fund_high", "im3_high"), row):
-            sweep[key].append(value)
-        lines.append(f"{power:g} " + " ".join(f"{value:.2f}" for value in row))
-    iip3, side = modelfit.worst_iip3(TWO_TONE_DBM, sweep["fund_low"], sweep["im3_low"],
-                                     sweep["fund_high"], sweep["im3_high"])
+    columns = ("fund_low", "im3_low", "fund_high", "im3_high")
+    lines += [f"{power:g} " + " ".join(f"{sweep[name][index]:.2f}" for name in columns)
+              for index, power in enumerate(TWO_TONE_DBM)]
+    iip3, side = sweep["iip3"]
     lines.append(f"# IIP3: model {model['iip3_dbm']:.2f} dBm ({model['iip3_side']} side), "
                  f"transistors {iip3:.2f} dBm ({side} side)")
     return lines
