@@ -69,7 +69,7 @@ Testbench control scripts
    ``code.txt``, so file names are written as ``{$&code}.txt``.
 
 Model testbench
-   Six faults were met while the model testbench was brought up (``python3 -m lna.model --corner
+   Eight faults were met while the model testbench and its records were brought up (``python3 -m lna.model --corner
    C --netlist build/extracted/lna_core.spice``), and each is fixed as follows.
 
    * The ports were first held through 1 uF and 10 mH bias tees. In transient the current through
@@ -92,6 +92,12 @@ Model testbench
    * At ff_cold the two-tone residual stayed near -50 dBc and the intercept could not be read.
      The model's coil halves were lossless, so the output common mode rang undamped. The coil's
      series loss now sits in the model's centre tap, where the differential path does not see it.
+   * The lossless coil of the stand-in's tests, driven by sources across its ends, made a loop of
+     sources and inductors, so the operating point failed and the transients started from a wrong
+     state. Each half now carries 1 mohm (Q about 1e5).
+   * The transistor two-tone deck, run at chgtol 1e-20 as the model decks are, stopped at 20 fs
+     on "timestep too small" at the HG source. It now runs at reltol 1e-5 alone, and only for two
+     tones (benches/compression.cir, OPTIONS).
    * The low-gain gain of the model expands. A cubic fitted to small swings expands without
      bound, and one fitted over all the swings gave a 1 dB point of +3.8 dBm or none at all. With
      that fit the planted gain-control fault read -12.1 dBm and was not caught. Each drive of the
