@@ -14,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lna import measure
+from lna import measure, ratings
+from lna.modelfit import emf_amplitude_v
 from lna.trim import fit_peak
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +42,13 @@ TONE_WINDOWS_S = {"gain_db": (300e-9, 350e-9), "gain_lg_db": (410e-9, 460e-9)}
 GAIN_DRIFT_MAX_DB = 0.05
 
 T_KICK_S = 5e-9
+
+# absolute maximum input of each mode (HG 1, LG 0), at or above the transistors' 1 dB point in that mode;
+# the devices are rated over the last 30 ns of a 70 ns tone, by then the gate feeds have settled
+MAX_INPUT_DBM = {1: -12.0, 0: -1.0}
+RATINGS_STEP_S = 5e-12
+RATINGS_STOP_S = 70e-9
+RATINGS_WINDOW_S = (40e-9, 70e-9)
 
 # -40 dBm available from 100 ohm, as an emf amplitude
 TONE_EMF_V = float(np.sqrt(8 * 100 * 1e-7))
@@ -88,7 +96,7 @@ def core_netlist(extracted=None):
     blocks with lna_core and the estimated wire loads inside it."""
     if extracted:
         return Path(extracted).read_text()
-    files = ["lna_cgpair", "lna_qenh", "lna_bank", "lna_gainctl", "lna_bias", "lna_decap", "lna_core", "lna_wires"]
+    files = ["lna_cgpair", "lna_qenh", "lna_bank", "lna_gainctl", "lna_bias", "lna_ladder", "lna_decap", "lna_core", "lna_wires"]
     return "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in files)
 
 
@@ -141,9 +149,10 @@ class Run:
             except KeyError as missing:
                 raise BenchError(f"{missing} is not set: run under signoff or give --corner")
         self.coil = coil
+        self.extra = {}
 
     def values(self):
-        return {
+        values = {
             "HEADER": str(self.header),
             "NETLIST": str(self.netlist),
             "ROOT": str(ROOT),
@@ -159,6 +168,8 @@ class Run:
             "GROUNDS": " ".join(f"{ground:g}n" for ground in GROUNDS_NH),
             "STATES": " ".join(str(state_number(*state)) for state in self.states),
         }
+        values.update(self.extra)
+        return values
 
     def simulate(self, deck_name=None):
         deck = render((BENCHES / f"{deck_name or self.name}.cir").read_text(), self.values())
@@ -369,6 +380,50 @@ def bench_tone(run):
     return figures
 
 
+def bench_ratings(run):
+    """Each mode at its maximum input: the worst terminal-pair voltage of any MOS against the highest
+    supply, and the worst junction forward bias, each with the device that sets it.
+
+    A device across the supply pins sees the die supply's own ring, so a pair is judged against the
+    larger of 1.98 V and that ring's peak, which is printed beside it.
+    """
+    instance = ratings.instance_line((BENCHES / "env.spice").read_text())
+    devices = ratings.core_devices(run.netlist.read_text(), instance)
+    vdd, vss = instance.split()[-3:-1]
+    nodes = sorted(set(ratings.nodes_of(devices)) | {vdd, vss})
+    run.extra = {"NODES": " ".join(f"v({node})" for node in nodes),
+                 "EMFHG": f"{emf_amplitude_v(MAX_INPUT_DBM[1]):.6g}", "EMFLG": f"{emf_amplitude_v(MAX_INPUT_DBM[0]):.6g}",
+                 "TSTEP": f"{RATINGS_STEP_S:g}", "TSTOP": f"{RATINGS_STOP_S:g}", "TSTART": f"{RATINGS_WINDOW_S[0]:g}"}
+    log = run.simulate()
+    figures = trim_summary(log)
+    cases = []
+    for mode, label in ((1, "hg"), (0, "lg")):
+        vectors = measure.read_raw(run.file(f"ratings_m{mode}.raw"))
+        time = vectors["time"].real
+        inside = (time >= RATINGS_WINDOW_S[0]) & (time <= RATINGS_WINDOW_S[1])
+        if np.count_nonzero(inside) < 100:
+            raise BenchError(f"ratings_m{mode}.raw holds too few points in the window")
+        voltages = {}
+        for node in nodes:
+            key = f"v({node})"
+            if key not in vectors:
+                raise BenchError(f"ratings_m{mode}.raw has no {key}")
+            voltages[node] = vectors[key].real[inside]
+        (pair, pair_device, pair_kind), junction = ratings.stress(devices, voltages)
+        supply = ratings.supply_peak(voltages, vdd, vss)
+        over = ratings.excess(pair, supply)
+        print(f"# {label.upper()} at {MAX_INPUT_DBM[mode]:g} dBm: {pair:.4f} V {pair_kind} on {pair_device}, "
+              f"die supply peak {supply:.4f} V, forward {junction[0]:+.3f} V at the {junction[2]} of {junction[1]}")
+        figures.update({f"max_input_{label}_dbm": MAX_INPUT_DBM[mode], f"pair_{label}_v": pair,
+                        f"supply_{label}_v": supply, f"excess_{label}_v": over, f"forward_{label}_v": junction[0]})
+        cases.append((over, pair, f"{pair_device} ({pair_kind}, {label.upper()})", junction))
+    over, pair, device, _ = max(cases, key=lambda case: case[0])
+    figures.update({"excess_v": over, "excess_device": device, "pair_v": max(case[1] for case in cases)})
+    junction = max((case[3] for case in cases), key=lambda found: found[0])
+    figures.update({"forward_v": junction[0], "forward_device": f"{junction[1]} ({junction[2]})"})
+    return figures
+
+
 def bench_summary(run):
     """The main job: the whole circuit at one corner, trimmed, with its main figures."""
     figures = {}
@@ -381,7 +436,8 @@ def bench_summary(run):
 
 BENCH_FUNCTIONS = {
     "gain": bench_gain, "s11": bench_s11, "nf": bench_nf, "idd": bench_idd, "lowgain": bench_lowgain,
-    "stability": bench_stability, "kick": bench_kick, "tone": bench_tone, "summary": bench_summary,
+    "stability": bench_stability, "kick": bench_kick, "tone": bench_tone, "ratings": bench_ratings,
+    "summary": bench_summary,
 }
 
 
