@@ -1,4 +1,5 @@
 import argparse
+import csv
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -76,46 +77,67 @@ def bias_file(directory, code):
     return Path(directory) / f"code_{code}.txt"
 
 
+def split_line(line, comma):
+    if comma:
+        return [field.strip() for field in next(csv.reader([line], skipinitialspace=True))]
+    return line.split()
+
+
+def sweep_folder(directory, first, last):
+    folder = Path(directory)
+    if folder.is_file():
+        raise TrimError(f"{folder} is a file: give the folder that holds {first} .. {last}")
+    if not folder.is_dir():
+        raise TrimError(f"{folder}: no such folder")
+    return folder
+
+
 def read_sweep(path):
     path = Path(path)
+    if path.is_dir():
+        raise TrimError(f"{path}: a folder, where a sweep file is expected")
     if not path.is_file():
         raise TrimError(f"{path}: file missing")
 
     header = None
+    comma = False
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("#"):
+    # utf-8-sig drops the byte-order mark that spreadsheets put ahead of the header
+    for number, line in enumerate(path.read_text(encoding="utf-8-sig").splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         if header is None:
-            header = tokens
+            comma = "," in line
+            header = split_line(line, comma)
             continue
+        tokens = split_line(line, comma)
         if len(tokens) != len(header):
+            separator = "commas" if comma else "spaces"
             raise TrimError(f"{path}: line {number} has {len(tokens)} values, "
-                            f"the header names {len(header)} columns")
-        values = []
-        for token in tokens:
-            try:
-                values.append(float(token))
-            except ValueError:
-                raise TrimError(f"{path}: line {number}: '{token}' is not a number") from None
-        rows.append((number, values))
+                            f"the header names {len(header)} columns separated by {separator}")
+        rows.append((number, tokens))
 
     if header is None:
         raise TrimError(f"{path}: no header line")
     for name in REQUIRED_COLUMNS:
         if header.count(name) == 0:
-            raise TrimError(f"{path}: no column {name}")
+            raise TrimError(f"{path}: no column {name} in the header '{' '.join(header)}'")
         if header.count(name) > 1:
             raise TrimError(f"{path}: column {name} given twice")
 
     columns = {}
     for name in REQUIRED_COLUMNS:
         index = header.index(name)
-        for number, values in rows:
-            if not np.isfinite(values[index]):
-                raise TrimError(f"{path}: line {number}: {name} is {values[index]}")
-        columns[name] = np.array([values[index] for _, values in rows])
+        values = []
+        for number, tokens in rows:
+            try:
+                value = float(tokens[index])
+            except ValueError:
+                raise TrimError(f"{path}: line {number}: '{tokens[index]}' is not a number") from None
+            if not np.isfinite(value):
+                raise TrimError(f"{path}: line {number}: {name} is {value}")
+            values.append(value)
+        columns[name] = np.array(values)
 
     if len(rows) < MIN_POINTS:
         raise TrimError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
@@ -188,7 +210,8 @@ def worst_s11(sweep):
 
 
 def pick_freq(freq_dir):
-    sweeps = [read_sweep(freq_file(freq_dir, code)) for code in FREQ_CODES]
+    folder = sweep_folder(freq_dir, freq_file("", FREQ_CODES[0]), freq_file("", FREQ_CODES[-1]))
+    sweeps = [read_sweep(freq_file(folder, code)) for code in FREQ_CODES]
 
     rows = []
     for code, sweep in zip(FREQ_CODES, sweeps):
@@ -208,7 +231,8 @@ def pick_freq(freq_dir):
 
 
 def pick_bias(bias_dir):
-    sweeps = [read_sweep(bias_file(bias_dir, code)) for code in BIAS_CODES]
+    folder = sweep_folder(bias_dir, bias_file("", BIAS_CODES[0]), bias_file("", BIAS_CODES[-1]))
+    sweeps = [read_sweep(bias_file(folder, code)) for code in BIAS_CODES]
     rows = [BiasRow(code, power_at_target(sweep), worst_s11(sweep))
             for code, sweep in zip(BIAS_CODES, sweeps)]
 
@@ -219,6 +243,29 @@ def pick_bias(bias_dir):
     best = min((row for row in window if row.s11_worst_db <= least + S11_TIE_DB),
                key=lambda row: row.code)
     return BiasPick(best.code, best.p_target_dbm, best.s11_worst_db, rows)
+
+
+SWEEP_FORMAT = f"""\
+sweep files:
+  freq  code_00.txt .. code_15.txt, frequency codes F 0 to 15, high gain, B 4
+  bias  code_0.txt .. code_7.txt, bias codes B 0 to 7 at the picked F
+
+Each file is a table. Blank lines and lines that start with # are skipped. The
+first other line is the header, which names the columns. Three columns are read
+by these names, in any order, and other columns are ignored:
+  freq_hz   frequency in Hz, rising from row to row
+  pout_dbm  output power in dBm (only differences between points and codes count)
+  s11_db    input reflection in dB
+Values are separated by spaces or tabs, or by commas when the header holds a
+comma, in which case a field may be in double quotes. Every row has a field for
+each column of the header, and the three columns read hold finite numbers.
+
+A sweep has at least {MIN_POINTS} points. A frequency sweep must cover {TARGET_HZ / 1e6:.0f} MHz. It
+should hold its code's gain peak with points on both sides within {FIT_WINDOW_DB:g} dB of it,
+since the peak is a fit over those points; a fit with no maximum or a -3 dB
+width over {MAX_WIDTH_HZ / 1e6:.0f} MHz is refused. A bias sweep must cover {BAND_LOW_HZ / 1e6:.0f} to {BAND_HIGH_HZ / 1e6:.0f} MHz.
+The testbenches write 501 points from 2200 to 2700 MHz with ngspice's wrdata.
+"""
 
 
 def write_raw(path, names, values):
@@ -240,9 +287,12 @@ def write_raw(path, names, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.trim",
-                                     description="Pick the LNA frequency or bias trim code.")
-    parser.add_argument("mode", choices=("freq", "bias"))
-    parser.add_argument("directory")
+                                     description="Pick the LNA frequency or bias trim code.",
+                                     formatter_class=argparse.RawDescriptionHelpFormatter,
+                                     epilog=SWEEP_FORMAT)
+    parser.add_argument("mode", choices=("freq", "bias"),
+                        help="freq: one sweep for each frequency code; bias: one for each bias code")
+    parser.add_argument("directory", help="folder that holds the sweep files of the mode")
     parser.add_argument("--raw", metavar="OUT", help="also write the pick as an ngspice rawfile")
     args = parser.parse_args(argv)
 

@@ -212,7 +212,77 @@ def test_read_sweep_rejects_short_row(tmp_path):
         trim.read_sweep(path)
 
 
+def test_read_sweep_comma_separated(tmp_path):
+    path = write_table(tmp_path / "sweep.csv", "\ufeff# tester export\n"
+                       '"pout_dbm", s11_db,freq_hz,lot\n'
+                       "-20,-10,1,x\n-21,-11,2,x\n-22,-12,3,x\n-23,-13,4,x\n-24, -14, 5 ,x\n")
+    sweep = trim.read_sweep(path)
+    assert list(sweep.freq_hz) == [1, 2, 3, 4, 5]
+    assert list(sweep.pout_dbm) == [-20, -21, -22, -23, -24]
+    assert list(sweep.s11_db) == [-10, -11, -12, -13, -14]
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("freq_hz,pout_dbm,s11_db\n1,-20,-10\n2 -21 -11\n", "line 3 has 1 values, the header names 3 columns separated by commas"),
+    ("freq_hz pout_dbm s11_db\n1,-20,-10\n", "line 2 has 1 values, the header names 3 columns separated by spaces"),
+    ("freq_hz;pout_dbm;s11_db\n1;-20;-10\n", "no column freq_hz in the header 'freq_hz;pout_dbm;s11_db'"),
+    ("freq_hz,pout_dbm,s11_db\n1,,-10\n", "line 2: '' is not a number"),
+], ids=["comma_header_space_row", "space_header_comma_row", "semicolons", "empty_field"])
+def test_read_sweep_names_the_separator_fault(tmp_path, text, fault):
+    path = write_table(tmp_path / "sweep.csv", text)
+    with pytest.raises(trim.TrimError) as error:
+        trim.read_sweep(path)
+    assert fault in str(error.value)
+
+
+def test_read_sweep_refuses_a_folder(tmp_path):
+    with pytest.raises(trim.TrimError, match="a folder, where a sweep file is expected"):
+        trim.read_sweep(tmp_path)
+
+
+def test_csv_sweeps():
+    pick = trim.pick_freq(CASES / "freq_csv")
+    assert pick.code == 8
+    for row in pick.rows:
+        assert row.peak_hz == pytest.approx(true_peak_hz(row.code), abs=1e6), row.code
+        assert row.peak_dbm == pytest.approx(-20.0, abs=0.01), row.code
+
+
+def test_csv_bias_matches_space_separated():
+    pick = trim.pick_bias(CASES / "bias_csv")
+    known = trim.pick_bias(CASES / "bias_known")
+    assert pick.code == known.code == 5
+    assert pick.p_target_dbm == pytest.approx(-21.45, abs=1e-4)
+    assert pick.s11_worst_db == pytest.approx(known.s11_worst_db, abs=1e-5)
+
+
 # command line
+
+def test_cli_help_gives_the_sweep_format():
+    result = run_trim("--help")
+    assert result.returncode == 0
+    for text in ("code_00.txt .. code_15.txt", "code_0.txt .. code_7.txt", "freq_hz", "pout_dbm",
+                 "s11_db", "commas", "at least 5 points", "cover 2440 MHz", "2400 to 2480 MHz"):
+        assert text in result.stdout, text
+
+
+@pytest.mark.parametrize("mode, name, fault", [
+    ("freq", "code_00.txt", "is a file: give the folder that holds code_00.txt .. code_15.txt"),
+    ("bias", "code_0.txt", "is a file: give the folder that holds code_0.txt .. code_7.txt"),
+])
+def test_cli_file_in_place_of_folder(mode, name, fault):
+    folder = "freq_clean" if mode == "freq" else "bias_known"
+    result = run_trim(mode, CASES / folder / name)
+    assert result.returncode == 1
+    assert fault in result.stderr
+    assert "_code =" not in result.stdout
+
+
+def test_cli_missing_folder(tmp_path):
+    result = run_trim("freq", tmp_path / "nothing")
+    assert result.returncode == 1
+    assert f"{tmp_path / 'nothing'}: no such folder" in result.stderr
+
 
 def test_cli_freq_with_raw(tmp_path):
     raw = tmp_path / "freq.raw"

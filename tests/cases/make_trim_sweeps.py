@@ -41,6 +41,14 @@ def s11_db(freq, resistance_ohm=85.0):
     return 20 * np.log10(np.abs(reflection))
 
 
+def csv_table(freq, pout, s11):
+    # a tester's export: quoted names, another order and a column that the trim ignores
+    lines = [GENERATED, '"s11_db","freq_hz","pout_dbm","site"']
+    for f, p, s in zip(freq, pout, s11):
+        lines.append(f"{s:.6f}, {f:.0f}, {p:.6f}, A1")
+    return "\n".join(lines) + "\n"
+
+
 def table(freq, pout, s11, decimals=6):
     lines = [GENERATED, "freq_hz pout_dbm s11_db"]
     for f, p, s in zip(freq, pout, s11):
@@ -119,6 +127,13 @@ def tie_freq(out):
             write(out / name, freq_name(code), table(freq, pout, s11_db(freq), decimals=8))
 
 
+def csv_freq(out):
+    freq = grid(10e6)
+    for code in range(16):
+        pout = tank_dbm(freq, code_peak_hz(code))
+        write(out / "freq_csv", freq_name(code), csv_table(freq, pout, s11_db(freq)))
+
+
 def wide_freq(out):
     freq = grid(10e6)
     for code in range(16):
@@ -128,14 +143,16 @@ def wide_freq(out):
 
 
 def wrdata_freq(out):
-    # ngspice wrdata layout, a scale column ahead of every vector
+    # ngspice wrdata layout, a scale column ahead of every vector. Eleven digits as ngspice
+    # writes them: with sixteen, log10's last bit, which differs between processors, changed
+    # the committed files.
     freq = grid(20e6)
     for code in range(16):
         pout = tank_dbm(freq, code_peak_hz(code))
         lines = [GENERATED,
                  " frequency freq_hz frequency pout_dbm frequency s11_db"]
         for f, p, s in zip(freq, pout, s11_db(freq)):
-            lines.append(" " + " ".join(f"{value:.15e}" for value in (f, f, f, p, f, s)))
+            lines.append(" " + " ".join(f"{value:.10e}" for value in (f, f, f, p, f, s)))
         write(out / "freq_wrdata", freq_name(code), "\n".join(lines) + "\n")
 
 
@@ -189,10 +206,13 @@ TIE_P2440_DBM = (-27.0, -25.1, -23.6, -22.4, -21.8, -20.9, -20.6, -20.5)
 TIE_INPUT_OHM = (60.0, 70.0, 80.0, 90.0, 100.0, 112.0, 112.0, 140.0)
 
 
-def bias_table(freq, p2440_dbm, resistance_ohm):
+def bias_columns(freq, p2440_dbm, resistance_ohm):
     lift = p2440_dbm - tank_dbm(np.array([2.44e9]), BIAS_PEAK_HZ, peak_dbm=0.0)[0]
-    pout = tank_dbm(freq, BIAS_PEAK_HZ, peak_dbm=lift)
-    return table(freq, pout, s11_db(freq, resistance_ohm))
+    return tank_dbm(freq, BIAS_PEAK_HZ, peak_dbm=lift), s11_db(freq, resistance_ohm)
+
+
+def bias_table(freq, p2440_dbm, resistance_ohm):
+    return table(freq, *bias_columns(freq, p2440_dbm, resistance_ohm))
 
 
 def bias_cases(out):
@@ -200,6 +220,10 @@ def bias_cases(out):
     for code in range(8):
         write(out / "bias_known", bias_name(code),
               bias_table(freq, BIAS_P2440_DBM[code], BIAS_INPUT_OHM[code]))
+
+    for code in range(8):
+        columns = bias_columns(freq, BIAS_P2440_DBM[code], BIAS_INPUT_OHM[code])
+        write(out / "bias_csv", bias_name(code), csv_table(freq, *columns))
 
     texts = [bias_table(freq, TIE_P2440_DBM[code], TIE_INPUT_OHM[code]) for code in range(8)]
     swapped = list(texts)
@@ -222,6 +246,7 @@ def main(argv):
     tie_freq(out)
     wide_freq(out)
     wrdata_freq(out)
+    csv_freq(out)
     garbled_freq(out)
     bias_cases(out)
 
