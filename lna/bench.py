@@ -5,11 +5,14 @@ hand with --corner, which uses the kit's corner files directly.
 """
 
 import argparse
+import contextlib
+import io
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -369,14 +372,70 @@ def bench_tone(run):
     return figures
 
 
+SUMMARY_FIGURES = (("gain", "freq_code"), ("gain", "bias_code"), ("gain", "gain_db"), ("gain", "peak_mhz"),
+                   ("nf", "nf_db"), ("s11", "s11_hg_db"), ("s11", "s11_lg_db"), ("idd", "idd_ma"))
+
+
+def spec_rows():
+    """The locked rows and the project's own rows, as signoff/lna.toml reads them."""
+    rows = []
+    for name in ("lna.limits.toml", "lna.toml"):
+        with open(ROOT / "signoff" / name, "rb") as file:
+            rows += tomllib.load(file).get("spec", [])
+    return rows
+
+
+def judge(row, value, corner):
+    """A row's limit as text, and whether the value meets it at this corner."""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        limit = f"{low:g} to {high:g}"
+    else:
+        limit = f"min {low:g}" if low is not None else f"max {high:g}"
+    limit = f"{limit} {row.get('unit', '')}".strip()
+    if corner not in row.get("corners", [corner]):
+        verdict = f"not judged at {corner}, only at {', '.join(row['corners'])}"
+    elif (low is None or value >= low) and (high is None or value <= high):
+        verdict = "met"
+    else:
+        verdict = "missed"
+    if row.get("stretch"):
+        verdict += " (stretch)"
+    return limit, verdict
+
+
 def bench_summary(run):
-    """The main job: the whole circuit at one corner, trimmed, with its main figures."""
+    """The main job: the whole circuit at one corner, trimmed, its main figures printed beside their limits."""
     figures = {}
-    for name in ("gain", "nf", "s11", "idd"):
-        part = Run(name, run.corner, run.dir / name, run.coil, run.extracted)
-        figures.update(BENCH_FUNCTIONS[name](part))
-    return {key: figures[key] for key in ("freq_code", "bias_code", "gain_db", "peak_mhz", "nf_db",
-                                          "s11_hg_db", "s11_lg_db", "idd_ma")}
+    # the settling lines of each testbench are left out here and summed up in one line below
+    with contextlib.redirect_stdout(io.StringIO()):
+        for name in ("gain", "nf", "s11", "idd"):
+            part = Run(name, run.corner, run.dir / name, run.coil, run.extracted)
+            figures[name] = BENCH_FUNCTIONS[name](part)
+
+    if run.extracted:
+        path = Path(run.extracted)
+        view = f"extracted core, {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}, capacitance only"
+    else:
+        view = "schematic, with the estimated wire loads inside the core (sign-off judges the extracted core)"
+    print(f"view: {view}")
+    print(f"corner: {run.corner}")
+    print("limits: signoff/lna.limits.toml and the project's rows in signoff/lna.toml")
+    print()
+    print(f"{'figure':<11} {'value':>10}  {'limit':<17} {'row':<17} verdict")
+    rows = [row for row in spec_rows() if "samples" not in row]
+    for bench, name in SUMMARY_FIGURES:
+        value = figures[bench][name]
+        judged = [judge(row, value, run.corner) + (row["name"],) for row in rows
+                  if row["figure"] == f"{bench}.{name}"] or [("none", "", "")]
+        for limit, verdict, row_name in judged:
+            print(f"{name:<11} {value:>10.6g}  {limit:<17} {row_name:<17} {verdict}".rstrip())
+
+    drift = max(abs(figures["idd"][key]) for key in ("idd_drift_pct", "idd_b7_drift_pct"))
+    print(f"\nsettling: the supply current moved {drift:.2g} % per 100 ns from {IDD_WINDOW_S[0] * 1e9:.0f} to "
+          f"{IDD_WINDOW_S[1] * 1e9:.0f} ns, where it is read (a run stops over {100 * IDD_DRIFT_MAX:g} %)")
+    # printed here with the limits, so there is nothing left for show()
+    return {}
 
 
 BENCH_FUNCTIONS = {
