@@ -1,16 +1,28 @@
-PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 CORNER ?= tt
+NETLIST ?=
 BENCHES = gain s11 nf idd lowgain stability kick tone
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout model model-sweeps signoff crossings series-coil review plots clean
+.PHONY: setup sim test gmid layout extracted model model-sweeps signoff crossings series-coil review plots clean
 
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+# project environment, made with the first python3 on PATH
+$(PYTHON):
+	@python3 -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+		{ echo "python3 on PATH is $$(python3 --version 2>&1), 3.11 or newer is needed" >&2; exit 1; }
+	python3 -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
+
+# one stamp for each set of extras, so pip runs again only when pyproject.toml changes
+$(VENV)/installed-%: pyproject.toml | $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[$*]"
+	@touch $@
+
+setup: $(VENV)/installed-test
 
 sim: setup
-	$(PYTHON) -m lna.bench summary --corner $(CORNER)
+	$(PYTHON) -m lna.bench summary --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST))
 
 test: setup
 	$(PYTHON) -m pytest -q
@@ -27,15 +39,19 @@ build/model/lna.osdi: model/lna.va
 	@mkdir -p build/model
 	openvaf model/lna.va -o $@
 
+# the testbench commands call python3, so signoff runs with the environment first on PATH
 signoff: layout model
-	signoff run signoff/lna_core.toml
-	signoff run signoff/lna.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lna_core.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lna.toml
 
-# every testbench once at the crossings that the corners leave out, on the extracted core
 EXTRACTED = build/extracted/lna_core.spice
+
+extracted: $(EXTRACTED)
 
 $(EXTRACTED): layout
 	signoff extract signoff/lna_core.toml lna_core
+
+# every testbench once at the crossings that the corners leave out, on the extracted core
 
 crossings: $(EXTRACTED)
 	@mkdir -p build/crossings
@@ -70,8 +86,7 @@ review: setup
 build/sweeps/compression_tt.txt: $(EXTRACTED) model
 	$(PYTHON) -m lna.sweeps compression --corner tt --netlist $(EXTRACTED)
 
-plots: $(EXTRACTED) build/sweeps/compression_tt.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[plot]"
+plots: $(EXTRACTED) build/sweeps/compression_tt.txt $(VENV)/installed-plot
 	$(PYTHON) -m lna.plots
 	klayout -zz -r layout/render.py -rd gds=build/gds/lna_core.gds -rd png=doc/layout.png
 
