@@ -258,6 +258,40 @@ B 3 in eight and B 2 in two; the trimmed peak lies from 2421.6 to 2459.0 MHz (ga
 The frequency code keeps at least one code of range at each end at every corner (project row
 freq_code_margin, 1 to 14).
 
+Trim sweep format
+-----------------
+
+The host picks the codes with ``python3 -m lna.trim freq FOLDER`` and then ``python3 -m lna.trim
+bias FOLDER`` (``--help`` gives the same format). The frequency folder holds one sweep for each
+frequency code in high gain at B 4, code_00.txt to code_15.txt. The bias folder holds one for each
+bias code at the picked F, code_0.txt to code_7.txt.
+
+Each file is a table. Blank lines and lines that start with # are skipped, and the first other
+line is the header. The columns below are found by name, in any order, and other columns are
+ignored. Values are separated by spaces or tabs, or by commas when the header holds a comma (a
+field may then be in double quotes). Every row has a field for each column of the header.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - unit
+     - content
+   * - freq_hz
+     - Hz
+     - frequency, rising from row to row
+   * - pout_dbm
+     - dBm
+     - differential output power; only differences between points and codes are used
+   * - s11_db
+     - dB
+     - input reflection
+
+A sweep has at least 5 points. A frequency sweep must cover 2440 MHz and should hold its code's
+gain peak with points on both sides within 1 dB of it, since the peak is a fit over those points.
+A fit with no maximum or with a -3 dB width over 1000 MHz is refused. A bias sweep must cover 2400
+to 2480 MHz. The testbenches sweep 2200 to 2700 MHz in 1 MHz steps.
+
 Start-up
 --------
 

@@ -476,3 +476,22 @@ Gate bias line near the Cc plates
    The VBCG route from the bias came down on met3 to the pair's met2 line, 1.4 um above the Cc
    plates, which left it 1.2 um from a MIM bottom plate where Magic asks 1.34 um from the capm.
    The last 1.4 um of the descent is on met2.
+
+Set-up and trim input
+---------------------
+
+Set-up from a login shell
+   From ``bash -l`` with an empty HOME, python3 is Debian's 3.13, which is externally managed, so
+   the pip install of ``make sim`` and ``make test`` stopped there. CI's non-login PATH found a
+   pyenv Python first and hid this. The Makefile now makes .venv with the first python3 on PATH
+   (3.11 or newer) and runs every target in it, and .ci/run begins with both commands from a login
+   shell with an empty HOME. Signoff's testbench commands call python3, so signoff runs with the
+   environment active; the trim deck of ``signoff sim signoff/lna.toml gain --corner tt`` then
+   calls .venv/bin/python3.
+
+Trim case written to the last bit
+   The test that regenerates the trim cases failed on this machine: freq_wrdata/code_04.txt
+   differed in its sixteenth digit (-2.274463796218640e+01 against the committed ...639e+01).
+   numpy 2.2, 2.4 and 2.5 agree with each other here, so the committed file came from a machine
+   whose log10 rounds its last bit the other way. The case is now written with eleven digits, as
+   ngspice's wrdata writes them.

@@ -143,9 +143,8 @@ def wide_freq(out):
 
 
 def wrdata_freq(out):
-    # ngspice wrdata layout, a scale column ahead of every vector. Eleven digits as ngspice
-    # writes them: with sixteen, log10's last bit, which differs between processors, changed
-    # the committed files.
+    # ngspice wrdata layout, a scale column ahead of every vector, with ngspice's eleven digits.
+    # Sixteen digits carried the last bit of log10, which differs from machine to machine.
     freq = grid(20e6)
     for code in range(16):
         pout = tank_dbm(freq, code_peak_hz(code))

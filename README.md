@@ -71,20 +71,30 @@ The picture of the core is drawn from build/gds/lna_core.gds by layout/render.py
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45 and the sky130A kit under $PDK_ROOT):
+The project needs ngspice 45, the sky130A kit under $PDK_ROOT and a python3 of 3.11 or newer with its venv module. Two commands do the set-up and check it, and CI runs exactly these first, from a login shell with an empty HOME:
+
+```
+make sim
+make test
+```
+
+The first of them creates a virtual environment in .venv with the python3 found on PATH and installs the project into it (`pip install -e ".[test]"`). Every make target runs in that environment. Commands typed by hand (`python3 -m lna.bench`, `python3 -m lna.trim`, `signoff run` and `signoff sim`) need it active, so run `. .venv/bin/activate` once in each shell.
 
 | command | what it does |
 |---|---|
-| `make sim` | the whole circuit at typical: trim, then gain, peak, NF, S11 in both modes, supply current and the codes |
+| `make sim` | the whole circuit at typical on the schematic, with the estimated wire loads inside the core: trim, then gain, peak, NF, S11 in both modes, supply current and the codes, each beside its limit from signoff/lna.limits.toml |
+| `make test` | the tests (`python3 -m pytest -q` in the environment) |
 | `make layout` | draws the core into build/gds/lna_core.gds |
+| `make extracted` | draws the core and extracts it into build/extracted/lna_core.spice (`make layout`, then `signoff extract signoff/lna_core.toml lna_core`) |
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi |
-| `make test` | the tests (`python3 -m pytest -q`) |
 
-`make sim CORNER=ss_hot` runs another corner on the schematic; `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff. `python3 -m lna.model --corner C --netlist build/extracted/lna_core.spice` runs the model testbench the same way. `make crossings`, `make series-coil`, `make model-sweeps` (all on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
+`make sim CORNER=ss_hot` runs another corner, and `make sim NETLIST=build/extracted/lna_core.spice` runs the extracted core in place of the schematic. Each command here that names build/extracted/lna_core.spice needs `make extracted` first. `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff, and `python3 -m lna.model --corner C --netlist build/extracted/lna_core.spice` runs the model testbench the same way. `make crossings`, `make series-coil`, `make model-sweeps` (all on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
+
+The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias FOLDER`. `python3 -m lna.trim --help` gives the sweep format (file names, columns, separators and span), which doc/datasheet.rst repeats.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, runs `make test` and then `signoff run` on each configuration. It took 991 s of wall time in a fresh clone on an 8-core machine; the stability testbench on the extracted core and the model testbench are most of it.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, compiles the model, runs `make test` and then `signoff run` on each configuration. It took 991 s of wall time in a fresh clone on an 8-core machine, before the set-up commands were added to it; the stability testbench on the extracted core and the model testbench are most of it.
 
 ## Layout of the repository
 
