@@ -52,6 +52,7 @@ MAX_INPUT_DBM = {1: -12.0, 0: -1.0}
 RATINGS_STEP_S = 5e-12
 RATINGS_STOP_S = 70e-9
 RATINGS_WINDOW_S = (40e-9, 70e-9)
+RATINGS_DRIFT_MAX_V = 0.01
 
 # -40 dBm available from 100 ohm, as an emf amplitude
 TONE_EMF_V = float(np.sqrt(8 * 100 * 1e-7))
@@ -393,6 +394,8 @@ def bench_ratings(run):
     instance = ratings.instance_line((BENCHES / "env.spice").read_text())
     devices = ratings.core_devices(run.netlist.read_text(), instance)
     vdd, vss = instance.split()[-3:-1]
+    described = {device.name: f"{device.name} (d {device.drain}, g {device.gate}, s {device.source})"
+                 for device in devices}
     nodes = sorted(set(ratings.nodes_of(devices)) | {vdd, vss})
     run.extra = {"NODES": " ".join(f"v({node})" for node in nodes),
                  "EMFHG": f"{emf_amplitude_v(MAX_INPUT_DBM[1]):.6g}", "EMFLG": f"{emf_amplitude_v(MAX_INPUT_DBM[0]):.6g}",
@@ -414,9 +417,15 @@ def bench_ratings(run):
             voltages[node] = vectors[key].real[inside]
         (pair, pair_device, pair_kind), junction = ratings.stress(devices, voltages)
         supply = ratings.supply_peak(voltages, vdd, vss)
+        middle = np.searchsorted(time[inside], sum(RATINGS_WINDOW_S) / 2)
+        halves = [ratings.stress(devices, {node: wave[part] for node, wave in voltages.items()})
+                  for part in (slice(None, middle), slice(middle, None))]
+        require_settled(f"{label} terminal pair", halves[1][0][0] - halves[0][0][0], RATINGS_DRIFT_MAX_V, "V")
+        require_settled(f"{label} forward bias", halves[1][1][0] - halves[0][1][0], RATINGS_DRIFT_MAX_V, "V")
         over = ratings.excess(pair, supply)
-        print(f"# {label.upper()} at {MAX_INPUT_DBM[mode]:g} dBm: {pair:.4f} V {pair_kind} on {pair_device}, "
-              f"die supply peak {supply:.4f} V, forward {junction[0]:+.3f} V at the {junction[2]} of {junction[1]}")
+        print(f"# {label.upper()} at {MAX_INPUT_DBM[mode]:g} dBm: {pair:.4f} V {pair_kind} on {described[pair_device]}, "
+              f"die supply peak {supply:.4f} V, forward {junction[0]:+.3f} V at the {junction[2]} of "
+              f"{described[junction[1]]}")
         figures.update({f"max_input_{label}_dbm": MAX_INPUT_DBM[mode], f"pair_{label}_v": pair,
                         f"supply_{label}_v": supply, f"excess_{label}_v": over, f"forward_{label}_v": junction[0]})
         cases.append((over, pair, f"{pair_device} ({pair_kind}, {label.upper()})", junction))
