@@ -568,6 +568,7 @@ def bank(lib):
         via(cell, Box(x - 0.185, middle - 0.185, x + 0.185, middle + 0.185), "met2", "met3")
 
     # switches on the centre line
+    lows, mids = [], []
     for bit in range(BITS):
         units = 2 ** bit
         fingers = max(1, units // 2)
@@ -607,8 +608,8 @@ def bank(lib):
         x = below + 0.425
         n = mos(cell, x, 2.0, "n", 0.42, 0.15, 1)
         p = mos(cell, x, 3.805, "p", 0.84, 0.15, 1)
-        rect(cell, "met1", Box(n["source"].x0, 0.3, n["source"].x1, n["source"].y1))
-        rect(cell, "met1", Box(p["drain"].x0, p["drain"].y0, p["drain"].x1, 5.7))
+        lows.append(n["source"])
+        mids.append(p["drain"])
         for device in (n, p):
             via(cell, landing_box(device["gate"]), "met1", "met2")
         output = rect(cell, "met1", Box(n["drain"].x0, n["drain"].y0, x + 1.6, n["drain"].y1))
@@ -620,53 +621,137 @@ def bank(lib):
         span = resistor[bit] + 0.175 + 0.185
         rect(cell, "met3", Box(-span, track, span, track + 0.37))
 
-    # inverter supply
+    # inverter wells on VDD
     rect(cell, "nwell", Box(-10.5, 3.5, 10.5, 6.2))
     tap(cell, Box(-10.3, 5.5, 10.3, 5.95), "n")
     label(cell, "met1", Box(-half, 5.5, half, 5.95), "VDD")
+
+    # nfet sources on VLO, along their bars and in over the bias resistor bodies
+    bar = lows[0]
+    rect(cell, "met1", Box(-11.0, bar.y0, max(box.x1 for box in lows), bar.y1))
+    rect(cell, "met1", Box(-11.0, bar.y0, -10.7, 3.9))
+    rect(cell, "met1", Box(-half, 3.6, -10.7, 3.9))
+    label(cell, "met1", Box(-half, 3.6, -half + 1.0, 3.9), "VLO")
+
+    # pfet sources on VMID, a met3 line under the VDD strip
+    bar = mids[0]
+    line = Box(-half + 0.1, bar.cy - 0.185, max(box.x1 for box in mids) - 0.05, bar.cy + 0.185)
+    for bar in mids:
+        via(cell, Box(bar.x1 - 0.42, line.y0, bar.x1 - 0.05, line.y1), "met1", "met3")
+    rect(cell, "met3", line)
+    via(cell, Box(line.x0, line.y0, line.x0 + 0.37, line.y1), "met1", "met3")
+    label(cell, "met1", Box(-half, line.y0, line.x0 + 0.37, line.y1), "VMID")
     return cell
 
 
 # gain control
 
+COUPLING = 22.4       # coupling mim side, 1 pF
+SHUNT_LENGTH = 1.0    # series poly
+FEED_LENGTH = 10.0    # gate feed
+HOLD_LENGTH = 53.0    # switch node bias resistors
+HOLD_X = 27.4         # their centre lines, in the channels outside the tank rails
+
+
+def poly_resistor_across(cell, x, y, width, length):
+    """poly_resistor() laid along x, its body from (x, y) rightward; returns the left and right end metal."""
+    scratch = gdstk.Cell("across")
+    parts = poly_resistor(scratch, 0, 0, width, length)
+    for polygon in scratch.polygons:
+        points = [(x + v, y + width - u) for u, v in polygon.points]
+        cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
+
+    def laid(box):
+        return Box(x + box.y0, y + width - box.x1, x + box.y1, y + width - box.x0)
+
+    return {"left": laid(parts["bottom"]), "right": laid(parts["top"]), "outline": laid(parts["outline"])}
+
+
 def gainctl(lib):
     cell = lib.new_cell("lna_gainctl")
-    width, height = 10.2, 16.45
-    rect(cell, "boundary", Box(0, 0, width, height))
-    rect(cell, "nwell", Box(0, 0, width, height))
-    tap(cell, Box(0.2, height - 0.65, width - 0.2, height - 0.2), "n")
-    label(cell, "met1", Box(0, height - 0.65, width, height - 0.2), "VDD")
+    rect(cell, "boundary", Box(-21.5, 0, 21.5, 32.3))
 
-    # series poly below the switch, its top end on the switch source bar
-    series = poly_resistor(cell, 1.5, 3.08, 5.73, 1.4)
-    switch = mos(cell, 2.5, 7.56, "p", 40, 0.15, 8)
-    rect(cell, "met1", Box(switch["source"].x0, series["top"].y0, switch["source"].x1, switch["source"].y1))
+    # switch row in one well: gate feed, switch, series poly
+    rect(cell, "nwell", Box(-20.8, 0.02, 11.2, 8.0))
+    tap(cell, Box(-20.6, 0.2, 11.0, 0.65), "n")
+    label(cell, "met1", Box(-21.5, 0.2, 21.5, 0.65), "VDD")
+    switch = mos(cell, -4.0, 2.2, "p", 80, 0.15, 16)
+    pad = switch["gate"]
+    feed = poly_resistor_across(cell, pad.x0 - 0.27 - 2 * RES_HEAD - FEED_LENGTH, pad.cy - 0.175, 0.35, FEED_LENGTH)
+    diff = switch["diff"]
+    series = poly_resistor(cell, diff.x1 + 0.53, 1.2 + RES_HEAD, 5.73, SHUNT_LENGTH)
+    # one implant from the switch over the series poly, to avoid a sliver between them
+    rect(cell, "psdm", Box(diff.x1, diff.y0 - 0.125, diff.x1 + 0.6, series["outline"].y1))
 
-    # drain to DP on the left edge
+    # gate feed: HG from the left edge, GS onto the switch gate pad
+    rect(cell, "met1", Box(feed["right"].x1 - 0.2, pad.y0, pad.x0 + 0.1, pad.y1))
+    rect(cell, "met1", Box(-21.5, pad.y0, feed["left"].x0 + 0.6, pad.y1))
+    label(cell, "met1", Box(-21.5, pad.y0, -20.5, pad.y1), "HG")
+
+    # switch source on the series poly (NS)
+    source = switch["source"]
+    rect(cell, "met1", Box(source.x1 - 0.1, source.y0, series["bottom"].x0 + 0.6, source.y1))
+
+    # coupling mims, top plates under the tank rails, bottom plates on the switch nodes
+    left = mim(cell, -2.1 - COUPLING, 9.5, COUPLING, COUPLING)
+    right = mim(cell, 2.1, 9.5, COUPLING, COUPLING)
+    label(cell, "met4", Box(left["top"].x0, left["top"].y0, left["top"].x0 + 2.8, left["top"].y1), "DP")
+    label(cell, "met4", Box(right["top"].x1 - 2.8, right["top"].y0, right["top"].x1, right["top"].y1), "DN")
+
+    # switch drain up to NP, series poly head up to NN
     drain = switch["drain"]
-    via(cell, Box(drain.x0, drain.cy - 0.185, drain.x1, drain.cy + 0.185), "met1", "met4")
-    rect(cell, "met4", Box(0, drain.cy - 0.6, drain.x1, drain.cy + 0.6))
-    label(cell, "met4", Box(0, drain.cy - 0.6, 1.2, drain.cy + 0.6), "DP")
+    near = via(cell, Box(drain.x0, drain.y0, drain.x0 + 2.0, drain.y1), "met1", "met3")
+    rect(cell, "met3", Box(near.x0, near.y0, near.x1, left["bottom"].y0 + 0.5))
+    head = series["top"]
+    far = via(cell, Box(head.x0 + 0.4, head.y0 + 0.3, head.x1 - 0.4, head.y1 - 0.3), "met1", "met3")
+    rect(cell, "met3", Box(far.x0, far.y0, far.x1, right["bottom"].y0 + 0.5))
 
-    # resistor foot to DN on the right edge
-    foot = series["bottom"]
-    via(cell, Box(foot.x0 + 0.1, foot.y0 + 0.2, foot.x1 - 0.1, foot.y1 - 0.2), "met1", "met4")
-    rect(cell, "met4", Box(foot.x0 + 0.1, foot.y0 + 0.2, width, foot.y1 - 0.2))
-    label(cell, "met4", Box(width - 1.2, foot.y0 + 0.2, width, foot.y1 - 0.2), "DN")
+    # switch nodes held at VHI by long poly in the channels, top ends beside the bottom plates
+    feet = []
+    for side, plate in ((-1, left), (1, right)):
+        hold = poly_resistor(cell, side * HOLD_X - 0.175, left["capm"].y0 - HOLD_LENGTH, 0.35, HOLD_LENGTH)
+        head = hold["top"]
+        landing = via(cell, Box(head.cx - 0.185, head.y0 + 0.4, head.cx + 0.185, head.y0 + 1.1), "met1", "met3")
+        edge = plate["bottom"].x0 + 0.5 if side < 0 else plate["bottom"].x1 - 0.5
+        rect(cell, "met3", Box(min(landing.x0, edge), landing.y0, max(landing.x1, edge), landing.y1))
+        foot = hold["bottom"]
+        feet.append(via(cell, Box(foot.cx - 0.185, foot.y0 + 0.4, foot.cx + 0.185, foot.y0 + 1.2), "met1", "met3"))
+    # one VHI pin; the core feeds the N side's foot as its mirror image
+    label(cell, "met3", feet[0], "VHI")
+    return cell
 
-    # gate feed: HG at its top, GS from its foot round the bottom and up the left side
-    feed = poly_resistor(cell, 8.8, 3.08, 0.35, 10)
-    top = landing_box(feed["top"])
-    via(cell, top, "met1", "met2")
-    label(cell, "met2", Box(top.x0, top.y0, width, top.y1), "HG")
-    bottom = Box(feed["bottom"].cx - 0.16, feed["bottom"].y0 + 0.3, feed["bottom"].cx + 0.16, feed["bottom"].y0 + 0.62)
-    via(cell, bottom, "met1", "met2")
-    rect(cell, "met2", Box(bottom.x0, 0.3, bottom.x1, bottom.y1))
-    rect(cell, "met2", Box(0.8, 0.3, bottom.x1, 0.62))
-    gate = switch["gate"]
-    rect(cell, "met2", Box(0.8, 0.3, 1.12, gate.cy + 0.16))
-    via(cell, Box(0.8, gate.cy - 0.16, 1.12, gate.cy + 0.16), "met1", "met2")
-    rect(cell, "met1", Box(0.8, gate.cy - 0.16, gate.x1, gate.cy + 0.16))
+
+# reference ladder
+
+LADDER_UNITS = 10
+LADDER_LENGTH = 53.0
+
+
+def ladder(lib):
+    cell = lib.new_cell("lna_ladder")
+    units = [poly_resistor(cell, unit * RES_PITCH, RES_HEAD, 0.35, LADDER_LENGTH) for unit in range(LADDER_UNITS)]
+    # one implant over the group, to avoid slivers between the units
+    rect(cell, "psdm", Box(-0.2, -0.2, (LADDER_UNITS - 1) * RES_PITCH + 0.55, 2 * RES_HEAD + LADDER_LENGTH + 0.2))
+
+    # units in series, joined at alternate ends: VDD at the first foot, VSS at the last
+    joint = {}
+    for unit in range(LADDER_UNITS - 1):
+        end = "top" if unit % 2 == 0 else "bottom"
+        first, second = units[unit][end], units[unit + 1][end]
+        joint[unit + 1] = rect(cell, "met1", Box(first.x0, first.y0, second.x1, first.y1))
+
+    # taps after 2, 5 and 8 units; each leaves at the bottom edge on met2
+    feet = {"VDD": units[0]["bottom"], "VHI": joint[2], "VLO": joint[8], "VSS": units[-1]["bottom"]}
+    for name, head in feet.items():
+        landing = via(cell, Box(head.cx - 0.16, head.y0 + 0.2, head.cx + 0.16, head.y0 + 0.52), "met1", "met2")
+        rect(cell, "met2", Box(landing.x0, -1.0, landing.x1, landing.y1))
+        label(cell, "met2", Box(landing.x0, -1.0, landing.x1, -0.6), name)
+    head = joint[5]
+    landing = via(cell, Box(head.cx - 0.16, head.y1 - 0.6, head.cx + 0.16, head.y1 - 0.28), "met1", "met2")
+    column = LADDER_UNITS * RES_PITCH + 0.5
+    rect(cell, "met2", Box(landing.x0, landing.y0, column + 0.16, landing.y1))
+    rect(cell, "met2", Box(column - 0.16, -1.0, column + 0.16, landing.y1))
+    label(cell, "met2", Box(column - 0.16, -1.0, column + 0.16, -0.6), "VMID")
     return cell
 
 
@@ -827,15 +912,16 @@ def decap(lib):
 
 BLOCKS = {
     "lna_cgpair": cgpair, "lna_qenh": qenh, "lna_bank": bank, "lna_gainctl": gainctl,
-    "lna_bias": bias, "lna_decap": decap,
+    "lna_bias": bias, "lna_ladder": ladder, "lna_decap": decap,
 }
 METAL = {number: name for name, (number, _) in PIN.items()}
 PLACE = {
     "lna_cgpair": (0.0, 0.0),
     "lna_qenh": (0.0, 48.0),
     "lna_bank": (0.0, 66.5),
-    "lna_gainctl": (-5.1, 127.0),
+    "lna_gainctl": (0.0, 126.0),
     "lna_bias": (-79.3, 52.0),
+    "lna_ladder": (-52.0, 74.0),
     "lna_decap": (43.5, 67.5),
 }
 RAIL = (21.5, 25.5)
@@ -867,7 +953,7 @@ def core(lib):
         pin[name] = {port: box for port, (_, box) in found.items()}
         metal[name] = {port: layer for port, (layer, _) in found.items()}
     pair, qenh, bank, gain = pin["lna_cgpair"], pin["lna_qenh"], pin["lna_bank"], pin["lna_gainctl"]
-    bias, decap = pin["lna_bias"], pin["lna_decap"]
+    bias, decap, ladder = pin["lna_bias"], pin["lna_decap"], pin["lna_ladder"]
     pins = []
     summit = decap["VSS"].y1 + 0.5
 
@@ -941,14 +1027,25 @@ def core(lib):
         wire(top, "met3", -EDGE, level, pad.cx, level)
         pins.append(("met3", Box(-EDGE, level - 0.2, -EDGE + 1.0, level + 0.2), name))
     pad = gain["HG"]
-    level = gain["VDD"].y1 + 1.5
-    jog = pad.x1 + 0.8
-    wire(top, "met2", pad.cx, pad.cy, jog, pad.cy)
-    wire(top, "met2", jog, pad.cy, jog, level)
-    wire(top, "met2", drop, level, jog, level)
-    via(top, Box(drop - 0.2, level - 0.2, drop + 0.2, level + 0.2), "met1", "met2")
-    wire(top, "met1", -EDGE, level, drop, level)
-    pins.append(("met1", Box(-EDGE, level - 0.2, -EDGE + 1.0, level + 0.2), "HG"))
+    rect(top, "met1", Box(-EDGE, pad.y0, pad.x1, pad.y1))
+    pins.append(("met1", Box(-EDGE, pad.cy - 0.2, -EDGE + 1.0, pad.cy + 0.2), "HG"))
+
+    # ladder taps down to tracks that cross the supply straps on met1, beside the bank's own supplies
+    vhi = Box(-HOLD_X - 0.185, bank["VSS"].y1 + 0.42, -HOLD_X + 0.185, bank["VSS"].y1 + 0.74)
+    tracks = {"VSS": (bank["VSS"], -VSS_STRAP[1]), "VHI": (vhi, vhi.x1), "VLO": (bank["VLO"], bank["VLO"].x1),
+              "VMID": (bank["VMID"], bank["VMID"].x1), "VDD": (bank["VDD"], -VDD_STRAP[1])}
+    for name, (track, end) in tracks.items():
+        foot = ladder[name]
+        rect(top, "met2", Box(foot.x0, track.y0, foot.x1, foot.y1))
+        via(top, Box(foot.x0, track.y0, foot.x1, track.y1), "met1", "met2")
+        rect(top, "met1", Box(foot.x0, track.y0, end, track.y1))
+
+    # VHI up both channels to the switch node resistors, crossing below the bank on met3
+    via(top, vhi, "met1", "met3")
+    crossing = Box(-HOLD_X - 0.185, qenh["DN"].y1 + 1.8, HOLD_X + 0.185, qenh["DN"].y1 + 2.17)
+    rect(top, "met3", crossing)
+    for foot in (gain["VHI"], flip(gain["VHI"])):
+        rect(top, "met3", Box(foot.x0, crossing.y0, foot.x1, foot.y1))
 
     # right-edge pins: frequency code, under the bank
     for index, name in enumerate(("F3", "F2", "F0", "F1")):
