@@ -476,3 +476,77 @@ Gate bias line near the Cc plates
    The VBCG route from the bias came down on met3 to the pair's met2 line, 1.4 um above the Cc
    plates, which left it 1.2 um from a MIM bottom plate where Magic asks 1.34 um from the capm.
    The last 1.4 um of the descent is on met2.
+
+Ratings repairs, drawn
+----------------------
+
+The reference ladder, the rewired bank inverters and the ac-coupled low-gain shunt are drawn by
+ladder(), bank() and gainctl() in layout/lna_core.py, and the core keeps its outline of
+172.3 x 162.1 um (27,938 um2, ``signoff run signoff/lna_core.toml --only drawn``, figure
+lna_core.area_um2). That run reports DRC clean in Magic and KLayout and LVS matched (107 devices
+and 17 ports).
+
+The ladder's ten 0.35 um units stand side by side at a 1 um pitch in the empty region left of the
+supply straps, above the bias block. Their taps leave at the bottom on met2 and cross the straps
+on met1 between the bank's own VSS and VDD strips. VLO enters the bank from its left edge over the
+bias resistor bodies and runs along the nfet source bars. VMID runs on met3 under the VDD strip to
+the pfet bars, whose wells stay on VDD. The two coupling MIMs are the schematic's 22.4 um squares,
+side by side between the rails with their top plates merged into the DP and DN rails. The switch
+row sits below them in one n-well, with the 10 kohm gate feed laid along the row, the 80 um switch
+and the series poly. XRP and XRN are 57 um long with their heads, so each runs in the channel
+between its tank rail and the VSS strap, its top end beside its own bottom plate. Their VHI ends are
+joined by a met3 line that crosses below the bank.
+
+Extracted wiring (``signoff extract signoff/lna_core.toml lna_core``, capacitance only):
+
+========  ========  ========  ====================================================
+net       total     to VSS    largest other parts
+========  ========  ========  ====================================================
+OUTP      109.3 fF  25.4 fF   NP 44.3 (MIM top plate), D1 12.2, bank P3 7.6, OUTN 6.0
+OUTN      110.0 fF  26.2 fF   NN 44.5 (MIM top plate), D2 12.2, bank N3 7.6, OUTP 6.0
+NP        69.8 fF   10.6 fF   OUTP 44.3, NS 12.0 (switch fingers)
+NN        58.2 fF   11.6 fF   OUTN 44.5
+========  ========  ========  ====================================================
+
+OUTP and OUTN now differ by 0.7 fF (0.6%). The earlier gap of 3.9 fF came from the switch drain
+sitting on OUTP, and that drain is now behind the P side's MIM.
+
+Runs on the extracted core (``signoff sim signoff/lna.toml BENCH --corner C``):
+
+=========  ========  ======  ===================================================================
+bench      corner    F, B    figures
+=========  ========  ======  ===================================================================
+ratings    ff_cold   9, 1    worst pair 1.982 V, excess -0.1 mV (high gain), forward 0.263 V
+ratings    tt        5, 3    worst pair 1.802 V, excess -0.178 V, forward 0.270 V
+lowgain    ss_hot    2, 4    drop 13.60 dB (gain 19.37 dB high, 5.77 dB low)
+gain       tt        5, 3    20.72 dB, peak 2438.3 MHz; ten mismatch samples all F 5, 2437.9 to 2439.9 MHz
+s11        ff_cold   9, 1    -12.30 dB high gain, -12.05 dB low gain
+=========  ========  ======  ===================================================================
+
+Every row of these runs is met. The excess is the worst pair voltage above the larger of 1.98 V and
+the supply's own peak. At ff_cold in high gain a pair reaches 1.9803 V against a supply peak of
+1.9804 V, so that device sees the whole supply and no more.
+
+Frequency code after the ratings repairs
+   tt trims to F 5 on the extracted core, below the F 6 to 8 that the bank was centred for, and
+   ss_hot to F 2, one code above the freq_code_margin limit. The schematic with the estimated wire
+   loads (``lna.bench gain --corner C``) trims to F 6, 3 and 11 at tt, ss_hot and ff_cold, against
+   F 7, 4 and 12 before the change. About one code therefore comes from the schematic and one or
+   two from the drawing. The switch nodes now load the tank through the 1 pF couplings. Their
+   extracted ground capacitance, mostly the MIM bottom plate and the long poly, is 10.6 and
+   11.6 fF. The tank estimate of 84 fF a side in spice/lna_wires.spice was taken from the earlier
+   extraction. The bank has not been re-centred.
+
+Implant sliver beside the series poly
+   The first drawing failed KLayout's psdm.1 (0.38 um) in the switch row. The switch's p+ implant
+   and the series poly's implant were 0.2 um apart. The implant that joins them stopped 0.2 um
+   short of the top of the resistor's own implant and left a notch of that width. The joining
+   implant now spans the resistor implant's full height.
+
+Planted faults
+   tests/faults/gainctl_shunt_same_side.patch now ties the far end of XR6 to NP instead of NN in
+   both views. Applied to a scratch copy, it leaves DRC clean and LVS matched. On its extracted
+   core, the low-gain drop is 0.36 dB at tt (lowgain testbench) and the model's low-gain 1 dB
+   point is -19.9 dBm (model testbench, ``signoff sim``), so lg_ip1db fails as intended.
+   tests/faults/bank_unit_missing.patch applies unchanged, and LVS still fails on it (13 MIMs in
+   the layout against 17 in the schematic).
