@@ -128,14 +128,15 @@ def wide_freq(out):
 
 
 def wrdata_freq(out):
-    # ngspice wrdata layout, a scale column ahead of every vector
+    # ngspice wrdata layout, a scale column ahead of every vector, with ngspice's eleven digits.
+    # Sixteen digits carried the last bit of log10, which differs from machine to machine.
     freq = grid(20e6)
     for code in range(16):
         pout = tank_dbm(freq, code_peak_hz(code))
         lines = [GENERATED,
                  " frequency freq_hz frequency pout_dbm frequency s11_db"]
         for f, p, s in zip(freq, pout, s11_db(freq)):
-            lines.append(" " + " ".join(f"{value:.15e}" for value in (f, f, f, p, f, s)))
+            lines.append(" " + " ".join(f"{value:.10e}" for value in (f, f, f, p, f, s)))
         write(out / "freq_wrdata", freq_name(code), "\n".join(lines) + "\n")
 
 
