@@ -4,7 +4,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout model model-sweeps signoff crossings series-coil review plots clean
+.PHONY: setup sim test gmid layout model model-sweeps signoff crossings series-coil mixer-ground damper review plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -50,6 +50,44 @@ series-coil: $(EXTRACTED)
 		echo "== $$bench $$corner coil_series"; \
 		$(PYTHON) -m lna.bench $$bench --corner $$corner --coil coil_series --netlist $(EXTRACTED) --dir build/crossings/$$bench.$$corner.series || echo "FAILED $$bench $$corner"; \
 	done; done 2>&1 | tee build/crossings/series_coil.txt
+
+# the mixer pair on a ground pin of its own, ports 3 and 4 against that pin; two corners at a time
+MIXER_GROUND_CORNERS = tt ss_hot ss_cold ff_cold
+MIXER_GROUND_RECORDS = $(MIXER_GROUND_CORNERS:%=build/crossings/mixer_ground.%.txt)
+
+mixer-ground: $(EXTRACTED)
+	@mkdir -p build/crossings
+	rm -f $(MIXER_GROUND_RECORDS) build/crossings/mixer_ground.txt
+	$(MAKE) --no-print-directory -j2 $(MIXER_GROUND_RECORDS)
+	cat $(MIXER_GROUND_RECORDS) > build/crossings/mixer_ground.txt
+
+build/crossings/mixer_ground.%.txt:
+	echo "== stability $* mixer on its own ground pin" > $@.part
+	$(PYTHON) -m lna.bench stability --corner $* --mixer-ground own --netlist $(EXTRACTED) \
+		--dir build/crossings/stability.$*.mixer_ground >> $@.part
+	mv $@.part $@
+
+# what-if: a common-mode damper beside the core (lna/damper.py), the rows it could cost at their
+# worst corners and the own-ground crossing; a run is named bench.corner[.mixer ground]
+DAMPER_C ?= 25f
+DAMPER_R ?= 150
+DAMPED = build/damper/lna_core.spice
+DAMPER_RUNS ?= gain.ss_hot nf.ss_hot s11.ff_cold kick.ff_cold stability.ff_cold stability.ss_cold \
+	stability.ff_cold.own stability.tt.own
+DAMPER_RECORDS = $(DAMPER_RUNS:%=build/damper/%.txt)
+
+damper: $(EXTRACTED)
+	$(PYTHON) -m lna.damper $(EXTRACTED) $(DAMPED) --capacitance $(DAMPER_C) --resistance $(DAMPER_R)
+	rm -f $(DAMPER_RECORDS) build/damper/summary.txt
+	$(MAKE) --no-print-directory -j2 $(DAMPER_RECORDS)
+	cat $(DAMPER_RECORDS) > build/damper/summary.txt
+
+build/damper/%.txt:
+	set -- $(subst ., ,$*); \
+	echo "== $$1 $$2 mixer ground $${3:-core}, damper $(DAMPER_C) a side, $(DAMPER_R) ohm" > $@.part; \
+	$(PYTHON) -m lna.bench $$1 --corner $$2 --mixer-ground $${3:-core} --netlist $(DAMPED) \
+		--dir build/damper/$* >> $@.part
+	mv $@.part $@
 
 # model records too long for CI, beside the transistors where they are short enough
 MODEL_SWEEPS = compression intercept bias codes

@@ -2,8 +2,8 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/passives/@COIL@.spice
-.include @ROOT@/benches/setup.spice
-.include @ROOT@/benches/fourport.spice
+.include @SETUP@
+.include @FOURPORT@
 .param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1
 
 .control

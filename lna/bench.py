@@ -114,8 +114,20 @@ def render(template, values):
     return text
 
 
+# where the mixer gate pair is grounded: the sign-off's on the core's VSS, or a crossing on a pin of its
+# own, whose board and ports only the stability deck takes
+MIXER_GROUNDS = {"core": ("setup.spice", "fourport.spice"),
+                 "own": ("setup_mixer_own.spice", "fourport_mixer_own.spice")}
+MIXER_GROUND_BENCHES = ("stability",)
+
+
 class Run:
-    def __init__(self, name, corner=None, workdir=None, coil="coil", netlist=None, states=None):
+    def __init__(self, name, corner=None, workdir=None, coil="coil", netlist=None, states=None, mixer_ground="core"):
+        if mixer_ground not in MIXER_GROUNDS:
+            raise BenchError(f"no mixer ground {mixer_ground!r}, only {', '.join(MIXER_GROUNDS)}")
+        if mixer_ground != "core" and name not in MIXER_GROUND_BENCHES:
+            raise BenchError(f"the {name} testbench keeps the mixer on the core's ground")
+        self.mixer_ground = mixer_ground
         self.name = name
         self.corner = corner
         self.states = list(states) if states else STATES
@@ -148,6 +160,8 @@ class Run:
             "NETLIST": str(self.netlist),
             "ROOT": str(ROOT),
             "COIL": self.coil,
+            "SETUP": str(BENCHES / MIXER_GROUNDS[self.mixer_ground][0]),
+            "FOURPORT": str(BENCHES / MIXER_GROUNDS[self.mixer_ground][1]),
             "VDD": repr(self.vdd),
             "PYTHON": sys.executable,
             "TRIM": (BENCHES / "trim.ctl").read_text(),
@@ -393,13 +407,15 @@ def main(argv=None):
     parser.add_argument("--coil", default="coil", choices=["coil", "coil_series"])
     parser.add_argument("--dir", help="run folder (with --corner)")
     parser.add_argument("--netlist", help="extracted lna_core to simulate in place of the schematic (with --corner)")
+    parser.add_argument("--mixer-ground", default="core", choices=sorted(MIXER_GROUNDS),
+                        help="stability only: the mixer pair on the core's VSS, or on a ground pin of its own")
     args = parser.parse_args(argv)
     try:
         if args.bench == "summary" and not args.corner:
             raise BenchError("summary runs outside signoff: give --corner")
         if args.netlist and not args.corner:
             raise BenchError("--netlist runs outside signoff: give --corner")
-        run = Run(args.bench, args.corner, args.dir, args.coil, args.netlist)
+        run = Run(args.bench, args.corner, args.dir, args.coil, args.netlist, mixer_ground=args.mixer_ground)
         figures = BENCH_FUNCTIONS[args.bench](run)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
