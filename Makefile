@@ -4,7 +4,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout model model-sweeps signoff crossings series-coil mixer-ground damper review plots clean
+.PHONY: setup sim test gmid layout model model-sweeps signoff crossings series-coil mixer-ground damper model-params code-tables review plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -88,6 +88,33 @@ build/damper/%.txt:
 	$(PYTHON) -m lna.bench $$1 --corner $$2 --mixer-ground $${3:-core} --netlist $(DAMPED) \
 		--dir build/damper/$* >> $@.part
 	mv $@.part $@
+
+# datasheet tables from the extracted core, two corners at a time; a failed run fails the target
+TABLE_CORNERS = tt ss_hot ss_cold ff_cold
+MODEL_RECORDS = $(TABLE_CORNERS:%=build/tables/model.%.json)
+CODE_RECORDS = $(TABLE_CORNERS:%=build/tables/codes.%.json) build/tables/floating.tt.json
+
+model-params: $(EXTRACTED) model
+	rm -f $(MODEL_RECORDS)
+	$(MAKE) --no-print-directory -j2 $(MODEL_RECORDS)
+	$(PYTHON) -m lna.tables model-doc $(MODEL_RECORDS) --command "make model-params" --out doc/model_parameters.rst
+
+build/tables/model.%.json:
+	@mkdir -p build/tables
+	$(PYTHON) -m lna.model --corner $* --netlist $(EXTRACTED) --dir build/tables/model.$* \
+		--parameters $@.part > build/tables/model.$*.txt
+	mv $@.part $@
+
+code-tables: $(EXTRACTED)
+	rm -f $(CODE_RECORDS)
+	$(MAKE) --no-print-directory -j2 $(CODE_RECORDS)
+	$(PYTHON) -m lna.tables codes-doc $(CODE_RECORDS) --command "make code-tables" --out doc/code_tables.rst
+
+build/tables/codes.%.json:
+	$(PYTHON) -m lna.tables codes --corner $* --netlist $(EXTRACTED) --dir build/tables/codes.$* --out $@
+
+build/tables/floating.%.json:
+	$(PYTHON) -m lna.tables floating --corner $* --netlist $(EXTRACTED) --dir build/tables/floating.$* --out $@
 
 # model records too long for CI, beside the transistors where they are short enough
 MODEL_SWEEPS = compression intercept bias codes

@@ -6,7 +6,9 @@ Under signoff it reads SIGNOFF_HEADER and SIGNOFF_NETLIST; outside, give --corne
 """
 
 import argparse
+import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -48,6 +50,8 @@ TWO_STOP_S = 110e-9
 TWO_WINDOW_S = (60e-9, 110e-9)
 
 PORTS = ("r", "s", "o")
+
+PARAMETER_FILE = "model_parameters.json"
 
 
 class ModelRun(Run):
@@ -264,6 +268,22 @@ MODEL_KEYS = ("gcs", "ccs", "grf", "crf", "g11", "c11", "g12", "c12", "g21", "c2
               "l", "c", "g", "g3n", "rtap", "gsh", "csh", "g3sh", "noise_in", "noise_out", "channel_in", "channel_out", "channel_out_q")
 
 
+PARAMETER_UNITS = {
+    "gcs": "S", "ccs": "F", "grf": "S", "crf": "F", "g11": "S", "c11": "F", "g12": "S", "c12": "F",
+    "g21": "S", "c21": "F", "k3": "1/V^2", "g3in": "A/V^3", "l": "H", "c": "F", "g": "S", "g3n": "A/V^3",
+    "rtap": "ohm", "gsh": "S", "csh": "F", "g3sh": "A/V^3", "noise_in": "A^2/Hz", "noise_out": "A^2/Hz",
+    "channel_in": "A/sqrt(Hz)", "channel_out": "A/sqrt(Hz)", "channel_out_q": "A/sqrt(Hz)",
+}
+
+
+def parameter_set(params, codes, corner, netlist):
+    """The parameters that the cards carry, as a record for the datasheet's table."""
+    return {"corner": corner, "netlist": netlist, "freq_code": int(codes["freq_code"]),
+            "bias_code": int(codes["bias_code"]), "cards": {"lna_hg": {"hg": 1}, "lna_lg": {"hg": 0}},
+            "parameters": [{"name": key, "value": float(params[key]), "unit": PARAMETER_UNITS[key]}
+                           for key in MODEL_KEYS]}
+
+
 def cards(params):
     values = " ".join(f"{key}={params[key]:.9g}" for key in MODEL_KEYS)
     return (f".model lna_hg lna_model hg=1 {values}\n"
@@ -392,6 +412,11 @@ def bench_model(run):
     figures["gain_lg_model_db"] = low["gain_db"]
     for key in MODEL_KEYS + ("resonator_misfit", "feedthrough", "noise_correlation", "noise_correlation_deg"):
         figures[f"param_{key}"] = params[key]
+
+    corner = run.corner or os.environ.get("SIGNOFF_CORNER", "")
+    netlist = run.extracted or str(run.netlist)
+    record = parameter_set(params, codes, corner, netlist)
+    run.file(PARAMETER_FILE).write_text(json.dumps(record, indent=1) + "\n")
     return figures
 
 
@@ -400,10 +425,14 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--netlist", help="extracted lna_core; default the schematic blocks")
     parser.add_argument("--dir", help="run folder outside signoff")
+    parser.add_argument("--parameters", help="also copy the parameter set (json) here")
     args = parser.parse_args(argv)
     try:
         run = ModelRun("model", args.corner, args.dir, netlist=args.netlist)
         figures = bench_model(run)
+        if args.parameters:
+            Path(args.parameters).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.parameters).write_text(run.file(PARAMETER_FILE).read_text())
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"model testbench failed: {error}", file=sys.stderr)
         return 1
