@@ -476,3 +476,92 @@ Gate bias line near the Cc plates
    The VBCG route from the bias came down on met3 to the pair's met2 line, 1.4 um above the Cc
    plates, which left it 1.2 um from a MIM bottom plate where Magic asks 1.34 um from the capm.
    The last 1.4 um of the descent is on met2.
+
+Mixer on a ground pin of its own
+--------------------------------
+
+R25 asks how the common-mode stability depends on where the load is grounded. ``make
+mixer-ground`` runs the stability testbench with ``--mixer-ground own`` on the extracted core at
+tt, ss_hot, ss_cold and ff_cold (256 states, 5 MHz steps to 20 GHz). Its board
+(benches/board_mixer_own.spice) returns the mixer pair's VSS to board ground through a pin of its
+own, drawn like the paddle: 0.3 nH with 0.06 ohm of loss and 200 fF of pad across it. Ports 3 and
+4 are referenced to the die side of that pin, the mixer's own ground, because the mixer's input is
+the voltage from its gates to that ground. Ports 1 and 2 stay at board ground. The sign-off
+configuration's own run keeps the mixer and ports 3 and 4 on the core's VSS. Figures from the
+extracted layout:
+
+=========  =========  ========  ================  ======  ========  ================
+corner     mu_cm_min  at (GHz)  state             mu_min  at (GHz)  state
+=========  =========  ========  ================  ======  ========  ================
+tt         1.0086     20.00     F 15, B 0, LG     1.136   3.69      F 0, B 0, HG
+ss_hot     1.0110     19.99     F 15, B 0, LG     1.147   10.00     F 0, B 3, HG
+ss_cold    1.0090     20.00     F 15, B 0, LG     1.143   3.81      F 0, B 0, HG
+ff_cold    1.0070     20.00     F 15, B 0, LG     1.113   3.95      F 15, B 0, HG
+=========  =========  ========  ================  ======  ========  ================
+
+Over the 256 states of a corner mu_cm_min varies by less than 0.0003, so the state named is only
+the first of a near tie. Differential mu is that of the shared ground. The runs took about
+6 minutes a corner, two corners at a time.
+
+The mixer pin's bondwire and pad capacitance resonate at 20.5 GHz, with a Q of about 640 from the
+bondwire's 0.06 ohm. Near that resonance the pin is almost an open, lossless branch: a common-mode
+wave at ports 3 and 4 returns through the mixer's gate capacitance almost wholly reflected, and
+the core, which no longer carries the port current, cannot add loss to it. The dip follows the
+pin. ``python3 -m lna.mixer_ground --corner ff_cold`` (extracted core, F 0 and 15, B 0 and 7,
+both modes, mixer on its own pin unless the row says otherwise) gives:
+
+=================================================  =========  ========  ======
+variant                                            mu_cm_min  at (GHz)  mu_min
+=================================================  =========  ========  ======
+ports at the mixer's ground (the crossing)         1.0070     20.00     1.113
+ports at the core's VSS                            1.1352     4.10      1.113
+ports at board ground                              1.0657     19.09     1.113
+mixer pin 0.1 nH                                   1.0659     17.69     1.113
+mixer pin 1 nH (resonance 11.3 GHz)                1.0042     11.06     1.113
+damper beside the core, 25 fF a side, 150 ohm      1.0070     20.00     1.110
+damper beside the core, 100 fF a side, 50 ohm      1.0069     20.00     1.097
+damper beside the core, 1 pF a side, 25 ohm        1.0069     20.00     1.019
+damper at the mixer gates to its pin, 50 fF, 100   1.1530     3.16      1.107
+damper at the mixer gates to its pin, 100 fF, 50   1.1752     3.00      1.097
+=================================================  =========  ========  ======
+
+A damper that only the common mode sees (equal capacitors from OUTP and OUTN to a midpoint, a
+resistor from it to VSS) was put beside the core in the testbench, never in its schematic or
+layout (lna/damper.py wraps the extracted core). ``make damper`` uses 25 fF a side, under two bank
+codes so that the trim absorbs it, and 150 ohm, the reactance of the two capacitors in parallel
+at 20 GHz. The rows it could cost, each at its worst corner, extracted core:
+
+========================================  ========================  ========================
+row (corner)                              without                   with the damper
+========================================  ========================  ========================
+gain (ss_hot)                             19.52 dB, F 4             19.65 dB, F 3
+nf (ss_hot)                               4.827 dB                  4.815 dB
+S11 high / low gain (ff_cold)             -12.30 / -12.06 dB, F 12  -12.28 / -12.06 dB, F 10
+mu, shared ground (ff_cold)               1.113                     1.110 (4.07 GHz)
+mu_cm, shared ground (ss_cold)            1.134                     1.147 (4.02 GHz)
+decay_cm (ff_cold)                        34.1 dB                   34.1 dB
+decay (ff_cold)                           104.4 dB                  102.9 dB
+mu_cm, mixer on its own pin (ff_cold)     1.0070                    1.0070
+mu_cm, mixer on its own pin (tt)          1.0086                    1.0086
+========================================  ========================  ========================
+
+The column without the damper is ``lna.bench`` on the extracted core for gain, nf, s11 and kick,
+``signoff run signoff/lna.toml`` for mu and mu_cm with the shared ground, and ``make
+mixer-ground`` for the crossing. The common-mode damping cannot hold the crossing at 1.05: no
+damper beside the core moves it by more than 0.0002, even at 1 pF and 25 ohm, where differential
+mu has already fallen to 1.019. The same network at the mixer gates, returned to the mixer's own
+pin, holds it at 1.153 to 1.175, but that network is the integrator's, not the core's. The damper
+beside the core is not worth drawing: it takes one frequency code from the low end (ss_hot trims
+to F 3) and 0.003 of mu for 0.013 of mu_cm, a row that already has margin with the shared ground.
+The datasheet states instead that the mixer pair must share the core's ground.
+
+Frequency code steps as drawn
+   ``make code-tables`` gives steps between neighbouring frequency codes (B 4, high gain) of 15.3
+   to 46.6 MHz on the extracted core, against 21.1 to 35.2 MHz on the schematic with estimated
+   wire loads (``python3 -m lna.tables codes --corner tt``). Fitted to 1/f^2 the extracted bits
+   weigh 1 : 2.2 : 4.6 : 9.4, and bit 0 moves the peak less when bit 1 is on (37.1 MHz from F 0,
+   25.0 MHz from F 2 at tt). Magic couples the bottom plates of neighbouring bits by 3.70 fF (P0
+   to P1) and 3.62 fF (P1 to P2), about a quarter of a 14 fF unit, so a bit that is on loads the
+   floating bottom plate of its neighbour. Half the largest step, 23 MHz, still keeps a trimmed
+   peak inside the band. The fix is to space or shield the bottom-plate routes of neighbouring
+   bits in the drawing, which this change leaves as it is.

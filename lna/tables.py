@@ -388,15 +388,15 @@ def main(argv=None):
     parser.add_argument("table", choices=("codes", "floating", "codes-doc", "model-doc"))
     parser.add_argument("inputs", nargs="*", help="records for codes-doc (codes then floating) and model-doc")
     parser.add_argument("--corner", choices=sorted(KIT_CORNERS))
-    parser.add_argument("--netlist", help="extracted lna_core")
+    parser.add_argument("--netlist", help="extracted lna_core; default the schematic blocks")
     parser.add_argument("--dir", help="run folder")
     parser.add_argument("--command", default="make", help="the command named in a document's first line")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         if args.table in ("codes", "floating"):
-            if not (args.corner and args.netlist):
-                raise TableError(f"{args.table} runs the extracted core: give --corner and --netlist")
+            if not args.corner:
+                raise TableError(f"{args.table} runs outside signoff: give --corner")
             deck = {"codes": "code_tables", "floating": "floating"}[args.table]
             run = Run(deck, args.corner, args.dir, netlist=args.netlist)
             record = (run_codes if args.table == "codes" else run_floating)(run)
