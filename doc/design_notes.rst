@@ -496,6 +496,54 @@ Trim case written to the last bit
    whose log10 rounds its last bit the other way. The case is now written with eleven digits, as
    ngspice's wrdata writes them.
 
+Device ratings
+--------------
+
+The ratings testbench (``python3 -m lna.bench ratings``, bench ratings in signoff/lna.toml) trims
+the core, then drives high gain and low gain in turn with a 2.44 GHz tone at each mode's maximum
+input, from the operating point. It reads every MOS of the netlist it is given, extracted or
+schematic, with its four nodes as ngspice names them inside the core, saves those nodes, and over
+the last 30 ns of a 70 ns tone takes the largest gate-source, gate-drain and drain-source voltage
+of every device and the largest forward bias of every source and drain junction. Both figures are
+read again over each half of the window and the run stops if either moves by more than 10 mV. A
+device across the supply pins (the decoupling, a gate held at VDD over a source at VSS) sees the
+die supply's own ring, which at ff_cold lifts the supply a few tenths of a millivolt above 1.98 V,
+so the excess is taken over the larger of 1.98 V and that ring's peak, and both are printed. The
+project rows ratings_pair (excess at most 0) and ratings_forward (at most 0.3 V) hold them at every
+corner.
+
+Over-stress at large swings
+   With the core as first drawn, at ff_cold, F 12, B 1, the schematic run (``lna.bench ratings
+   --corner ff_cold``) gave 2.381 V from gate to source of an off bank switch and 0.449 V of
+   forward bias on the low-gain PMOS in high gain at -15 dBm, and 2.534 V and 0.585 V in low gain
+   at 0 dBm (the extracted core: 2.297 V and 0.429 V, 2.543 V and 0.659 V). An off switch's plates
+   were held at VDD and follow about 0.8 of the tank swing, over a gate at 0 V; the PMOS drain on
+   OUTP sits in a VDD well while the tank swings 0.45 V and more above VDD. Three changes were
+   tried, each on the schematic at ff_cold and ss_hot.
+
+   * Off plates at mid-supply alone (the complement inverter's PMOS source on a divider tap): the
+     off switches came within 2.0 V, but an on switch then reached 2.012 V in high gain and
+     2.291 V in low gain, because an on switch's plates float at the tank's common-mode swing
+     (about 0.3 V at 2f in low gain) around 0 V while its gate is at VDD. The PMOS was unchanged.
+   * The low-gain shunt coupled through 1 or 2 pF to the tank, its switch nodes held at
+     mid-supply: every junction held, but with only 0.81 V on its source the PMOS barely turned
+     on at ss_hot, and the low-gain drop fell to 2.5 dB (W 40 um) and 4.2 dB (W 80 um) against the
+     12 dB limit (``lna.bench lowgain --corner ss_hot``).
+   * The design as it stands: a ladder of ten 45 kohm units (lna_ladder, 4 uA) gives VHI, VMID
+     and VLO at 0.8, 0.5 and 0.2 of VDD. An off switch's plates sit at VMID and an on switch's at
+     VLO, so its gate sees VDD less 0.2 VDD plus the common-mode swing. The shunt's switch nodes
+     sit at VHI behind 1 pF couplings, 0.36 to 0.40 V below the tank, with a 80 um PMOS and 107 ohm
+     of poly for the drop: 13.96 dB at ss_hot on the schematic, against 14.03 dB before.
+
+Maximum input
+   With the repairs, the schematic at 0 dBm in low gain forward-biased the input pair's source
+   junctions by 0.299 to 0.307 V at every corner: the source sits at 0 V on its board choke and
+   swings with the input, whatever the gain. The low-gain maximum input is set 1 dB lower, at
+   -1 dBm, where the same junction reaches 0.261 to 0.273 V. In high gain at -10 dBm the PMOS
+   switch's junction reached 0.359 V at ff_cold, because the tank keeps growing past the
+   compression knee. The high-gain maximum is -12 dBm, where it is 0.227 V. Both are absolute
+   maximum inputs in the datasheet.
+
 Ratings repairs, drawn
 ----------------------
 
