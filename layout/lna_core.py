@@ -1,4 +1,4 @@
-"""Draws the Ticvane core: python3 layout/lna_core.py [build/gds/lna_core.gds]"""
+"""Draws the Ticvane core: python3 layout/lna_core.py [build/gds/lna_core.gds]; --gates reports the RF gate networks"""
 
 import math
 import sys
@@ -8,6 +8,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
 import lna_bank as bank_script  # noqa: E402
+
+import gate_network  # noqa: E402
 
 GRID = 0.005
 
@@ -76,10 +78,10 @@ def rect(cell, layer, box):
     return box
 
 
-def cuts(cell, layer, box):
+def cuts(cell, layer, box, space=None):
     """Fills box with as many cuts as fit, centred; box is the area the cuts may use."""
-    size, space, _, _ = CUT[layer]
-    pitch = size + space
+    size, least, _, _ = CUT[layer]
+    pitch = size + (space or least)
     columns = max(1, int((box.width - size) / pitch + 1e-6) + 1)
     rows = max(1, int((box.height - size) / pitch + 1e-6) + 1)
     x = snap(box.cx - ((columns - 1) * pitch + size) / 2)
@@ -183,6 +185,108 @@ def mos(cell, x, y, kind, width, length, fingers, tied=False):
     return {"gate": pad, "source": source_bar, "drain": drain_bar, "outline": outline, "diff": diff}
 
 
+RF_NECK = 0.075    # poly head from the diffusion (poly.4)
+RF_LICON = 0.19    # first head contact from the diffusion (licon.14)
+# head contacts 0.19 um apart: Magic's resistance extraction merges an array at the least spacing into one
+# contact joined at its corner, which the cross-check could then not follow
+RF_LICON_SPACE = 0.19
+RF_GAP = 0.5       # met2 bars kept off the gate straps, whose edges couple to them
+RF_BAR = 0.5       # met2 source and drain bars
+RF_RING = 0.5      # met1 joining the two straps at each side
+RF_VIAS = 2        # via1 rows at the end of a source or drain column
+
+
+def rf_depths(rows=1):
+    """Far edges of a gate head and of its met1 strap, from the diffusion."""
+    contacts = RF_LICON + (0.17 + RF_LICON_SPACE) * rows - RF_LICON_SPACE
+    return contacts + 0.05, contacts + 0.03
+
+
+def rf_reach(rows=1):
+    """Far edge of a met2 bar, from the diffusion."""
+    return rf_depths(rows)[1] + RF_GAP + RF_BAR
+
+
+def rf_width(length, fingers):
+    return 2 * SD_END + fingers * length + (fingers - 1) * SD
+
+
+def rf_mos(cell, x, y, width, length, fingers, rows=1, flank=0.0, ring=RF_RING, source_end=None, drain_end=None):
+    """NMOS for the signal path with its lower-left diffusion corner at (x, y).
+
+    Every finger is contacted at both ends: a poly head above and below the diffusion holds rows of
+    licons over its length, under li, an mcon array and a narrow met1 strap, and met1 at both sides
+    joins the two straps into a ring. Sources (even columns, both ends for an even finger count)
+    leave downward and drains upward on met2 columns, to met2 bars beyond the straps, or only as far
+    as source_end and drain_end where a neighbour takes them over. flank widens the heads past the
+    outer fingers for more contacts, and ring sets the width of the met1 at the sides.
+    """
+    if fingers < 1 or not width > 0 or not length > 0 or rows < 1 or flank < 0 or ring < RF_RING:
+        raise ValueError(f"no such device: W {width} L {length} fingers {fingers} rows {rows}")
+    finger = width / fingers
+    if finger < 0.42:
+        raise ValueError(f"fingers of {finger:.3f} um are below the 0.42 um of nfet_01v8")
+    pitch = length + SD
+    diff = rect(cell, "diff", Box(x, y, x + rf_width(length, fingers), y + finger))
+    rect(cell, "nsdm", diff.grow(0.125))
+
+    # fingers and the two heads
+    centres = [x + SD_END + gate * pitch + length / 2 for gate in range(fingers)]
+    depth, strap_depth = rf_depths(rows)
+    ring_left = Box(x - 0.2 - ring, diff.y0 - strap_depth, x - 0.2, diff.y1 + strap_depth)
+    ring_right = Box(diff.x1 + 0.2, ring_left.y0, diff.x1 + 0.2 + ring, ring_left.y1)
+    rect(cell, "met1", ring_left)
+    rect(cell, "met1", ring_right)
+    for centre in centres:
+        rect(cell, "poly", Box(centre - length / 2, diff.y0 - RF_NECK - 0.01,
+                               centre + length / 2, diff.y1 + RF_NECK + 0.01))
+    straps = []
+    for side in (-1, 1):
+        edge = diff.y0 if side < 0 else diff.y1
+        head = rect(cell, "poly", Box(centres[0] - 0.165 - flank, edge + side * RF_NECK,
+                                      centres[-1] + 0.165 + flank, edge + side * depth))
+        contacts = Box(head.x0 + 0.08, edge + side * RF_LICON, head.x1 - 0.08, edge + side * (depth - 0.05))
+        cuts(cell, "licon", contacts, RF_LICON_SPACE)
+        rect(cell, "npc", Box(head.x0 - 0.1, edge + side * (RF_LICON - 0.045),
+                              head.x1 + 0.1, edge + side * (depth + 0.02)))
+        li = rect(cell, "li", Box(head.x0, contacts.y0, head.x1, contacts.y1))
+        cuts(cell, "mcon", li)
+        straps.append(rect(cell, "met1", Box(ring_left.x0, edge + side * (RF_LICON - 0.03),
+                                             ring_right.x1, edge + side * strap_depth)))
+
+    # source and drain columns, up to met2 at their own ends only, so source and drain met2 never run side by side
+    rows_sd = max(1, int((finger - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    columns = [x + SD_END / 2 - 0.01] + [centre + length / 2 + SD / 2 for centre in centres[:-1]]
+    columns.append(diff.x1 - SD_END / 2 + 0.01)
+    low = straps[0].y0 - RF_GAP if source_end is None else source_end
+    high = straps[1].y1 + RF_GAP if drain_end is None else drain_end
+    first = diff.cy - ((rows_sd - 1) * 0.34 + 0.17) / 2
+    for column, centre in enumerate(columns):
+        for row in range(rows_sd):
+            rect(cell, "licon", Box(centre - 0.085, first + row * 0.34, centre + 0.085, first + row * 0.34 + 0.17))
+        li = rect(cell, "li", Box(centre - 0.085, first - 0.08, centre + 0.085, first + (rows_sd - 1) * 0.34 + 0.25))
+        cuts(cell, "mcon", li.grow(0, -0.06))
+        metal = rect(cell, "met1", Box(centre - 0.115, li.y0, centre + 0.115, li.y1))
+        reach = min(RF_VIAS * 0.32 + 0.17, metal.height)
+        if column % 2 == 0:
+            landing = rect(cell, "met1", Box(centre - 0.13, metal.y0, centre + 0.13, metal.y0 + reach))
+            rect(cell, "met2", Box(centre - 0.13, low, centre + 0.13, landing.y1))
+        else:
+            landing = rect(cell, "met1", Box(centre - 0.13, metal.y1 - reach, centre + 0.13, metal.y1))
+            rect(cell, "met2", Box(centre - 0.13, landing.y0, centre + 0.13, high))
+        cuts(cell, "via1", landing.grow(-0.055, -0.085))
+    sources, drains = columns[0::2], columns[1::2]
+    source_bar = Box(sources[0] - 0.13, low - RF_BAR, sources[-1] + 0.13, low)
+    drain_bar = Box(drains[0] - 0.13, high, drains[-1] + 0.13, high + RF_BAR)
+    if source_end is None:
+        rect(cell, "met2", source_bar)
+    if drain_end is None:
+        rect(cell, "met2", drain_bar)
+    outline = Box(ring_left.x0, source_bar.y0, ring_right.x1, drain_bar.y1)
+    return {"gate_left": ring_left, "gate_right": ring_right, "gate_bottom": straps[0], "gate_top": straps[1],
+            "source": source_bar, "drain": drain_bar, "outline": outline, "diff": diff, "columns": columns}
+
+
 def tap(cell, box, kind):
     """Substrate (kind 'p') or well (kind 'n') tap strip, contacted to met1 over its length."""
     rect(cell, "tap", box)
@@ -248,20 +352,27 @@ def mos_width(length, fingers):
     return 2 * 0.31 + fingers * length + (fingers - 1) * 0.33
 
 
-def far_gate(cell, device, length):
-    """Second gate pad at the right end of a mos() gate strap, mirroring its left pad.
-
-    A wide device fed from one end sees the whole li strap in series with its far fingers,
-    so the CG and cascode gates are fed from both ends.
-    """
-    diff, pad = device["diff"], device["gate"]
-    last = diff.x1 - 0.31 - length / 2
-    far = Box(diff.x1 + 0.28, pad.y0, diff.x1 + 0.57, pad.y1)
-    rect(cell, "li", Box(last, pad.cy - 0.085, far.x1, pad.cy + 0.085))
-    rect(cell, "mcon", Box(far.cx - 0.085, pad.cy - 0.085, far.cx + 0.085, pad.cy + 0.085))
-    return rect(cell, "met1", far)
+# gate networks of the RF devices, kept as they are drawn: the cell, a window round the device and its feed
+GATES = {}
 
 
+def record_gate(name, cell, device, ports, mirror=None):
+    """Keeps a device's gate network for the resistance report, and its mirror image if named."""
+    window = device["outline"]
+    for _, box in ports:
+        window = Box(min(window.x0, box.x0), min(window.y0, box.y0), max(window.x1, box.x1), max(window.y1, box.y1))
+    window = window.grow(0.3)
+    GATES[name] = {"cell": cell.name, "window": window, "ports": list(ports)}
+    if mirror:
+        GATES[mirror] = {"cell": cell.name, "window": flip(window),
+                         "ports": [(layer, flip(box)) for layer, box in ports]}
+
+
+CG_FINGERS = 40
+CG_ROWS = 1
+CG_RING = 1.0
+CG_MIDDLE = 1.3    # between the cg device's upper strap and the cascode's lower strap
+CG_BASE = 32.4     # source bar of the cg device, 0.8 um above the G1 track
 CG_EDGE = 86.0
 CG_TOP = 46.2
 VBCG_LINE = (29.2, 29.6)
@@ -281,51 +392,52 @@ def cgpair(lib):
     rect(half, "met3", Box(cross_outer["bottom"].x1, 0, cross_inner["bottom"].x0, cross_inner["bottom"].y1))
     rect(half, "met4", Box(cross_outer["top"].x1, 12.7, cross_inner["top"].x0, 14.7))
 
-    # common-gate device and its cascode stacked on the shared D1 bar
-    x = -25.0 - mos_width(0.15, 20) / 2
-    common_gate = mos(half, x, 34.085, "n", 80, 0.15, 20)
-    cascode = mos(half, x, common_gate["drain"].y0 + 1.085, "n", 80, 0.15, 20)
+    # common-gate device and its cascode, one pitch to the right so that each drain column of the first
+    # runs straight on into a source column of the second
+    x = -25.0 - rf_width(0.15, CG_FINGERS) / 2
+    depth = rf_depths(CG_ROWS)[1]
+    y = CG_BASE + rf_reach(CG_ROWS)
+    middle = y + 80 / CG_FINGERS + depth + CG_MIDDLE / 2
+    common_gate = rf_mos(half, x, y, 80, 0.15, CG_FINGERS, rows=CG_ROWS, ring=CG_RING, drain_end=middle + 0.13)
+    cascode = rf_mos(half, x + 0.15 + SD, middle + CG_MIDDLE / 2 + depth, 80, 0.15, CG_FINGERS, rows=CG_ROWS,
+                     ring=CG_RING, source_end=middle - 0.13)
+    # a thin D1 bar joins the columns midway, away from both straps
+    columns = cascode["columns"]
+    rect(half, "met2", Box(columns[0] - 0.13, middle - 0.15, columns[-1] + 0.13, middle + 0.15))
 
     # source to the bottom plate
     source = common_gate["source"]
-    strap = Box(source.x0 + 0.645, source.y1 - 1.0, source.x1 - 0.645, source.y1)
-    via(half, strap, "met1", "met3")
+    strap = via(half, Box(source.x0 + 0.645, source.y0, source.x1 - 0.645, source.y1), "met2", "met3")
     rect(half, "met3", Box(strap.x0, cross_inner["bottom"].y1 - 0.2, strap.x1, strap.y1))
 
-    # gate, fed from the crossing below and from RG1
-    pad = common_gate["gate"]
-    gate = via(half, Box(pad.x0 - 1.395, pad.cy - 0.3, pad.x0 - 0.695, pad.cy + 0.3), "met1", "met3")
-    rect(half, "met1", Box(gate.x1, pad.y0, pad.x1, pad.y1))
+    # gate ring fed along its left side, from the crossing below and from RG1
+    gate = via(half, common_gate["gate_left"], "met1", "met3")
     feed = poly_resistor(half, gate.x0 - 1.0, 30.4, 0.35, 4.4)
     head = feed["top"]
     rect(half, "met1", Box(head.x0, head.y0, gate.x1, head.y0 + 0.45))
-    rect(half, "met1", Box(gate.x0, gate.y0, gate.x1, head.y0 + 0.45))
-    far = far_gate(half, common_gate, 0.15)
-    end = via(half, Box(far.x0, pad.cy - 0.2, far.x1 + 0.6, pad.cy + 0.2), "met1", "met2")
-    rect(half, "met1", Box(far.x0, pad.y0, end.x1, pad.y1))
-    rect(half, "met2", Box(gate.x0, pad.cy - 0.15, end.x1, pad.cy + 0.15))
     bottom = feed["bottom"]
     via(half, Box(bottom.x0, VBCG_LINE[0], bottom.x1, VBCG_LINE[1]), "met1", "met2")
 
-    # cascode gate to the VDD line
-    pad = cascode["gate"]
-    vdd = Box(pad.x0 - 0.8, pad.cy - 0.2, pad.x0 - 0.2, pad.cy + 0.2)
-    via(half, vdd, "met1", "met2")
-    rect(half, "met1", Box(vdd.x0, pad.y0, pad.x1, pad.y1))
-    far = far_gate(half, cascode, 0.15)
-    via(half, Box(far.x0, vdd.y0, far.x1 + 0.6, vdd.y1), "met1", "met2")
-    rect(half, "met1", Box(far.x0, pad.y0, far.x1 + 0.6, pad.y1))
+    # cascode ring to the VDD line above its drain bar, along both sides on met2
+    drain = cascode["drain"]
+    vdd = Box(-CG_EDGE, drain.y1 + 1.0, CG_EDGE, drain.y1 + 1.4)
+    for side in ("gate_left", "gate_right"):
+        ring = via(half, cascode[side], "met1", "met2")
+        rect(half, "met2", Box(ring.x0, ring.y0, ring.x1, vdd.y1))
 
     # drain up to the DP pad
-    drain = cascode["drain"]
-    via(half, Box(drain.x0, drain.y0, drain.x1, drain.y1 + 0.9), "met1", "met4")
+    via(half, drain, "met2", "met4")
 
     # body tap beside the stack, joined to the top strip
-    body = tap(half, Box(drain.x1 + 1.2, source.y0, drain.x1 + 1.7, 45.0), "p")
+    edge = cascode["gate_right"].x1
+    body = tap(half, Box(edge + 0.6, source.y0, edge + 1.1, 45.0), "p")
     rect(half, "met1", Box(body.x0, body.y1, body.x1, 45.4))
     rect(half, "psdm", Box(body.x0 - 0.125, body.y1, body.x1 + 0.125, 45.4))
 
     mirror_half(cell, half)
+    record_gate("M1", cell, common_gate, [("met3", gate)], mirror="M2")
+    record_gate("M1C", cell, cascode, [("met2", Box(cascode["outline"].x0, vdd.y0, cascode["outline"].x1, vdd.y1))],
+                mirror="M2C")
 
     # gate crossing: each side's Cc top plates reach the opposite gate
     for net, side in (("G2", -1), ("G1", 1)):
@@ -341,7 +453,7 @@ def cgpair(lib):
 
     # lines across the cell
     rect(cell, "met2", Box(-CG_EDGE, VBCG_LINE[0], CG_EDGE, VBCG_LINE[1]))
-    rect(cell, "met2", Box(-CG_EDGE, vdd.y0, CG_EDGE, vdd.y1))
+    rect(cell, "met2", vdd)
     strip = tap(cell, Box(-CG_EDGE + 0.2, 45.4, CG_EDGE - 0.2, 45.9), "p")
 
     # ports
@@ -359,8 +471,13 @@ def cgpair(lib):
     return cell
 
 
-QE_EDGE = 8.0
-QE_TRACKS = {"DN": (11.8, 12.1), "DP": (12.6, 12.9)}
+QE_EDGE = 12.5
+QE_FINGERS = 12
+QE_ROWS = 3
+QE_RING = 1.0
+QE_FLANK = 0.5
+QE_GAP = 1.0
+QE_TRACKS = {"DP": (11.8, 12.2), "DN": (12.5, 12.9)}
 QE_RAIL = (13.2, 13.8)
 
 
@@ -378,36 +495,44 @@ def qenh(lib):
     rect(cell, "met1", Box(bias.x0, pad.y0, pad.x1, pad.y1))
     rect(cell, "met2", Box(-QE_EDGE, bias.y0, bias.x1, bias.y1))
 
-    # M3, sources on the tail drain bar; M4 is its mirror image
-    pair = mos(half, -1.2, tail["drain"].y0 + 1.085, "n", 2, 0.15, 1)
-    pad = pair["gate"]
-    gate = via(half, Box(pad.x0 - 0.9, pad.cy - 0.25, pad.x0 - 0.2, pad.cy + 0.25), "met1", "met3")
-    rect(half, "met1", Box(gate.x1, pad.y0, pad.x1, pad.y1))
-    drain = pair["drain"]
-    via(half, Box(drain.x0, drain.y0, drain.x1, drain.y1 + 0.3), "met1", "met3")
+    # M3, its source bar on the tail drain bar and its gate fed along the inner side; M4 is its mirror image
+    tail_drain = tail["drain"]
+    x = -QE_GAP / 2 - 0.2 - QE_RING - rf_width(0.15, QE_FINGERS)
+    pair = rf_mos(half, x, tail_drain.y0 + rf_reach(QE_ROWS), 6, 0.15, QE_FINGERS, rows=QE_ROWS, ring=QE_RING,
+                  flank=QE_FLANK)
+    source = pair["source"]
+    via(half, Box(tail_drain.x0 + 0.1, tail_drain.y0, source.x1 - 0.1, tail_drain.y1), "met1", "met2")
+    gate = via(half, pair["gate_right"], "met1", "met3")
     # risers on the outer ends of the drain bars, to keep DP and DN apart
+    drain = pair["drain"]
     riser = rect(half, "met3", Box(drain.x0, drain.y0, drain.x0 + 0.6, QE_RAIL[1]))
+    via(half, Box(riser.x0, drain.y0, riser.x1, drain.y1), "met2", "met3")
     via(half, Box(riser.x0, QE_RAIL[0], riser.x1, QE_RAIL[1]), "met3", "met4")
     rect(half, "met4", Box(-QE_EDGE, QE_RAIL[0], riser.x1, QE_RAIL[1]))
     mirror_half(cell, half)
+    record_gate("M3", cell, pair, [("met3", gate)], mirror="M4")
 
-    # cross-coupling: each drain reaches the opposite gate on its own track
+    # cross-coupling on met4: each drain bar reaches the inner side of the opposite device on its own track
     for net, side in (("DP", -1), ("DN", 1)):
         track = QE_TRACKS[net]
-        start = riser if side == -1 else flip(riser)
-        stack = flip(gate) if side == -1 else gate
-        for x0, x1 in ((start.x0, start.x1), (stack.x0, stack.x1)):
-            via(cell, Box(x0, track[0] - 0.1, x1, track[1] + 0.1), "met2", "met3")
-        rect(cell, "met2", Box(min(start.x0, stack.x0), track[0], max(start.x1, stack.x1), track[1]))
-        rect(cell, "met3", Box(stack.x0 + 0.1, stack.y0, stack.x1 - 0.1, track[1] + 0.1))
+        bar = drain if side == -1 else flip(drain)
+        column = flip(gate) if side == -1 else gate
+        start = bar.x1 - 1.3 if side == -1 else bar.x0 + 0.7
+        via(cell, Box(start, bar.y0, start + 0.6, bar.y1), "met2", "met4")
+        rect(cell, "met4", Box(start, bar.y0, start + 0.6, track[1]))
+        rect(cell, "met3", Box(column.x0, column.y1, column.x1, track[1]))
+        via(cell, Box(column.x0, track[0], column.x1, track[1]), "met3", "met4")
+        rect(cell, "met4", Box(min(start, column.x0), track[0], max(start + 0.6, column.x1), track[1]))
 
     # snubber: XRS from DP down to NS, XCS from NS across to DN
-    snubber = poly_resistor(cell, -6.6, QE_RAIL[1] - 0.2 - 2.08 - 3.1, 1.41, 3.1)
+    left = pair["gate_left"].x0 - 1.2 - 1.41
+    snubber = poly_resistor(cell, left, QE_RAIL[1] - 0.2 - 2.08 - 3.1, 1.41, 3.1)
     head = snubber["top"]
     via(cell, Box(head.x0, head.y1 - 0.6, head.x1, head.y1), "met1", "met4")
     head = snubber["bottom"]
     node = via(cell, Box(head.x0, head.cy - 0.4, head.x1, head.cy + 0.4), "met1", "met4")
-    cap = mim(cell, 4.3, node.cy - 1.6, 3.2, 3.2)
+    # the cap's bottom plate keeps 1.2 um from the DN riser
+    cap = mim(cell, -riser.x0 + 1.45, node.cy - 1.6, 3.2, 3.2)
     rect(cell, "met4", Box(node.x0, node.cy - 0.3, cap["top"].x0 + 0.5, node.cy + 0.3))
     plate = cap["bottom"]
     rect(cell, "met3", Box(plate.x1 - 1.0, plate.y1 - 0.2, plate.x1, QE_RAIL[1]))
@@ -690,7 +815,7 @@ def bias(lib):
     x = 0.0
     row = {}
     for name, width, length, fingers in (("MB2", 2, 1, 1), ("MB3", 4, 1, 1), ("MB4", 8, 1, 2),
-                                         ("MB0", 8, 1, 2), ("MB1", 15, 1, 3), ("MR", 8, 0.15, 2)):
+                                         ("MB0", 8, 1, 2), ("MB1", 15, 1, 3), ("MR", 8, 0.15, 4)):
         row[name] = mos(cell, x, 0, "n", width, length, fingers)
         x = row[name]["diff"].x1 + 1.2
     left = row["MB2"]["outline"].x0
@@ -981,5 +1106,62 @@ def write(path):
     out.write_gds(path)
 
 
+# gate resistance of the RF devices
+
+GATE_LIMIT_OHM = 10.0
+GATE_CORNERS = ("nominal", "res_high", "res_low")
+
+
+def gate_resistances(lib, corners=GATE_CORNERS):
+    """Each recorded device's gate network (ohm) at each resistance corner of Magic's tech file."""
+    if not GATES:
+        raise gate_network.GateError("no RF device has been drawn")
+    cells = {cell.name: cell for cell in lib.cells}
+    sheets = {corner: gate_network.sheet_values(corner) for corner in corners}
+    shapes = {}
+    results = {}
+    for name, record in GATES.items():
+        if record["cell"] not in shapes:
+            shapes[record["cell"]] = gate_network.shapes_of(cells[record["cell"]])
+        window = record["window"]
+        ports = [(layer, (box.x0, box.y0, box.x1, box.y1)) for layer, box in record["ports"]]
+        result = {}
+        for corner in corners:
+            found = gate_network.gate_resistance(shapes[record["cell"]], ports, sheets[corner],
+                                                 window=(window.x0, window.y0, window.x1, window.y1))
+            result[corner] = found["ohm"]
+        result.update(fingers=found["fingers"], gate_area_um2=found["gate_area_um2"], cuts=found["cuts"])
+        results[name] = result
+    return results
+
+
+def over_limit(results, corner="res_high", limit=GATE_LIMIT_OHM):
+    return [name for name, result in results.items() if not result[corner] <= limit]
+
+
+def report_gates():
+    lib = gdstk.Library()
+    GATES.clear()
+    core(lib)
+    results = gate_resistances(lib)
+    print(f"{'device':8s}{'fingers':>8s}{'gate um2':>10s}" + "".join(f"{corner:>10s}" for corner in GATE_CORNERS))
+    for name, result in results.items():
+        print(f"{name:8s}{result['fingers']:8d}{result['gate_area_um2']:10.2f}"
+              + "".join(f"{result[corner]:10.2f}" for corner in GATE_CORNERS))
+    failing = over_limit(results)
+    if failing:
+        print(f"over {GATE_LIMIT_OHM:g} ohm at res_high: {', '.join(failing)}", file=sys.stderr)
+        return 1
+    print(f"every RF gate within {GATE_LIMIT_OHM:g} ohm at res_high (ohm, Magic's sheet values)")
+    return 0
+
+
 if __name__ == "__main__":
-    write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
+    arguments = sys.argv[1:]
+    if arguments == ["--gates"]:
+        try:
+            sys.exit(report_gates())
+        except (gate_network.GateError, OSError) as error:
+            print(f"gate resistance: {error}", file=sys.stderr)
+            sys.exit(1)
+    write(arguments[0] if arguments else "build/gds/lna_core.gds")

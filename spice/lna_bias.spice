@@ -21,8 +21,8 @@ XMS4 SUM B2 L2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 XMP1 SUM SUM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMP2 VBCG SUM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* replica, two 4 um fingers of the cg device (1:10), gm/ID 15.7 like M1
-XMR VBCG VBCG VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* replica, four 2 um fingers of the cg device (1:10), gm/ID 15.7 like M1
+XMR VBCG VBCG VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * tail bias is the reference diode, filtered by 50 kohm and the tail gate
 XRT IREF VBT VSS sky130_fd_pr__res_high_po_0p35 L=53

@@ -19,11 +19,13 @@ XRG1 VBCG G1 VSS sky130_fd_pr__res_high_po_0p35 L=4.4
 XRG2 VBCG G2 VSS sky130_fd_pr__res_high_po_0p35 L=4.4
 
 * cg devices: gm/ID 15.4, id_w 7.2 uA/um, so 0.57 mA gives gm(1+A) = 15 mS (66 ohm), fT 14.8 GHz
-XM1 D1 G1 SP VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-XM2 D2 G2 SN VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* 40 fingers of 2 um, each gate contacted at both ends, keep the drawn gate network near 5 ohm
+XM1 D1 G1 SP VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM2 D2 G2 SN VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
 * cascodes, gates at vdd: gm/ID 16 at the same current, wide so their noise stays off the drain node
-XM1C DP VDD D1 VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-XM2C DN VDD D2 VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* drawn like the cg devices, 40 fingers of 2 um
+XM1C DP VDD D1 VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM2C DN VDD D2 VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
 .ends lna_cgpair

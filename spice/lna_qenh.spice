@@ -3,10 +3,12 @@
 
 .subckt lna_qenh DP DN VBT VSS
 
-* cross-coupled pair: gm/ID 13, id_w 14 uA/um, 25 uA each gives -gm/2 = 0.17 mS differential
+* cross-coupled pair, 25 uA each: -gm/2 about 0.2 mS differential
+* W 6 um in 12 fingers of 0.5 um, because W 2 um at L 0.15 um cannot bring the drawn gate network
+* under 10 ohm (the poly necks alone are about 10 ohm); L 0.3 um would, at 0.09 dB more noise figure
 * no gate resistors, because 13 kohm at gm 0.33 mS made the pair the largest noise source
-XM3 DP DN TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 DN DP TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 DP DN TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=12 ad=0.87 as=1.015 pd=9.48 ps=11.06
+XM4 DN DP TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=12 ad=0.87 as=1.015 pd=9.48 ps=11.06
 
 * tail, 20 units against the 8 of the reference diode: 50 uA, gm_ro 171 at L 1 um
 XM5 TAIL VBT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=1.45 as=2.9 pd=11.16 ps=22.32
