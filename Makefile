@@ -4,7 +4,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout model model-sweeps signoff crossings series-coil review plots clean
+.PHONY: setup sim test gmid layout gates model model-sweeps signoff crossings series-coil review plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -20,6 +20,11 @@ gmid: setup
 
 layout: setup
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
+# gate network of each RF device from the drawing, and Magic's resistance extraction beside it
+gates: setup
+	$(PYTHON) layout/lna_core.py --gates
+	$(PYTHON) layout/gate_crosscheck.py
 
 model: build/model/lna.osdi
 
@@ -66,6 +71,8 @@ review: setup
 	$(PYTHON) -m lna.review modes --corner tt
 	$(PYTHON) -m lna.review states --corner ff_cold
 	$(PYTHON) -m lna.review ground --corner ff_cold
+	$(PYTHON) -m lna.review gates --corner tt
+	$(PYTHON) -m lna.review gates --corner ss_hot
 
 build/sweeps/compression_tt.txt: $(EXTRACTED) model
 	$(PYTHON) -m lna.sweeps compression --corner tt --netlist $(EXTRACTED)

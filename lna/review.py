@@ -1,7 +1,7 @@
 """Runs that back the design review: input network, coupling ratio in both modes, stability states,
-common-mode stability against the ground inductance.
+common-mode stability against the ground inductance, noise figure with the drawn gate resistances.
 
-python3 -m lna.review input|modes|states|ground --corner CORNER
+python3 -m lna.review input|modes|states|ground|gates --corner CORNER
 """
 
 import argparse
@@ -10,8 +10,13 @@ import sys
 import numpy as np
 
 from lna import measure
-from lna.bench import (CM_BAND_HZ, DIFF_BAND_HZ, F_CENTRE, GROUNDS_NH, KIT_CORNERS, BenchError, Run,
-                       bench_stability, stability_states, trim_summary)
+from lna.bench import (CM_BAND_HZ, DIFF_BAND_HZ, F_CENTRE, GROUNDS_NH, KIT_CORNERS, ROOT, BenchError, Run,
+                       bench_nf, bench_stability, stability_states, trim_summary)
+
+# schematic instance of each RF device that the layout reports
+GATE_DEVICES = {"XM1": "M1", "XM2": "M2", "XM1C": "M1C", "XM2C": "M2C", "XM3": "M3", "XM4": "M4"}
+# resistance corner of Magic's tech file for each of the kit's resistor corners
+RESISTANCE_CORNERS = {"nom": "nominal", "high": "res_high", "low": "res_low"}
 
 
 def review_input(run):
@@ -88,7 +93,65 @@ def review_ground(run):
     return figures
 
 
-REVIEWS = {"input": review_input, "modes": review_modes, "states": review_states, "ground": review_ground}
+def drawn_gate_ohms(corner):
+    """Gate network of each RF device as drawn, at the kit corner's resistance corner."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    import gdstk
+    import lna_core
+
+    resistance = RESISTANCE_CORNERS[KIT_CORNERS[corner][1]]
+    lib = gdstk.Library()
+    lna_core.GATES.clear()
+    lna_core.core(lib)
+    results = lna_core.gate_resistances(lib, (resistance,))
+    return {instance: results[device][resistance] for instance, device in GATE_DEVICES.items()}
+
+
+def with_gate_resistors(netlist, ohms):
+    """The netlist with a resistor in series with the gate of each named instance."""
+    lines = []
+    found = {name: 0 for name in ohms}
+    for line in netlist.splitlines():
+        words = line.split()
+        name = words[0].upper() if words else ""
+        if name in ohms:
+            if not ohms[name] >= 0:
+                raise BenchError(f"no gate resistance of {ohms[name]} ohm for {name}")
+            found[name] += 1
+            if ohms[name] == 0:
+                lines.append(line)
+                continue
+            gate = words[2]
+            words[2] = f"{gate}_{name.lower()}"
+            lines += [" ".join(words), f"R{name}G {gate} {words[2]} {ohms[name]:.6g}"]
+        else:
+            lines.append(line)
+    wrong = [name for name, count in found.items() if count != 1]
+    if wrong:
+        raise BenchError(f"the netlist does not hold each of {', '.join(wrong)} exactly once")
+    return "\n".join(lines) + "\n"
+
+
+def review_gates(run, ohms):
+    run.netlist.write_text(with_gate_resistors(run.netlist.read_text(), ohms))
+    figures = bench_nf(run)
+    for name, value in ohms.items():
+        figures[f"rg_{name.lower()}_ohm"] = value
+    return figures
+
+
+def parse_ohms(pairs):
+    ohms = {}
+    for pair in pairs:
+        name, _, value = pair.partition("=")
+        if name.upper() not in GATE_DEVICES:
+            raise ValueError(f"{name} is not one of {', '.join(GATE_DEVICES)}")
+        ohms[name.upper()] = float(value)
+    return ohms
+
+
+REVIEWS = {"input": review_input, "modes": review_modes, "states": review_states, "ground": review_ground,
+           "gates": review_gates}
 
 
 def main(argv=None):
@@ -97,11 +160,23 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(KIT_CORNERS), default="tt")
     parser.add_argument("--coil", default="coil", choices=["coil", "coil_series"])
     parser.add_argument("--netlist", help="extracted lna_core to simulate in place of the schematic")
+    parser.add_argument("--ohm", action="append", default=[], metavar="XM1=OHM",
+                        help="gates: a gate resistance in place of the drawn one (repeat for each device)")
     args = parser.parse_args(argv)
-    name = {"states": "stability"}.get(args.review, args.review)
+    name = {"states": "stability", "gates": "nf"}.get(args.review, args.review)
     try:
-        run = Run(name, args.corner, coil=args.coil, netlist=args.netlist)
-        figures = REVIEWS[args.review](run)
+        if args.review == "gates":
+            # the resistors go into the schematic, whose instance names the extraction does not keep
+            if args.netlist:
+                raise ValueError("gates runs on the schematic only")
+            given = parse_ohms(args.ohm)
+            ohms = {} if set(given) == set(GATE_DEVICES) else drawn_gate_ohms(args.corner)
+            ohms.update(given)
+            run = Run(name, args.corner, workdir=ROOT / "build" / "bench" / f"gates.{args.corner}", coil=args.coil)
+            figures = review_gates(run, ohms)
+        else:
+            run = Run(name, args.corner, coil=args.coil, netlist=args.netlist)
+            figures = REVIEWS[args.review](run)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"review {args.review} failed: {error}", file=sys.stderr)
         return 1
