@@ -476,3 +476,156 @@ Gate bias line near the Cc plates
    The VBCG route from the bias came down on met3 to the pair's met2 line, 1.4 um above the Cc
    plates, which left it 1.2 um from a MIM bottom plate where Magic asks 1.34 um from the capm.
    The last 1.4 um of the descent is on met2.
+
+Gate resistance
+---------------
+
+The kit's nfet_01v8 cards carry no gate resistance and the sign-off extraction is capacitance
+only, so the gate network of each RF device is computed from the drawing by layout/gate_network.py.
+The drawing functions record, for every RF device, its block, a window round it and the feed where
+its gate net arrives. ``python3 layout/lna_core.py --gates`` draws the core, traces each gate net
+from its feed through poly, li and metal 1 to 3 and their cuts, meshes it on the edges of its own
+shapes in cells of 50 nm at most, and solves it as a resistor network in which the channel draws
+its charging current evenly over the gate area. The result is the series resistance at low
+frequency: a finger of width w fed at one end reads Rsq w/(3L) beyond its contact, and one fed at
+both ends Rsq w/(12L). Each cut counts as one of Magic's contacts, its resistance shared over its
+area. The sheet and contact values are read from the extract section of Magic's sky130A.tech
+(ngspice style): nominal, res high (variant hrhc) and res low (variant lrhc). The feed is the met3
+of the column along the ring's left side for M1/M2 (where the crossing and RG1 arrive), the met2
+VDD line for M1c/M2c and the met3 of the inner column, where the cross-coupling track lands, for
+M3/M4. tests/test_gate_resistance.py checks the calculator on hand-worked fingers and a met1
+strap, and fails if any RF device is over 10 ohm at res high.
+
+Every RF gate is now drawn by rf_mos(): each finger ends in a poly head above and below the
+diffusion, 75 nm from it, with a row of licons along the head under li, an mcon at every
+finger and a 0.23 um met1 strap. Met1 at both sides joins the two straps into a ring. Source and
+drain leave on met2, each column through two via1 at its own end only, so that source and drain
+met2 never run side by side, to bars 0.5 um beyond the straps. The cascode is placed one finger
+pitch to the right of M1, so that each D1 column runs straight from one device into the other,
+joined by a 0.3 um bar midway between the two straps. mos() is unchanged for the other devices.
+
+===========  ===========================  ==========================  =================================
+device       before (W, fingers)          after (W, fingers)          gate network, nominal / res high
+===========  ===========================  ==========================  =================================
+M1, M2       80 um, 20 x 4 um, one end    80 um, 40 x 2 um, both      110.5 / 155.5 to 5.90 / 8.37 ohm
+M1c, M2c     80 um, 20 x 4 um, one end    80 um, 40 x 2 um, both      106.4 / 147.8 to 4.37 / 6.10 ohm
+M3, M4       2 um, 1 x 2 um, one end      6 um, 12 x 0.5 um, both     517.7 / 706.4 to 6.35 / 8.98 ohm
+===========  ===========================  ==========================  =================================
+
+The figures after are from ``python3 layout/lna_core.py --gates`` (res low: 4.01, 2.93 and
+4.29 ohm). The figures before are the same calculator run on the drawing of git 0bd40e7, drawn
+into build/old, with each device's window and feed given by hand, for example ``python3
+layout/gate_network.py build/old/lna_core.gds lna_core --window=-32.5,32.9,-18.5,38.3 --port
+met3:-31.91,33.465,-31.21,34.065`` for M1. They are higher than the review's hand estimate of 90
+to 105 ohm because the poly necks, the contact squares and the met2 feed of the far pad are
+included. The bias replica
+XMR is redrawn as four 2 um fingers (W 8 um), a replica of the new finger at 1:10.
+
+Noise figure with the gate resistances
+   ``python3 -m lna.review gates --corner C`` puts a resistor of the computed value (the kit
+   corner's resistance corner: nominal at tt, res high at ss_hot) in series with the gate of
+   XM1, XM2, XM1C, XM2C, XM3 and XM4 of the schematic and runs the nf testbench; ``--ohm XM1=R``
+   replaces a value. The extracted rows are from ``signoff sim signoff/lna.toml nf --corner C``
+   on the redrawn core (capacitance only). Codes are F, B as trimmed.
+
+   ==============================================  ==================  ==================
+   run                                             tt                  ss_hot
+   ==============================================  ==================  ==================
+   schematic before, no gate resistance            3.53 dB (F 7, B 3)  4.86 dB (F 4, B 3)
+   schematic before, gate resistance before        4.50 dB (F 7, B 3)  6.01 dB (F 4, B 4)
+   schematic after, no gate resistance             3.61 dB (F 7, B 3)  4.93 dB (F 3, B 3)
+   schematic after, gate resistance before         4.58 dB (F 6, B 3)  6.07 dB (F 3, B 4)
+   schematic after, gate resistance after          3.67 dB (F 7, B 3)  5.00 dB (F 3, B 3)
+   extracted before (signoff run)                  3.61 dB (F 7, B 3)  4.83 dB (F 4, B 4)
+   extracted after                                 3.74 dB (F 5, B 3)  5.18 dB (F 3, B 3)
+   ==============================================  ==================  ==================
+
+   The schematic before is the one of git 0bd40e7, run with the same review code. Nearly all of
+   the remaining cost is M1/M2's own 8.4 ohm: alone it gives 5.00 dB at ss_hot, while the
+   cascodes' or M3/M4's alone give 4.93 dB. With B 4 held at ss_hot (a one-off copy of the nf deck
+   with its trim replaced by fixed codes), M3/M4 at W 6 um add 0.04 dB on the schematic, the 2 um
+   fingers of M1/M2 with their replica 0.04 dB, and the wiring of the redrawn core about 0.06 dB;
+   the extracted core reads 4.97 dB at F 3, B 4, against 4.83 dB for the core before at F 4, B 4
+   and 5.04 dB at F 4, B 3. The trim picks B 3 at ss_hot because B 3 now lies 0.995 dB below the
+   strongest code, just inside its 1 dB power window (1.01 dB before), so the row at ss_hot is
+   missed at the trimmed codes (D4 in design_review.rst). At tt the core trims to F 5, two codes
+   below the F 6 to 8 of the design; the bank was not re-centred.
+
+Extracted figures of the redrawn core
+   ``signoff sim signoff/lna.toml BENCH --corner C`` after ``signoff extract``; DRC and LVS are
+   clean (``signoff run signoff/lna_core.toml --only drawn``) and the area is unchanged.
+
+   ========  =========  ===========  ===========================  ===========  ===========
+   corner    codes      gain         S11 high / low gain          nf           peak
+   ========  =========  ===========  ===========================  ===========  ===========
+   tt        F 5, B 3   21.33 dB     -20.6 / -20.1 dB             3.74 dB      2449.3 MHz
+   ss_hot    F 3, B 3   19.39 dB     -29.1 / -29.4 dB             5.18 dB      2428.0 MHz
+   ========  =========  ===========  ===========================  ===========  ===========
+
+   Wiring capacitance against the core before (``signoff extract``): OUTP 73.3 to 89.7 fF, OUTN
+   69.4 to 85.9 fF, SP 258.8 to 265.7 fF, D1 29.5 to 40.3 fF and G1 151.9 to 165.4 fF. The
+   straps' edges under the crossing met2 columns, the longer poly heads and the larger M3/M4
+   account for it; the tank's share moves tt from F 7 to F 5. With the larger M3/M4 the least mu
+   at ff_cold is 1.100 at 3.96 GHz (1.113 before) and the least common-mode mu 1.132
+   (``signoff sim signoff/lna.toml stability --corner ff_cold``).
+
+Cross-check with Magic's resistance extraction
+   ``python3 layout/gate_crosscheck.py`` cuts each RF device from its block at its recorded
+   window, labels its feed and runs Magic's extresist at nominal and hrhc. Magic joins each
+   finger's gate at its middle, with half the finger from each end, so its network is compared
+   with the calculator in a lumped mode that does the same (a finger fed at both ends then reads
+   Rsq w/(4L)):
+
+   ==========  ===================  ===================  ===================
+   device      Magic, nom. / high   lumped, nom. / high  calculator
+   ==========  ===================  ===================  ===================
+   M1 after    8.34 / 11.19 ohm     8.58 / 11.47 ohm     5.90 / 8.37 ohm
+   M1c after   6.78 / 8.89 ohm      7.05 / 9.20 ohm      4.37 / 6.10 ohm
+   M3 after    9.94 / 13.64 ohm     8.55 / 11.53 ohm     6.35 / 8.98 ohm
+   M1 before   121.3 / 168.1 ohm    121.0 / 167.6 ohm    110.5 / 155.5 ohm
+   M1c before  118.5 / 162.0 ohm    116.7 / 159.7 ohm    106.4 / 147.8 ohm
+   M3 before   623.4 / 829.4 ohm    616.7 / 821.0 ohm    517.7 / 706.4 ohm
+   ==========  ===================  ===================  ===================
+
+   The devices before agree within 2%, M1 and M1c after within 4%. M3 after differs by 16%:
+   Magic merges each column of three head contacts into one and models the short fingers' heads in
+   coarse tiles. Magic's extresist of the whole core ends on a segmentation fault (exit 139)
+   right after it starts the resistance extraction; each block alone runs except lna_decap, which
+   fails the same way, and lna_cgpair alone takes 2 s.
+
+M3/M4 at W 2 um
+   With L 0.15 um, the 75 nm poly neck at each end of a 0.5 um finger, its spreading into the
+   head and the finger itself come to about 9 ohm for four fingers at res high before any
+   contact, and the best drawing of W 2 um alone read about 18 ohm. W 4 um at L 0.3 um (the same
+   W/L) read 8.5 ohm alone but raised nf by 0.09 dB at tt and ss_hot (``lna.bench nf``,
+   schematic, trimmed); W 6 um at L 0.15 um in 12 fingers of 0.5 um costs 0.03 dB at tt and
+   0.05 dB at ss_hot, raises the gain by 0.4 dB, and gives mu 1.098 at ff_cold
+   on the schematic (``lna.bench stability``), against 1.107 before. It is drawn with three rows
+   of head contacts, heads 0.5 um past the outer fingers and 1 um of met1 at the sides.
+
+Wiring of the first redraw
+   The first redraw ran every source and drain met2 column over the whole finger and laid the met2
+   bars against the straps, with a 0.5 um D1 bar between the two devices. D1 rose from 29.5 to
+   about 62 fF of wiring and the extracted nf at tt from 3.61 to 3.80 dB. Met2 now rises only at each
+   column's own end, the bars keep 0.5 um from the straps, the straps are 0.23 um wide and the
+   cascode is offset by a pitch so the D1 columns run straight.
+
+Feed through a small via stack
+   The first feed of M1, a 0.7 x 0.6 um stack with two via1 and one via2, put about 15 ohm at res
+   high in series (via1 15 ohm and via2 8 ohm a cut). The stacks now run along the whole side of
+   the ring, which is 1 um wide (24 via1 and 14 via2 for M1).
+
+Replica with the old finger
+   With M1/M2 in 2 um fingers and the replica still in 4 um fingers, the supply current at tt
+   fell from 1.354 to 1.209 mA and nf rose to 3.82 dB (schematic), because the narrow fingers
+   carry less current at the same gate voltage. The replica is drawn and netlisted as four 2 um
+   fingers, and the current is 1.340 mA (``lna.bench idd``, schematic).
+
+Tap on the ring
+   The body tap kept its offset from the cascode's drain bar, which now ends short of the ring,
+   and landed on the VDD ring: LVS found VDD shorted to VSS. The tap is placed from the ring.
+
+Head contacts for Magic
+   At the least licon spacing Magic merged each head's whole contact array into one contact
+   joined at its end, and its M3 figure read twice the calculator's. The head licons are 0.19 um
+   apart, which costs a few contacts (55 instead of 58 a head on M1, 0.1 ohm).
