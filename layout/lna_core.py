@@ -481,6 +481,10 @@ QE_TRACKS = {"DP": (11.8, 12.2), "DN": (12.5, 12.9)}
 QE_RAIL = (13.2, 13.8)
 
 
+TAIL_WIDTH = 16.0
+SNUBBER_LENGTH = 1.55
+
+
 def qenh(lib):
     cell = lib.new_cell("lna_qenh")
     half = gdstk.Cell("lna_qenh_half")
@@ -488,7 +492,7 @@ def qenh(lib):
 
     # tail
     width = mos_width(1.0, 4)
-    tail = mos(cell, -width / 2, strip.y1 + 1.485, "n", 20, 1.0, 4)
+    tail = mos(cell, -width / 2, strip.y1 + 1.485, "n", TAIL_WIDTH, 1.0, 4)
     rect(cell, "met1", Box(tail["source"].x0, strip.y1, tail["source"].x1, tail["source"].y0))
     pad = tail["gate"]
     bias = via(cell, Box(pad.x0 - 0.8, pad.cy - 0.2, pad.x0 - 0.2, pad.cy + 0.2), "met1", "met2")
@@ -526,7 +530,7 @@ def qenh(lib):
 
     # snubber: XRS from DP down to NS, XCS from NS across to DN
     left = pair["gate_left"].x0 - 1.2 - 1.41
-    snubber = poly_resistor(cell, left, QE_RAIL[1] - 0.2 - 2.08 - 3.1, 1.41, 3.1)
+    snubber = poly_resistor(cell, left, QE_RAIL[1] - 0.2 - 2.08 - SNUBBER_LENGTH, 1.41, SNUBBER_LENGTH)
     head = snubber["top"]
     via(cell, Box(head.x0, head.y1 - 0.6, head.x1, head.y1), "met1", "met4")
     head = snubber["bottom"]
@@ -656,7 +660,7 @@ def bank(lib):
         # fixed plate, its bottom plate crosses to the other side
         u0, y0, u1, y1 = plate(cell, side, plan["fixed"])
         rect(cell, "met4", side_box(side, u1 - 0.7, y1 - 1.7, half, y1 - 0.2))
-        band = (y0 + 3.2, y0 + 4.2) if side < 0 else (y0 + 1.1, y0 + 2.1)
+        band = (y1 - 1.3, y1 - 0.3) if side < 0 else (y0 + 0.3, y0 + 1.3)
         rect(cell, "met3", side_box(side, u0, band[0], -1.5, band[1]))
         via(cell, side_box(side, -0.5, band[0], -1.5, band[1]), "met3", "met4")
         rect(cell, "met4", side_box(side, -0.5, band[0], -(u0 + 0.7), band[1]))

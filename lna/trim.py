@@ -10,12 +10,13 @@ TARGET_HZ = 2.44e9
 BAND_LOW_HZ = 2.40e9
 BAND_HIGH_HZ = 2.48e9
 FIT_WINDOW_DB = 1.0
-POWER_WINDOW_DB = 1.0
 MAX_WIDTH_HZ = 1e9
 MIN_POINTS = 5
 PEAK_TIE_HZ = 1e3
 POWER_TIE_DB = 1e-6
 S11_TIE_DB = 1e-6
+# the trim's own sweep at -18 dB leaves 9 dB of the -9 dB limit to the package, the board and mismatch
+S11_TARGET_DB = -18.0
 
 FREQ_CODES = range(16)
 BIAS_CODES = range(8)
@@ -236,12 +237,17 @@ def pick_bias(bias_dir):
     rows = [BiasRow(code, power_at_target(sweep), worst_s11(sweep))
             for code, sweep in zip(BIAS_CODES, sweeps)]
 
-    # least worst-case S11 among the codes near the best power
-    strongest = max(row.p_target_dbm for row in rows)
-    window = [row for row in rows if row.p_target_dbm >= strongest - POWER_WINDOW_DB]
-    least = min(row.s11_worst_db for row in window)
-    best = min((row for row in window if row.s11_worst_db <= least + S11_TIE_DB),
-               key=lambda row: row.code)
+    # the strongest code that still matches to the target, as more current lowers the noise figure;
+    # where no code reaches it, the best-matched one
+    matched = [row for row in rows if row.s11_worst_db <= S11_TARGET_DB]
+    if matched:
+        strongest = max(row.p_target_dbm for row in matched)
+        best = min((row for row in matched if row.p_target_dbm >= strongest - POWER_TIE_DB),
+                   key=lambda row: row.code)
+    else:
+        least = min(row.s11_worst_db for row in rows)
+        best = min((row for row in rows if row.s11_worst_db <= least + S11_TIE_DB),
+                   key=lambda row: row.code)
     return BiasPick(best.code, best.p_target_dbm, best.s11_worst_db, rows)
 
 
@@ -287,7 +293,11 @@ def write_raw(path, names, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.trim",
-                                     description="Pick the LNA frequency or bias trim code.",
+                                     description="Pick the LNA frequency or bias trim code. freq picks the code "
+                                                 "whose fitted gain peak lies nearest 2440 MHz; bias picks the "
+                                                 "strongest code at 2440 MHz whose worst S11 from 2400 to 2480 MHz "
+                                                 f"is {S11_TARGET_DB:g} dB or better, or the best-matched code "
+                                                 "where none is. Ties go to the lower code.",
                                      formatter_class=argparse.RawDescriptionHelpFormatter,
                                      epilog=SWEEP_FORMAT)
     parser.add_argument("mode", choices=("freq", "bias"),

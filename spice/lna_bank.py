@@ -2,7 +2,7 @@
 
 UNIT_UM = 2.65
 SWITCH_UM_PER_UNIT = 2.25
-FIXED_UM = 4.2
+FIXED_UM = 3.2
 BIAS_RESISTOR_L_UM = 53
 
 
@@ -23,7 +23,7 @@ def bank():
         ".subckt lna_bank DP DN F0 F1 F2 F3 VMID VLO VDD VSS",
         "",
         f"* fixed plates, 2 x {2 * FIXED_UM ** 2:.0f} fF differential, anti-parallel so each side has one bottom plate",
-        f"* sized with the bank so tt trims to code 7, ss to 3 and ff_cold to 12",
+        f"* sized on the extracted core so tt trims to code 7, ss_hot to 4 and ff_cold to 11",
         "* an off switch's plates swing about mid-supply (VMID) and an on switch's sit at VLO above ground,",
         "* so no switch gate sees more than 1.98 V at the maximum input",
         f"XCF1 DP DN sky130_fd_pr__cap_mim_m3_1 W={FIXED_UM} L={FIXED_UM}",

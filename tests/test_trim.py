@@ -170,23 +170,42 @@ def test_freq_needs_target_in_sweep(tmp_path):
 
 def test_bias_known_answer():
     pick = trim.pick_bias(CASES / "bias_known")
-    assert pick.code == 5
-    assert pick.p_target_dbm == pytest.approx(-21.45, abs=1e-4)
-    assert pick.s11_worst_db == pytest.approx(-20.783, abs=0.01)
+    assert pick.code == 6
+    assert pick.p_target_dbm == pytest.approx(-20.9, abs=1e-4)
+    assert pick.s11_worst_db == pytest.approx(-18.846, abs=0.01)
 
-    # code 4 matches better but lies 1.05 dB below the best power
+    # code 7 is stronger but misses the target; code 4 matches best but is weaker
     rows = {row.code: row for row in pick.rows}
-    assert rows[4].s11_worst_db < rows[5].s11_worst_db
-    assert rows[7].p_target_dbm - rows[4].p_target_dbm == pytest.approx(1.05, abs=1e-4)
+    assert rows[7].p_target_dbm > rows[6].p_target_dbm and rows[7].s11_worst_db > trim.S11_TARGET_DB
+    assert rows[4].s11_worst_db < rows[6].s11_worst_db
 
 
-@pytest.mark.parametrize("folder, p2440_dbm", [("bias_tie", -20.9), ("bias_tie_swapped", -20.6)])
-def test_bias_tie_goes_to_lower_code(folder, p2440_dbm):
+def test_bias_pick_follows_the_sweeps_in_both_orders(tmp_path):
+    shutil.copytree(CASES / "bias_known", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "code_3.txt").write_text((CASES / "bias_known" / "code_6.txt").read_text())
+    (tmp_path / "code_6.txt").write_text((CASES / "bias_known" / "code_3.txt").read_text())
+    pick = trim.pick_bias(tmp_path)
+    assert pick.code == 3
+    assert pick.p_target_dbm == pytest.approx(-20.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("folder, s11_db", [("bias_tie", -20.084), ("bias_tie_swapped", -21.286)])
+def test_bias_power_tie_goes_to_lower_code(folder, s11_db):
     pick = trim.pick_bias(CASES / folder)
     assert pick.code == 5
-    assert pick.p_target_dbm == pytest.approx(p2440_dbm, abs=1e-4)
+    assert pick.s11_worst_db == pytest.approx(s11_db, abs=0.01)
     rows = {row.code: row for row in pick.rows}
-    assert rows[5].s11_worst_db == pytest.approx(rows[6].s11_worst_db, abs=1e-9)
+    assert rows[5].p_target_dbm == pytest.approx(rows[6].p_target_dbm, abs=1e-9)
+
+
+@pytest.mark.parametrize("folder, p2440_dbm", [("bias_unmatched", -23.6), ("bias_unmatched_swapped", -21.45)])
+def test_bias_unmatched_takes_best_match(folder, p2440_dbm):
+    pick = trim.pick_bias(CASES / folder)
+    assert all(row.s11_worst_db > trim.S11_TARGET_DB for row in pick.rows)
+    # codes 2 and 5 tie on the best reflection, whichever holds the stronger sweep
+    assert pick.code == 2
+    assert pick.p_target_dbm == pytest.approx(p2440_dbm, abs=1e-4)
+    assert pick.s11_worst_db == pytest.approx(-13.508, abs=0.01)
 
 
 # file reading
@@ -251,8 +270,8 @@ def test_csv_sweeps():
 def test_csv_bias_matches_space_separated():
     pick = trim.pick_bias(CASES / "bias_csv")
     known = trim.pick_bias(CASES / "bias_known")
-    assert pick.code == known.code == 5
-    assert pick.p_target_dbm == pytest.approx(-21.45, abs=1e-4)
+    assert pick.code == known.code == 6
+    assert pick.p_target_dbm == pytest.approx(-20.9, abs=1e-4)
     assert pick.s11_worst_db == pytest.approx(known.s11_worst_db, abs=1e-5)
 
 
@@ -303,9 +322,9 @@ def test_cli_bias_with_raw(tmp_path):
     result = run_trim("bias", CASES / "bias_known", "--raw", raw)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values == {"bias_code": 5, "p2440_dbm": pytest.approx(-21.45, abs=1e-3),
-                      "s11_worst_db": pytest.approx(-20.783, abs=0.01)}
-    assert read_raw(raw) == {"index": 0, "bias_code": 5}
+    assert values == {"bias_code": 6, "p2440_dbm": pytest.approx(-20.9, abs=1e-3),
+                      "s11_worst_db": pytest.approx(-18.846, abs=0.01)}
+    assert read_raw(raw) == {"index": 0, "bias_code": 6}
 
 
 def test_raw_loads_in_ngspice(tmp_path):

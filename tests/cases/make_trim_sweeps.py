@@ -201,8 +201,12 @@ def garbled_freq(out):
 BIAS_PEAK_HZ = 2.436e9
 BIAS_P2440_DBM = (-27.0, -25.1, -23.6, -22.4, -21.55, -21.45, -20.9, -20.5)
 BIAS_INPUT_OHM = (60.0, 70.0, 80.0, 90.0, 100.0, 108.0, 118.0, 130.0)
-TIE_P2440_DBM = (-27.0, -25.1, -23.6, -22.4, -21.8, -20.9, -20.6, -20.5)
-TIE_INPUT_OHM = (60.0, 70.0, 80.0, 90.0, 100.0, 112.0, 112.0, 140.0)
+# codes 5 and 6 tie on power and both match to the target, with unequal reflections; code 7 is
+# stronger but misses the target
+TIE_P2440_DBM = (-27.0, -25.1, -23.6, -22.4, -21.8, -20.6, -20.6, -20.5)
+TIE_INPUT_OHM = (60.0, 70.0, 80.0, 90.0, 100.0, 112.0, 100.0, 140.0)
+# no code matches to the target: codes 2 and 5 tie on the best reflection, code 3 is next
+NONE_INPUT_OHM = (185.0, 170.0, 150.0, 152.0, 160.0, 150.0, 175.0, 190.0)
 
 
 def bias_columns(freq, p2440_dbm, resistance_ohm):
@@ -230,6 +234,13 @@ def bias_cases(out):
     for code in range(8):
         write(out / "bias_tie", bias_name(code), texts[code])
         write(out / "bias_tie_swapped", bias_name(code), swapped[code])
+
+    texts = [bias_table(freq, BIAS_P2440_DBM[code], NONE_INPUT_OHM[code]) for code in range(8)]
+    swapped = list(texts)
+    swapped[2], swapped[5] = texts[5], texts[2]
+    for code in range(8):
+        write(out / "bias_unmatched", bias_name(code), texts[code])
+        write(out / "bias_unmatched_swapped", bias_name(code), swapped[code])
 
     narrow = grid(5e6)
     narrow = narrow[narrow <= 2.45e9]
