@@ -372,7 +372,15 @@ def bench_kick(run):
                 if kind:
                     ring_hz = measure.dominant_frequency(data["time"], data["vd"], T_KICK_S + 2e-9,
                                                          T_KICK_S + 16e-9)
+                elif not mode:
+                    # the coupled low-gain shunt damps the tank to Q under 0.5, so it may not ring at all;
+                    # its envelope is taken at the tank frequency that high gain rings at
+                    ring_hz = tank_hz
                 decay, method, details = measure.ring_decay_db(data["time"], data["vd"], T_KICK_S, ring_hz)
+                if not kind and mode:
+                    tank_hz = details["f_tank_hz"]
+                elif not kind:
+                    method += ", at the high-gain tank frequency"
                 print(f"# {('differential', 'common mode')[kind]} F {fcode} {'HG' if mode else 'LG'}: "
                       f"{decay:.1f} dB, ring {details['f_tank_hz'] / 1e9:.2f} GHz, {method}")
                 if kind:

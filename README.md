@@ -1,6 +1,6 @@
 # Ticvane
 
-Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded, matches each 50 ohm side at half the current of a plain common-gate stage and drives a lumped 16 nH differential coil. A cross-coupled NMOS pair across the coil raises its effective Q without cancelling its loss. A 4-bit MIM bank centres the resonance, a 3-bit mirror trims the bias, and a PMOS shunt gives a low-gain mode. A damped 23 pF MOS capacitor decouples the supply inside the core. The trim codes are found by a Python procedure (lna/trim.py) from tester-style sweeps. The core is drawn by a gdstk script (layout/lna_core.py), 172 x 162 um, and every row is simulated on its extracted netlist.
+Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded, matches each 50 ohm side at half the current of a plain common-gate stage and drives a lumped 16 nH differential coil. A cross-coupled NMOS pair across the coil raises its effective Q without cancelling its loss. A 4-bit MIM bank centres the resonance, a 3-bit mirror trims the bias, and a PMOS shunt, coupled to the tank through 1 pF a side, gives a low-gain mode. A ladder of poly resistors holds the bank's plates and the shunt's switch at 0.2, 0.5 and 0.8 of the supply, so that no device sees more than its rating at the stated maximum input. A damped 23 pF MOS capacitor decouples the supply inside the core. The trim codes are found by a Python procedure (lna/trim.py) from tester-style sweeps. The core is drawn by a gdstk script (layout/lna_core.py), 172 x 162 um, and every row is simulated on its extracted netlist.
 
 ## Block diagram
 
@@ -12,6 +12,7 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
                         200 fF                                          ├── lna_gainctl: PMOS + 150 ohm poly, HG
                                                                         └── mixer gate pair (load)
  IREF 20 uA ── lna_bias: mirror, B[2:0] legs, replica of M1 ── VBCG to the M1/M2 gates, VBT to M5
+ VDD ── lna_ladder: ten 45 kohm units ── VHI (0.8 VDD) to the shunt's switch, VMID and VLO (0.5, 0.2 VDD) to the bank plates
  board supply ── 1 nH ── VDD pad ──┬── lna_decap: 23 pF MOS, 1.2 ohm metal damping ──┬── VSS pad ── 0.3 nH paddle ── board ground
  (N side is the mirror image)
 ```
@@ -20,9 +21,10 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
 |---|---|---|
 | lna_cgpair | spice/lna_cgpair.spice | RFP RFN SP SN DP DN VBCG VDD VSS |
 | lna_qenh | spice/lna_qenh.spice | DP DN VBT VSS |
-| lna_bank | spice/lna_bank.spice (typed out by spice/lna_bank.py) | DP DN F0 F1 F2 F3 VDD VSS |
-| lna_gainctl | spice/lna_gainctl.spice | DP DN HG VDD |
+| lna_bank | spice/lna_bank.spice (typed out by spice/lna_bank.py) | DP DN F0 F1 F2 F3 VMID VLO VDD VSS |
+| lna_gainctl | spice/lna_gainctl.spice | DP DN HG VHI VDD VSS |
 | lna_bias | spice/lna_bias.spice | IREF B0 B1 B2 VBCG VBT VDD VSS |
+| lna_ladder | spice/lna_ladder.spice | VHI VMID VLO VDD VSS |
 | lna_decap | spice/lna_decap.spice | VDD VSS |
 | lna_core | spice/lna_core.spice | RFP RFN SP SN OUTP OUTN IREF F0..F3 B0..B2 HG VDD VSS |
 
@@ -65,7 +67,7 @@ The noise-figure stretch is missed by 0.011 dB at tt on the extracted core (3.61
 
 ![The drawn core, 172 x 162 um](doc/layout.png)
 
-The picture of the core is drawn from build/gds/lna_core.gds by layout/render.py (KLayout, with the kit's layer colours), also by `make plots`. The input pair and its Cs/Cc plates fill the bottom, the tank rails run up to OUTP/OUTN at the top edge with the Q-enhancement pair, the bank and the gain control between them, the bias sits on the left and the decoupling on the right.
+The picture of the core is drawn from build/gds/lna_core.gds by layout/render.py (KLayout, with the kit's layer colours), also by `make plots`. The input pair and its Cs/Cc plates fill the bottom, the tank rails run up to OUTP/OUTN at the top edge with the Q-enhancement pair, the bank and the gain control between them, the bias sits on the left with the reference ladder above it, and the decoupling on the right. The low-gain shunt's two 1 pF couplings sit under the tank rails at the top, with their 45 kohm bias resistors in the channels beside the rails. Every RF gate (M1/M2, the cascodes, M3/M4) is contacted at both ends of each finger under a metal strap; `make gates` prints each device's gate network from the drawing.
 
 
 
