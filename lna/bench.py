@@ -48,7 +48,7 @@ T_KICK_S = 5e-9
 
 # absolute maximum input of each mode (HG 1, LG 0), at or above the transistors' 1 dB point in that mode;
 # the devices are rated over the last 30 ns of a 70 ns tone, by then the gate feeds have settled
-MAX_INPUT_DBM = {1: -12.0, 0: -1.0}
+MAX_INPUT_DBM = {1: -10.0, 0: -1.0}
 RATINGS_STEP_S = 5e-12
 RATINGS_STOP_S = 70e-9
 RATINGS_WINDOW_S = (40e-9, 70e-9)

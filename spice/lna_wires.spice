@@ -8,10 +8,10 @@ CWCS2 sn vssc 23f
 CWCC1 sn vssc 45f
 CWCC2 sp vssc 45f
 
-* tank rails, bank and gain-control routing and mim top plates over their bottom plates, 84 fF a
-* side as the extracted core reads it (six codes of the bank at tt), so the schematic trims as the layout does
-CWTP outp vssc 84f
-CWTN outn vssc 84f
+* tank rails, bank and gain-control routing and mim top plates over their bottom plates, 126 fF a
+* side, so the schematic trims to the extracted core's code 7 at tt
+CWTP outp vssc 126f
+CWTN outn vssc 126f
 
 * gates of the cg pair
 CWG1 xcore.xpair.g1 vssc 8f
