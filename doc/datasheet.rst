@@ -5,13 +5,20 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
 receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded,
 matches each 50 ohm side of a 100 ohm differential source and drives a 16 nH differential coil
 outside the core. A cross-coupled NMOS pair across the coil raises its effective Q, a 4-bit MIM bank
-centres the resonance, a 3-bit mirror trims the bias current, and a PMOS shunt gives a low-gain
-mode. The core decouples its own supply with 23 pF of damped MOS capacitance. It is drawn as one
-cell, lna_core, 172 x 162 um.
+centres the resonance, a 3-bit mirror trims the bias current, and a PMOS shunt, coupled to the tank
+through 1 pF a side, gives a low-gain mode. A ladder of poly resistors holds the bank's plates and
+the shunt's switch at 0.2, 0.5 and 0.8 of the supply, so that no device exceeds its rating up to
+the maximum input of each mode. The core decouples its own supply with 23 pF of damped MOS
+capacitance. It is drawn as one cell, lna_core, 172 x 162 um.
 
 The trim codes are found once by the host from tester sweeps (the procedure is lna/trim.py): the
-frequency code first, at bias code 4, for the largest output at 2.44 GHz, then the bias code for
-the input match. The codes and HG are static inputs.
+frequency code first, at bias code 4, whose fitted gain peak lies nearest 2.44 GHz, then the
+strongest bias code whose worst S11 from 2.40 to 2.48 GHz is -18 dB or better (the best-matched
+code where none is). More bias current lowers the noise figure, and -18 dB leaves 9 dB of the
+-9 dB limit to the package and board. The codes and HG are static inputs.
+
+Gain is 20 log10 of the differential voltage at the mixer gates (OUTP to OUTN) over the source's
+available voltage, which is half the EMF of the 100 ohm differential source.
 
 Pins
 ----
@@ -46,15 +53,16 @@ Pins
    * - F0 to F3
      - input
      - 1.8 V CMOS, static
-     - frequency code, F0 the least significant bit; a code adds about 14 fF a side
+     - frequency code, F0 the least significant bit; a code adds about 14 fF a side; must not
+       float (below)
    * - B0 to B2
      - input
      - 1.8 V CMOS, static
-     - bias code, B0 the least significant bit
+     - bias code, B0 the least significant bit; must not float
    * - HG
      - input
      - 1.8 V CMOS, static
-     - high gain when high, low gain when low
+     - high gain when high, low gain when low; must not float
    * - VDD
      - supply
      - power
@@ -99,6 +107,19 @@ The figures below hold over these conditions, with the package and board parts t
    * - board chokes
      - 4 nH, Q 30
      - one on each of SP and SN
+
+F0 to F3, B0 to B2 and HG drive only CMOS gates inside the core, with no pull-up or pull-down, so
+each must be driven to VSS or VDD while VDD is present. A floating pin settles wherever leakage and
+coupling put it; doc/code_tables.rst gives what each pin does when held at half the supply
+(``make code-tables``): an F pin draws current through its inverter and leaves its bit partly on,
+a B pin turns its mirror leg mostly on, and HG leaves the gain between the two modes.
+
+The mixer gate pair driven by OUTP and OUTN must return to the core's VSS (the exposed paddle),
+not to a ground pin of its own. On a pin of its own (0.3 nH and 200 fF) the common-mode stability
+factor falls to about 1.01 at 20 GHz at every corner, below the 1.05 that the project holds
+(``make mixer-ground``, extracted core; the figures are in doc/design_notes.rst). No damping
+beside the core restores it, because that pin's own resonance near 20 GHz keeps the port current
+out of the core.
 
 The corners are named process_temperature: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
 (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
@@ -258,6 +279,57 @@ B 3 in eight and B 2 in two; the trimmed peak lies from 2421.6 to 2459.0 MHz (ga
 The frequency code keeps at least one code of range at each end at every corner (project row
 freq_code_margin, 1 to 14).
 
+Absolute maximum input
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - mode
+     - maximum input
+     - what sets it
+   * - high gain
+     - -10 dBm
+     - the low-gain switch's junction (0.28 V of forward bias at ff_cold); above every corner's
+       high-gain 1 dB point
+   * - low gain
+     - -1 dBm
+     - the input pair's source junction (0.26 to 0.27 V of forward bias; 0.30 V at 0 dBm),
+       because the source sits at 0 V on its board choke and swings with the input in either
+       mode
+
+Up to these inputs, available power from the 100 ohm source at 2.44 GHz, every MOS of the core
+keeps each terminal pair within 1.98 V (or within the die supply's own ring where that rings
+higher) and every source and drain junction within 0.3 V of forward bias, at every corner (ratings
+testbench, project rows ratings_pair and ratings_forward). The transistors' 1 dB points at the
+trimmed codes are below. They come from the extracted core with the transistor one-tone sweep of
+benches/compression.cir (lna/sweeps.py, gain read 45 to 60 ns after the tone starts), run once at
+each corner outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - high gain
+     - low gain
+   * - tt
+     - -18.3 dBm (compression)
+     - +1.6 dBm (expansion)
+   * - ss_hot
+     - -11.7 dBm (compression)
+     - none up to +5 dBm
+   * - ss_cold
+     - -18.8 dBm (compression)
+     - -3.6 dBm (expansion)
+   * - ff_cold
+     - -24.7 dBm (compression)
+     - -0.1 dBm (expansion)
+
+In high gain the maximum input lies above every 1 dB point. In low gain it lies below the 1 dB
+point at tt, ss_hot and ff_cold: the gain there stays within 1 dB of its small-signal value up to
+the maximum input, and no operating point above -1 dBm is quoted (signoff/pending).
+
 Trim sweep format
 -----------------
 
@@ -300,6 +372,23 @@ after 224 ns at tt, 259 ns at ss_hot, 273 ns at ss_cold and 203 ns at ff_cold (`
 lna.bench idd --corner C --netlist build/extracted/lna_core.spice``, figure startup_ns). The
 bias slews while the replica mirror charges the 3 pF coupling capacitor of each gate.
 
+Supply current and code steps
+-----------------------------
+
+doc/code_tables.rst, generated by ``make code-tables`` on the extracted core, gives the supply
+current of every bias code in both modes at each corner, the worst supply current over corners
+and codes, the gain peak of every frequency code and the step between neighbouring codes, and what
+a floating code pin does. The steps are not uniform on the extracted core, because neighbouring
+bits' bottom plates couple (doc/design_review.rst, L3).
+
+Extracted netlist
+-----------------
+
+Every transistor figure here is a run of the extracted core. ``make extracted`` draws the core
+(``make layout``) and extracts it with ``signoff extract signoff/lna_core.toml lna_core`` into
+build/extracted/lna_core.spice, capacitance only; ``python3 -m lna.bench NAME --corner C
+--netlist build/extracted/lna_core.spice`` then runs one testbench on it.
+
 Area
 ----
 
@@ -310,6 +399,9 @@ signoff/lna_core.toml``). Its layout is drawn by layout/lna_core.py.
 
 Model
 -----
+
+The parameter sets of every corner are in doc/model_parameters.rst, generated by ``make
+model-params`` from the model testbench's own parameter runs on the extracted core.
 
 model/lna.va (OpenVAF, ``make model``) models the core with its coil as a differential network
 about 2.44 GHz. It has five parts:

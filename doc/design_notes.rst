@@ -859,3 +859,58 @@ Head contacts for Magic
    At the least licon spacing Magic merged each head's whole contact array into one contact
    joined at its end, and its M3 figure read twice the calculator's. The head licons are 0.19 um
    apart, which costs a few contacts (55 instead of 58 a head on M1, 0.1 ohm).
+
+Noise figure after the redraw
+-----------------------------
+
+With the gates redrawn, the ratings repairs drawn and the bank not yet re-centred, the extracted
+core read 5.20 dB at ss_hot (F 1, B 3) and 3.76 dB at tt (F 3, B 3), against the 5.0 dB limit
+(``python3 -m lna.bench nf --corner C --netlist build/extracted/lna_core.spice``). A .noise run at
+ss_hot with the contribution of every device written out (F 4, B 3, after the re-centring below)
+gave, against one source resistor: the two CG devices 0.89, the coil 0.62, the cascodes 0.35,
+the Q-enhancement pair 0.16, the bank switch that is on 0.05, the snubber about 0.05 and the
+chokes and package 0.03. The coil is the specification's and the CG devices set the match, so
+the changes went to the current and to the parts after the pair. Each was run on the extracted
+core at ss_hot and tt, and the tt figure is the stretch row's.
+
+Fixed plates re-centred
+   tt trimmed to F 3 and ss_hot to F 1 (one code above freq_code_margin). The fixed plates were
+   cut from 4.2 to 3.2 um, and the bridge that takes each plate's bottom plate to the other side
+   now sits a fixed distance from the plate's edges instead of at offsets that assumed 4.2 um
+   (the first try at 3.2 um failed LVS, a bottom plate left floating). tt then trims to F 8,
+   ss_hot to F 5, ff_cold to F 12: 5.25 dB at ss_hot, 3.79 dB at tt.
+
+Second attempt at the stretch: snubber and tail
+   The snubber's resistor was halved to 500 ohm with the same 20 fF. Its in-band loss falls from
+   0.09 to 0.05 mS while its loss at 10 GHz, where mu needs it, stays near 0.6 mS. The
+   Q-enhancement tail was cut from 50 to 40 uA, which lowers the pair's noise more than it lowers
+   the gain. On the schematic at tt the two give 3.528 and 3.494 dB against 3.559 dB. On the
+   extracted core they give 3.70 dB at tt (F 7) and 5.14 dB at ss_hot (F 4, B 3), with the
+   least mu at ff_cold 1.104 to 1.108 on the schematic. The stretch was still missed by 0.10 dB,
+   and the ss_hot row by 0.14 dB.
+
+Third attempt: the trim's bias rule
+   The trim took the best-matched bias code among those within 1 dB of the strongest. The match
+   is flat near its best while the noise figure falls with current (at ss_hot 5.14 dB at B 3,
+   4.95 dB at B 4), and at ss_hot B 3 lay 0.995 dB below the strongest code, so the pick, and with
+   it the row, hung on a few hundredths of a decibel. A 3.4 nH board choke in place of 4 nH
+   moved the pick to B 4 (4.95 dB) and 3.7 or 4.4 nH did not. The trim now takes the strongest
+   code whose worst S11 over the band is -18 dB or better, which leaves 9 dB of the -9 dB limit
+   to the package, the board and mismatch, or the best-matched code where none reaches it. At
+   -20 dB it picked B 3 at tt (3.70 dB), B 7 at ss_hot (4.50 dB) and B 0 at ff_cold. At -18 dB it
+   picks B 4 at tt, B 7 at ss_hot, B 6 at ss_cold and B 0 at ff_cold, where no code reaches the
+   target (B 0 is at -17.2 dB). The extracted core then reads 3.557 dB at tt, which meets the
+   stretch, and 4.50 dB at ss_hot, 3.06 dB at ss_cold and 2.69 dB at ff_cold, with a supply
+   current of 1.442 mA at tt, within the 1.5 mA budget. ff_cold trims to B 0 and 22.4 dB of gain
+   instead of B 1 and 23.0 dB, which also moves its intercept the right way. The trim's tests
+   cover the new rule with a known answer, the pick following the sweeps when two codes' files
+   are swapped, a power tie between two matched codes in both orders, and a sweep set in which no
+   code reaches the target, with a tie on the best match in both orders.
+
+Kick in low gain
+   With the shunt coupled through 1 pF, low gain damps the tank so far that a differential kick
+   gives two zero crossings in the first nanosecond, and the ring decay measurement refused the
+   trace ("no ring") at every corner. The tank frequency of a low-gain case is now taken from
+   the high-gain kick at the same frequency code, which rings, and the envelope of the low-gain
+   trace is read at it. The low-gain decays are 360 to 464 dB over 10 ns at tt; the row is set by
+   high gain (kick testbench, extracted core).

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed (findings R1 to R11), and read again against the
 specification (findings S1 and S2). The first circuit was then reviewed (R12 to R14), a fresh
-reviewer read the revised plan (R15 to R19), and a held-out run added R20. Each finding is kept
+reviewer read the revised plan (R15 to R19), and a held-out run added R20. The drawn core was then
+reviewed as a new user would try it (R21 to R25). Each finding is kept
 below with its failing case, its severity, the fix and the test or run that covers it here. The
 D rows are faults that the simulations found, the M rows findings on the model, and the L rows
 faults met while the core was drawn. Figures name the run that made them and say whether they come
@@ -200,12 +201,79 @@ from the schematic, the extracted layout or the model.
      - Uniform 5 MHz steps from 0.1 to 20 GHz for every state, in the four-port stability
        testbench.
      - stability at every corner; the grid and its CPU time in design_notes.rst.
+   * - R21
+     - The pair's gates were contacted at one end of each 4 um finger on a 0.17 um li strap fed
+       at its two ends: by the drawing, M1/M2 110.5 ohm (155.5 at res high), M1c/M2c 106.4
+       (147.8), M3/M4 517.7 (706.4). The kit's cards have no gate resistance and the extraction
+       is capacitance only, so no row saw it. With these in series with the schematic's gates,
+       nf is 4.50 dB at tt and 6.01 dB at ss_hot, against 3.53 and 4.86 dB without.
+     - blocks nf, nf_stretch
+     - Every RF gate is drawn by rf_mos(), each finger contacted at both ends under a met1
+       strap. M1/M2 and the cascodes are 40 fingers of 2 um, M3/M4 W 6 um in 12 fingers of
+       0.5 um (W 2 um cannot reach 10 ohm), and the replica follows the new finger. The gate
+       networks are 8.37, 6.10 and 8.98 ohm at res high.
+     - tests/test_gate_resistance.py (hand-worked fingers and strap; any RF gate over 10 ohm at
+       res high fails); ``make gates``; ``python3 -m lna.review gates --corner tt|ss_hot``
+       (3.67 and 5.00 dB on the schematic of the redraw with the drawn resistances);
+       ``python3 layout/gate_crosscheck.py`` (Magic's extresist within 4% on M1 and M1c; the
+       whole core crashes Magic in lna_decap).
+   * - R22
+     - At ff_cold, -15 dBm in high gain, an off bank switch had 2.38 V from gate to source and
+       the low-gain PMOS drain on OUTP was forward-biased by 0.45 V in its VDD well; in low gain
+       at 0 dBm 2.53 V and 0.59 V (schematic), 2.54 V and 0.66 V extracted.
+     - reliability
+     - A ladder (lna_ladder) gives 0.8, 0.5 and 0.2 VDD. Off bank plates sit at VMID, on plates
+       at VLO. The low-gain shunt is coupled through 1 pF a side and its switch sits at VHI
+       (80 um PMOS, 107 ohm of poly). Absolute maximum inputs: -10 dBm in high gain, -1 dBm in
+       low gain, where the input pair's source junction reaches 0.26 to 0.27 V (0.30 V at 0 dBm).
+     - ratings testbench and the project rows ratings_pair and ratings_forward at every corner
+       (signoff run); tests/test_ratings.py; design_notes.rst, device ratings. The low-gain
+       maximum lies below the transistors' low-gain 1 dB point at tt, ss_hot and ff_cold
+       (signoff/pending).
+   * - R23
+     - From a login shell with an empty HOME, ``make sim`` and ``make test`` stopped at pip
+       install into the externally managed system Python; CI's PATH hid it. The README did not
+       say how the extracted netlist is made.
+     - blocks first use
+     - The Makefile makes and uses .venv; ``make extracted`` makes the netlist, and the README
+       and datasheet say so.
+     - .ci/run runs ``make sim`` and ``make test`` first through ``bash -lc`` with an empty HOME.
+   * - R24
+     - The trim's sweep format was written nowhere a user looks; comma-separated files were
+       refused with misleading messages; ``make sim`` printed schematic figures without saying
+       so or giving limits.
+     - minor
+     - ``python3 -m lna.trim --help`` and the datasheet give the format; comma-separated sweeps
+       are read and a file given for the folder is refused by name; ``make sim`` names its view
+       and prints each figure beside its limit from the sign-off limits.
+     - tests/test_trim.py (CSV cases, file for a folder); tests/test_summary.py.
+   * - R25
+     - With the mixer pair on a ground pin of its own (0.3 nH, 200 fF), common-mode mu falls to
+       about 1.01 at 20 GHz on the extracted core.
+     - costs margin (integration condition)
+     - The datasheet states that the mixer pair must share the core's ground. A damper beside
+       the core cannot hold the crossing (at 1 pF and 25 ohm mu_cm stays at 1.007 while mu falls
+       to 1.019), because the pin's own resonance near 20 GHz keeps the port current out of the
+       core; the crossing stays listed in signoff/pending.
+     - ``make mixer-ground`` (stability with ``--mixer-ground own`` at four corners); ``make
+       damper``; design_notes.rst, mixer on a ground pin of its own.
    * - D4
      - 0.6 ohm of bondwire loss moved S11 so that the trim picked B 3 at ss_hot, and the noise
-       figure rose from 4.58 to 4.85 dB.
-     - costs margin (nf)
-     - None yet: the row holds (4.83 dB on the extracted core at ss_hot).
-     - nf at every corner; design_notes.rst.
+       figure rose from 4.58 to 4.85 dB. After the redraw of R21 the same pick gave 5.14 dB at
+       ss_hot on the extracted core, over the limit, with B 3 0.995 dB below the strongest code.
+     - blocks nf
+     - The trim takes the strongest bias code whose worst S11 is -18 dB or better (the best
+       matched where none is): B 7 at ss_hot, 4.50 dB. The snubber at 500 ohm and the
+       Q-enhancement tail at 40 uA take a further 0.06 dB.
+     - nf at every corner (signoff run); tests/test_trim.py (the rule, swapped sweeps, ties in
+       both orders, no code matched); design_notes.rst, noise figure after the redraw.
+   * - D5
+     - With the low-gain shunt coupled through 1 pF, a differential kick in low gain does not
+       ring, and the decay measurement refused the trace at every corner.
+     - blocks ringdown (the testbench)
+     - The low-gain envelope is read at the tank frequency of the high-gain kick at the same
+       code.
+     - kick at every corner (signoff run).
    * - M1
      - The model's compression disagrees with the transistors': at tt its 1 dB points are
        -20.8 dBm in high gain and -6.7 dBm in low gain, against -15.3 and 0.0 dBm.
@@ -243,4 +311,10 @@ from the schematic, the extracted layout or the model.
      - minor
      - Same layers and lengths on both crossings, tracks at different heights.
      - ``signoff extract`` capacitances in design_notes.rst.
-
+   * - L3
+     - Magic couples neighbouring bank bits' bottom plates (3.7 fF from P0 to P1 and from P1 to
+       P2), so the extracted bits weigh about 1 : 2.2 : 4.6 : 9.4 and the frequency steps range
+       from 15 to 47 MHz.
+     - minor
+     - None yet: half the largest step keeps a trimmed peak inside the band.
+     - ``make code-tables`` (doc/code_tables.rst); design_notes.rst.
