@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from lna import measure  # noqa: E402
-from lna.bench import (CM_BAND_HZ, DIFF_BAND_HZ, ROOT, Run, bench_gain, bench_nf, bench_s11,  # noqa: E402
+from lna.bench import (CM_BAND_HZ, DIFF_BAND_HZ, MAX_INPUT_DBM, ROOT, Run, bench_gain, bench_nf, bench_s11,  # noqa: E402
                        bench_stability)
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -80,7 +80,10 @@ def plot_compression(out, compression):
         power, model, transistors = rows[mode]
         axis.plot(power, model, color=f"C{index}", label=f"{name}, model")
         axis.plot(power, transistors, color=f"C{index}", linestyle="--", label=f"{name}, transistors")
-    axis.axvline(-15, color="k", linestyle=":", linewidth=1)
+    axis.axvline(-15, color="k", linestyle=":", linewidth=1, label="low-gain 1 dB point limit")
+    for index, mode in enumerate((1, 0)):
+        axis.axvline(MAX_INPUT_DBM[mode], color=f"C{index}", linestyle="-.", linewidth=1,
+                     label=f"{('low', 'high')[mode]}-gain maximum input")
     axis.set_xlabel("available input power (dBm)")
     axis.set_ylabel("voltage gain at 2.44 GHz (dB)")
     axis.set_title(f"Gain against input power, {title}\n(lna.sweeps compression)", fontsize=9)

@@ -23,8 +23,9 @@ from lna.model import (FIXED_CODES, SWINGS_IN_SMALL_V, SWINGS_OUT_V, TWO_STEP_S,
 
 # wider forced sines, so that high gain can be followed past its 1 dB point
 SWINGS_OUT_WIDE_V = {1: SWINGS_OUT_V[1] + (0.7, 1.0, 1.4, 2.0, 2.6, 3.4), 0: SWINGS_OUT_V[0]}
-POWERS_DBM = {"hg": (-40, -34, -30, -27, -24, -21, -18, -15, -12, -9),
-              "lg": (-30, -24, -20, -15, -10, -6, -3, 0, 3, 6, 10)}
+# each mode's sweep ends at its absolute maximum input
+POWERS_DBM = {"hg": (-40, -34, -30, -27, -24, -21, -18, -15, -12, -10),
+              "lg": (-30, -24, -20, -15, -10, -6, -3, -1)}
 TRANSISTOR_STEP_S = 5e-12
 TRANSISTOR_STOP_S = 60e-9
 TRANSISTOR_WINDOW_S = (45e-9, 60e-9)

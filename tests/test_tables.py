@@ -70,13 +70,17 @@ def code_record(corner, hg, lg, peaks=None):
             "peak_mhz": peaks or [2500.0 - 8.0 * code for code in range(16)]}
 
 
-def checked_records(tmp_path, records):
+def record_paths(tmp_path, records, kind):
     paths = []
     for record in records:
-        path = tmp_path / f"codes.{record['corner']}.json"
+        path = tmp_path / f"{kind}.{record['corner']}.json"
         path.write_text(json.dumps(record))
         paths.append(path)
-    return tables.code_records(paths)
+    return paths
+
+
+def checked_records(tmp_path, records):
+    return tables.code_records(record_paths(tmp_path, records, "codes"))
 
 
 def base_records():
@@ -158,12 +162,7 @@ def model_record(corner, scale):
 
 
 def model_paths(tmp_path, records):
-    paths = []
-    for record in records:
-        path = tmp_path / f"model.{record['corner']}.json"
-        path.write_text(json.dumps(record))
-        paths.append(path)
-    return paths
+    return record_paths(tmp_path, records, "model")
 
 
 def test_every_model_parameter_has_a_unit_and_is_declared():

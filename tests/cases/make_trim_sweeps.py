@@ -218,6 +218,15 @@ def bias_table(freq, p2440_dbm, resistance_ohm):
     return table(freq, *bias_columns(freq, p2440_dbm, resistance_ohm))
 
 
+def pair_cases(out, name, texts, pair):
+    """A bias case as written and with the sweeps of two codes swapped."""
+    swapped = list(texts)
+    swapped[pair[0]], swapped[pair[1]] = texts[pair[1]], texts[pair[0]]
+    for code in range(8):
+        write(out / name, bias_name(code), texts[code])
+        write(out / f"{name}_swapped", bias_name(code), swapped[code])
+
+
 def bias_cases(out):
     freq = grid(5e6)
     for code in range(8):
@@ -228,19 +237,10 @@ def bias_cases(out):
         columns = bias_columns(freq, BIAS_P2440_DBM[code], BIAS_INPUT_OHM[code])
         write(out / "bias_csv", bias_name(code), csv_table(freq, *columns))
 
-    texts = [bias_table(freq, TIE_P2440_DBM[code], TIE_INPUT_OHM[code]) for code in range(8)]
-    swapped = list(texts)
-    swapped[5], swapped[6] = texts[6], texts[5]
-    for code in range(8):
-        write(out / "bias_tie", bias_name(code), texts[code])
-        write(out / "bias_tie_swapped", bias_name(code), swapped[code])
-
-    texts = [bias_table(freq, BIAS_P2440_DBM[code], NONE_INPUT_OHM[code]) for code in range(8)]
-    swapped = list(texts)
-    swapped[2], swapped[5] = texts[5], texts[2]
-    for code in range(8):
-        write(out / "bias_unmatched", bias_name(code), texts[code])
-        write(out / "bias_unmatched_swapped", bias_name(code), swapped[code])
+    pair_cases(out, "bias_tie", [bias_table(freq, TIE_P2440_DBM[code], TIE_INPUT_OHM[code]) for code in range(8)],
+               (5, 6))
+    pair_cases(out, "bias_unmatched",
+               [bias_table(freq, BIAS_P2440_DBM[code], NONE_INPUT_OHM[code]) for code in range(8)], (2, 5))
 
     narrow = grid(5e6)
     narrow = narrow[narrow <= 2.45e9]
