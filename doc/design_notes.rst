@@ -460,9 +460,11 @@ Matching as drawn
    line, with the same MIM orientation on both sides and one dummy row of bank units (both plates
    on VSS) above and below each array. Three items of the floorplan were not drawn: end dummies
    beside M1/M2, the replica of M1 beside the pair (it sits in the bias block on the left), and
-   an interleaved ABBA M3/M4 (they are mirrored side by side, 1.72 um apart, each a single
-   finger as in the schematic). The mismatch run covers only the bank, so none of these is held
-   by a row.
+   an interleaved ABBA M3/M4 (they are mirrored side by side). The kit's mismatch section
+   varies every device of the extracted core, the pairs and the mirror as well as the bank, but
+   the mismatch run draws only ten samples at tt and its row holds only the trimmed peak, so the
+   matching of the pairs is not held by a row of its own; the drawing's symmetry is what is
+   checked (``signoff extract`` capacitances above).
 
 Via landings and cut arrays
    The first bias drawing failed DRC at every met1-to-met3 landing of 0.32 um, which holds a via1

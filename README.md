@@ -89,8 +89,11 @@ The first of them creates a virtual environment in .venv with the python3 found 
 | `make layout` | draws the core into build/gds/lna_core.gds |
 | `make extracted` | draws the core and extracts it into build/extracted/lna_core.spice (`make layout`, then `signoff extract signoff/lna_core.toml lna_core`) |
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi |
+| `make gates` | prints the gate network of every RF device from the drawing, and fails above 10 ohm at res high |
+| `make code-tables` | doc/code_tables.rst: supply current of every bias code, peak of every frequency code, floating pins (extracted core) |
+| `make model-params` | doc/model_parameters.rst: the model's parameter set at every corner (extracted core) |
 
-`make sim CORNER=ss_hot` runs another corner, and `make sim NETLIST=build/extracted/lna_core.spice` runs the extracted core in place of the schematic. Each command here that names build/extracted/lna_core.spice needs `make extracted` first. `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff, and `python3 -m lna.model --corner C --netlist build/extracted/lna_core.spice` runs the model testbench the same way. `make crossings`, `make series-coil`, `make model-sweeps` (all on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
+`make sim CORNER=ss_hot` runs another corner, and `make sim NETLIST=build/extracted/lna_core.spice` runs the extracted core in place of the schematic. Each command here that names build/extracted/lna_core.spice needs `make extracted` first. `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff, and `python3 -m lna.model --corner C --netlist build/extracted/lna_core.spice` runs the model testbench the same way. `make crossings`, `make series-coil`, `make mixer-ground`, `make damper`, `make model-sweeps` (all on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
 
 The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias FOLDER`. `python3 -m lna.trim --help` gives the sweep format (file names, columns, separators and span), which doc/datasheet.rst repeats.
 
