@@ -111,8 +111,9 @@ The figures below hold over these conditions, with the package and board parts t
 F0 to F3, B0 to B2 and HG drive only CMOS gates inside the core, with no pull-up or pull-down, so
 each must be driven to VSS or VDD while VDD is present. A floating pin settles wherever leakage and
 coupling put it; doc/code_tables.rst gives what each pin does when held at half the supply
-(``make code-tables``): an F pin draws current through its inverter and leaves its bit partly on,
-a B pin turns its mirror leg mostly on, and HG leaves the gain between the two modes.
+(``make code-tables``, extracted core at tt): an F pin draws no extra current and leaves its bit
+nearly off, a B pin turns its mirror leg mostly on, and HG leaves the core in high gain with its
+switch partly on (21.1 against 21.2 dB).
 
 The mixer gate pair driven by OUTP and OUTN must return to the core's VSS (the exposed paddle),
 not to a ground pin of its own. On a pin of its own (0.3 nH and 200 fF) the common-mode stability

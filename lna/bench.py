@@ -91,8 +91,14 @@ def kit_header(corner):
     files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
     lines += [f".include {kit / name}" for name in files]
-    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".temp {temp}", f".param vdd={vdd}", f".option {spice_options()}"]
     return "\n".join(lines) + "\n", vdd
+
+
+def spice_options():
+    """The simulator options that sign-off puts in every header, so a run outside it converges alike."""
+    with open(ROOT / "signoff" / "lna.toml", "rb") as file:
+        return tomllib.load(file)["spice"]["options"]
 
 
 def core_netlist(extracted=None):
@@ -199,8 +205,11 @@ class Run:
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.dir / f"{path.stem}.log").write_text(log)
+        # a failed operating point falls back to the sources' values at time zero, which leaves
+        # a stepped input such as HG where its waveform starts, so it is an error here
         errors = [line for line in log.splitlines()
-                  if re.match(r"\s*(Error|error:|Fatal)", line) or "simulation(s) aborted" in line]
+                  if re.match(r"\s*(Error|error:|Fatal)", line) or "simulation(s) aborted" in line
+                  or "source stepping failed" in line]
         if result.returncode != 0 or errors:
             raise BenchError(f"ngspice failed on {path.name}: " + "; ".join(errors[:5] or [log[-500:]]))
         return log
