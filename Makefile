@@ -2,7 +2,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 CORNER ?= tt
 NETLIST ?=
-BENCHES = gain s11 nf idd lowgain stability kick tone
+BENCHES = gain s11 nf idd lowgain stability kick tone ratings
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 

@@ -129,9 +129,9 @@ Results
 -------
 
 Every figure is after trim. Transistor figures are simulations of the extracted layout of the core
-(capacitance only) with its package, from ``signoff run signoff/lna.toml``; model figures come from
-model/lna.va with every parameter taken at that corner from runs of the same extracted netlist
-(the model testbench, below). The run that made each column is named under the table.
+(capacitance only) with its package, from ``signoff run signoff/lna.toml`` in .ci/run; model
+figures come from model/lna.va with every parameter taken at that corner from runs of the same
+extracted netlist (the model testbench, below).
 
 .. list-table::
    :header-rows: 1
@@ -144,58 +144,58 @@ model/lna.va with every parameter taken at that corner from runs of the same ext
      - source
    * - high-gain gain at 2.44 GHz
      - 13 dB min
-     - 21.07 dB
-     - 19.52 dB (ss_hot)
+     - 21.22 dB
+     - 19.99 dB (ss_hot)
      - extracted, gain
    * - S11, 2.40 to 2.48 GHz, high gain
      - -9 dB max
-     - -19.1 dB
-     - -12.30 dB (ff_cold)
+     - -18.35 dB
+     - -17.20 dB (ff_cold)
      - extracted, s11
    * - S11, 2.40 to 2.48 GHz, low gain
      - -9 dB max
-     - -18.7 dB
-     - -12.06 dB (ff_cold)
+     - -17.91 dB
+     - -16.83 dB (ff_cold)
      - extracted, s11
    * - noise figure, 2.40 to 2.48 GHz
      - 5.0 dB max
-     - 3.61 dB
-     - 4.83 dB (ss_hot)
+     - 3.56 dB
+     - 4.50 dB (ss_hot)
      - extracted, nf
    * - supply current, IREF included
      - 4 mA max
-     - 1.354 mA
+     - 1.442 mA
      -
      - extracted, idd and core_idd
    * - gain peak
      - 2400 to 2480 MHz
-     - 2458.3 MHz
-     - 2436.4 to 2458.3 MHz
+     - 2458.5 MHz
+     - 2447.9 to 2458.5 MHz
      - extracted, gain
    * - gain peak over 10 mismatch samples at tt
      - 2400 to 2480 MHz
      -
-     - 2421.6 to 2459.0 MHz
+     - 2421.7 to 2458.7 MHz
      - extracted, gain
    * - low-gain drop at 2.44 GHz
      - 12 dB min
-     - 15.9 dB
-     - 13.9 dB (ss_hot)
+     - 15.33 dB
+     - 13.63 dB (ss_cold)
      - extracted, lowgain
    * - stability factor mu, 0.1 to 10 GHz, 256 states
      - 1.05 min
-     - 1.136
-     - 1.113 (ff_cold)
+     - 1.129
+     - 1.110 (ff_cold)
      - extracted, stability
    * - common-mode mu, 0.1 to 20 GHz, 256 states
      - 1.05 min
-     - 1.136
-     - 1.134 (ss_cold)
+     - 1.133
+     - 1.132 (ss_cold)
      - extracted, stability
    * - ring decay over 10 ns after a differential kick
      - 12 dB min
      - 114 dB
-     - 104 dB (ff_cold)
+     - 102 dB (ff_cold)
      - extracted, kick
    * - decay after a common-mode kick
      - 12 dB min
@@ -204,40 +204,50 @@ model/lna.va with every parameter taken at that corner from runs of the same ext
      - extracted, kick
    * - whole circuit in transient, 2.44 GHz tone
      - 13 dB min
-     - 21.0 dB
-     - 19.5 dB (ss_hot)
+     - 21.14 dB
+     - 19.89 dB (ss_hot)
      - extracted, tone
+   * - worst terminal pair over 1.98 V (or the die supply's peak), at the maximum inputs
+     - 0 V max
+     - -0.178 V
+     - -0.0001 V (ff_cold)
+     - extracted, ratings
+   * - worst junction forward bias, at the maximum inputs
+     - 0.3 V max
+     - 0.263 V
+     - 0.276 V (ff_cold)
+     - extracted, ratings
    * - low-gain input 1 dB point
      - -15 dBm min
-     - -6.6 dBm
-     - -8.2 dBm (ss_cold)
+     - -4.4 dBm
+     - -7.1 dBm (ff_cold)
      - model
    * - model against transistors, high-gain gain at 2.44 GHz
      - 1 dB max
-     - 0.068 dB
-     - 0.079 dB (ff_cold)
+     - 0.076 dB
+     - 0.079 dB (ss_cold)
      - model and extracted
    * - high-gain IIP3 (stretch)
      - -14 dBm min
-     - -12.3 dBm
-     - -16.3 dBm (ff_cold)
+     - -13.7 dBm
+     - -16.5 dBm (ff_cold)
      - model
    * - noise figure at tt (stretch)
      - 3.6 dB max
-     - 3.611 dB
+     - 3.557 dB
      -
      - extracted, nf
 
-Every row is from the clean run of ``signoff run signoff/lna.toml --only faults`` at commit
-3c3fce1, which runs the whole specification before it plants the faults; .ci/run at commit
-686beb9 gave the same figures to the last digit. Two stretch rows are
-missed: the noise figure at tt by 0.011 dB, and the high-gain
-IIP3 at ff_cold, where the gain is 23 dB (the IIP3 falls as the bias code raises the gain, see the
-model records below).
+Every row is from the run of ``signoff run signoff/lna.toml`` in .ci/run at commit 204ed9c. The
+noise-figure stretch is met at tt. The high-gain IIP3 stretch is missed at tt, ss_cold and
+ff_cold (-13.7, -13.5 and -16.5 dBm; -10.9 dBm at ss_hot): it falls as the gain rises
+(signoff/pending). The ratings rows use the maximum inputs below; the pair figure at ff_cold is a
+device across the supply pins, which sees the die supply's own ring of 0.6 mV above 1.98 V.
 
 The low-gain 1 dB point is the input power at which the gain first moves 1 dB from its
-small-signal value, in either direction. In low gain the gain expands before it compresses, so
-the figure is the 1 dB expansion point and the 1 dB compression point lies above it.
+small-signal value, in either direction. In low gain the model's gain expands before it
+compresses, so the figure is the 1 dB expansion point and the 1 dB compression point lies above
+it.
 
 .. image:: gain.png
 
@@ -248,9 +258,8 @@ the figure is the 1 dB expansion point and the 1 dB compression point lies above
 .. image:: compression.png
 
 The compression curves are the model and the transistors at tt over the same one-tone sweep
-(``make model-sweeps``, record build/sweeps/compression_tt.txt). The model is pessimistic in
-both modes: its high-gain 1 dB point is -20.8 dBm against -15.3 dBm on the transistors, and its
-low-gain 1 dB point (expansion) is -6.7 dBm against 0.0 dBm.
+(``make model-sweeps``, record build/sweeps/compression_tt.txt). Each mode's curves end at its
+absolute maximum input, which the plot marks.
 
 Trim codes
 ----------
@@ -263,22 +272,23 @@ Trim codes
      - B
    * - tt
      - 7
-     - 3
+     - 4
    * - ss_hot
      - 4
-     - 4
+     - 7
    * - ss_cold
      - 4
-     - 3
+     - 6
    * - ff_cold
-     - 12
-     - 1
+     - 11
+     - 0
 
-Over the 10 mismatch samples at tt the trim picks F 7 in eight samples and F 8 in two, and
-B 3 in eight and B 2 in two; the trimmed peak lies from 2421.6 to 2459.0 MHz (gain testbench of
-``signoff run signoff/lna.toml --only faults``, its clean run).
-The frequency code keeps at least one code of range at each end at every corner (project row
-freq_code_margin, 1 to 14).
+At ff_cold no bias code reaches -18 dB of S11, and the trim takes the best-matched one, B 0
+(-17.2 dB). Over the 10 mismatch samples at tt the trim picks F 8 in nine samples and F 7 in one,
+and B 2 to B 6; the trimmed peak lies from 2421.7 to 2458.7 MHz (gain testbench of the same
+run). The nominal tt core sits between F 7 (2458 MHz) and F 8 (2422 MHz), so a small shift moves
+the pick by one code. The frequency code keeps at least one code of range at each end at every
+corner (project row freq_code_margin, 1 to 14).
 
 Absolute maximum input
 ----------------------
@@ -369,8 +379,9 @@ Start-up
 --------
 
 From the start of a 10 ns supply ramp, the supply current is within 1% of its settled value
-after 224 ns at tt, 259 ns at ss_hot, 273 ns at ss_cold and 203 ns at ff_cold (``python3 -m
-lna.bench idd --corner C --netlist build/extracted/lna_core.spice``, figure startup_ns). The
+after 216 ns at tt, 238 ns at ss_hot, 248 ns at ss_cold and 222 ns at ff_cold (``python3 -m
+lna.bench idd --corner C --netlist build/extracted/lna_core.spice``, figure startup_ns; 215.6 ns
+at tt in ``signoff run``). The
 bias slews while the replica mirror charges the 3 pF coupling capacitor of each gate.
 
 Supply current and code steps
@@ -435,28 +446,28 @@ apart at 2.43 and 2.45 GHz, after the 60 ns in which the environment settles.
      - noise figure at 2.44 GHz, transistors / model
      - low-gain drop, transistors / model
    * - tt
-     - 21.07 dB
-     - 21.14 dB
-     - 3.60 / 3.57 dB
-     - 15.89 / 15.88 dB
+     - 21.22 dB
+     - 21.29 dB
+     - 3.54 / 3.53 dB
+     - 15.33 / 15.32 dB
    * - ss_hot
-     - 19.52 dB
-     - 19.57 dB
-     - 4.81 / 4.72 dB
-     - 13.91 / 13.90 dB
+     - 19.99 dB
+     - 20.07 dB
+     - 4.49 / 4.43 dB
+     - 13.72 / 13.71 dB
    * - ss_cold
-     - 20.30 dB
-     - 20.37 dB
-     - 3.34 / 3.28 dB
-     - 14.49 / 14.50 dB
+     - 20.76 dB
+     - 20.84 dB
+     - 3.05 / 3.02 dB
+     - 13.63 / 13.62 dB
    * - ff_cold
-     - 23.02 dB
-     - 23.10 dB
-     - 2.29 / 2.30 dB
-     - 17.94 / 17.93 dB
+     - 22.40 dB
+     - 22.48 dB
+     - 2.68 / 2.69 dB
+     - 16.78 / 16.78 dB
 
-Over every frequency code at tt the model's gain at 2.44 GHz is within 0.08 dB of the
-transistors', and its peak lies 10 to 20 MHz below theirs, because the resonator is fitted as
+The table is the model testbench of the same run. On the earlier design (F 7, B 3 at tt, ``make model-sweeps``), over every frequency code at tt
+the model's gain at 2.44 GHz was within 0.08 dB of the transistors', and its peak lies 10 to 20 MHz below theirs, because the resonator is fitted as
 parallel L, C and G from 2.34 to 2.54 GHz while the coil's loss is in series (record
 build/sweeps/codes_tt.txt). The high-gain IIP3 at tt falls from -11.2 dBm at bias code 0 to
 -13.3 dBm at bias code 7 (build/sweeps/bias_tt.txt).
@@ -464,15 +475,22 @@ build/sweeps/codes_tt.txt). The high-gain IIP3 at tt falls from -11.2 dBm at bia
 Not covered
 -----------
 
-* The model's high-gain IIP3 is 1.5 dB above the transistors' at tt: -12.3 dBm against
-  -13.8 dBm from the same two tones on the extracted core (``make model-sweeps``, intercept). The
-  stretch row is judged on the model, as the specification writes it.
+* Gate resistance is not in any simulated row: the kit's MOS cards have none and the sign-off
+  extraction is capacitance only. Each RF device's gate network is computed from the drawing
+  (``make gates``: 8.4, 6.1 and 9.0 ohm at res high for the CG devices, the cascodes and the
+  Q-enhancement pair), and the schematic with those resistances in series reads 0.07 dB more
+  noise figure at ss_hot (doc/design_notes.rst, gate resistance). A resistance extraction of the
+  whole core crashes Magic in the decoupling block; cuts of single devices extract and agree with
+  the figures above within 4% (16% on M3/M4).
+* Device ratings are held at the maximum inputs of each mode at the four corners. In low gain the
+  maximum input lies below the transistors' 1 dB point at tt, ss_hot and ff_cold
+  (signoff/pending).
+* The model's compression differs from the transistors' (low-gain 1 dB point -4.4 dBm against
+  +1.6 dBm at tt); the cause has not been isolated, and the high-gain IIP3 stretch row is judged
+  on the model, as the specification writes it.
 * The model is differential only. The common mode of its ports is left to the environment,
   apart from the coil's centre-tap loss.
-* The model's cubic terms are taken one port at a time with the other port held at ac ground,
-  and its compression differs from the transistors' by 5 to 7 dB (above); the cause has not
-  been isolated.
 * Electrostatic discharge protection, the pads themselves and the routing to them are outside
   the macro. The board chokes, the coil and the mixer are modelled parts, not drawn ones.
 * Mismatch runs are made at tt only, as the specification's rows are written.
-* The stretch rows nf_stretch and the high-gain IIP3 at ff_cold are missed (signoff/pending).
+* The high-gain IIP3 stretch is missed at tt, ss_cold and ff_cold (signoff/pending).

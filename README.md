@@ -36,26 +36,28 @@ Every transistor figure below is from the extracted layout of the core (capacita
 
 | figure | limit | tt | spread over tt, ss_hot, ss_cold, ff_cold | testbench |
 |---|---|---|---|---|
-| high-gain gain at 2.44 GHz | 13 dB min | 21.1 dB | 19.5 (ss_hot) to 23.0 dB (ff_cold) | gain |
-| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -19.1 dB | -24.3 to -12.3 dB (ff_cold) | s11 |
-| S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -18.7 dB | -23.9 to -12.1 dB (ff_cold) | s11 |
-| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.61 dB | 2.31 (ff_cold) to 4.83 dB (ss_hot) | nf |
-| supply current, IREF included, settled | 4 mA max at tt | 1.354 mA | | idd, core_idd |
-| gain peak after trim | 2400 to 2480 MHz | 2458.3 MHz | 2436.4 to 2458.3 MHz | gain |
-| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2421.6 to 2459.0 MHz | gain |
-| low-gain drop at 2.44 GHz | 12 dB min | 15.9 dB | 13.9 (ss_hot) to 17.9 dB | lowgain |
-| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.136 | 1.113 (ff_cold) to 1.147 | stability |
-| common-mode mu, 0.1 to 20 GHz, 256 states (project row) | 1.05 min | 1.136 | 1.134 (ss_cold) to 1.136 | stability |
-| ring decay over 10 ns after a differential kick | 12 dB min | 114 dB | 104 (ff_cold) to 122 dB | kick |
+| high-gain gain at 2.44 GHz | 13 dB min | 21.2 dB | 20.0 (ss_hot) to 22.4 dB (ff_cold) | gain |
+| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -18.3 dB | -20.1 to -17.2 dB (ff_cold) | s11 |
+| S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -17.9 dB | -19.7 to -16.8 dB (ff_cold) | s11 |
+| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.56 dB | 2.69 (ff_cold) to 4.50 dB (ss_hot) | nf |
+| supply current, IREF included, settled | 4 mA max at tt | 1.442 mA | | idd, core_idd |
+| gain peak after trim | 2400 to 2480 MHz | 2458.5 MHz | 2447.9 to 2458.5 MHz | gain |
+| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2421.7 to 2458.7 MHz | gain |
+| low-gain drop at 2.44 GHz | 12 dB min | 15.3 dB | 13.6 (ss_cold) to 16.8 dB | lowgain |
+| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.129 | 1.110 (ff_cold) to 1.147 | stability |
+| common-mode mu, 0.1 to 20 GHz, 256 states (project row) | 1.05 min | 1.133 | 1.132 (ss_cold) to 1.133 | stability |
+| ring decay over 10 ns after a differential kick | 12 dB min | 114 dB | 102 (ff_cold) to 127 dB | kick |
 | decay after a common-mode kick (project row) | 12 dB min | 46 dB | 34 (ff_cold) to 59 dB | kick |
-| whole circuit in transient, 2.44 GHz tone | 13 dB min | 21.0 dB | 19.5 (ss_hot) to 22.9 dB | tone |
-| trimmed codes F, B | F from 1 to 14 | F 7, B 3 | F 4 to 12, B 1 to 4 | gain |
+| whole circuit in transient, 2.44 GHz tone | 13 dB min | 21.1 dB | 19.9 (ss_hot) to 22.3 dB | tone |
+| worst terminal pair over 1.98 V at the maximum inputs (project row) | 0 V max | -0.18 V | -0.0001 V (ff_cold) | ratings |
+| worst junction forward bias at the maximum inputs (project row) | 0.3 V max | 0.26 V | 0.28 V (ff_cold) | ratings |
+| trimmed codes F, B | F from 1 to 14 | F 7, B 4 | F 4 to 11, B 0 to 7 | gain |
 | core area, drawn | | 27,938 um2 (172 x 162 um) | | signoff/lna_core.toml |
-| low-gain input 1 dB point (model) | -15 dBm min | -6.6 dBm | -8.2 (ss_cold) to -5.5 dBm | model |
-| model against transistors, gain | 1 dB max | 0.07 dB | 0.05 to 0.08 dB (ff_cold) | model |
-| high-gain IIP3 (model, stretch) | -14 dBm min | -12.3 dBm | -16.3 (ff_cold) to -9.0 dBm | model |
+| low-gain input 1 dB point (model) | -15 dBm min | -4.4 dBm | -7.1 (ff_cold) to -1.9 dBm | model |
+| model against transistors, gain | 1 dB max | 0.08 dB | 0.075 to 0.079 dB (ss_cold) | model |
+| high-gain IIP3 (model, stretch) | -14 dBm min | -13.7 dBm | -16.5 (ff_cold) to -10.9 dBm | model |
 
-The noise-figure stretch is missed by 0.011 dB at tt on the extracted core (3.611 dB, listed in signoff/pending). The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
+The maximum inputs are -10 dBm in high gain and -1 dBm in low gain (doc/datasheet.rst). The high-gain IIP3 stretch is missed at tt, ss_cold and ff_cold (listed in signoff/pending). Every transistor row is from `signoff run signoff/lna.toml` in .ci/run at commit 204ed9c. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
 
 ![Gain after trim](doc/gain.png)
 
@@ -99,7 +101,7 @@ The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias F
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, compiles the model, runs `make test` and then `signoff run` on each configuration. It took 991 s of wall time in a fresh clone on an 8-core machine, before the set-up commands were added to it; the stability testbench on the extracted core and the model testbench are most of it.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, compiles the model, runs `make test` and then `signoff run` on each configuration. It took 1080 s of wall time in a fresh clone on an 8-core machine (commit 204ed9c); the stability testbench on the extracted core and the model testbench are most of it.
 
 ## Layout of the repository
 
