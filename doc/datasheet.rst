@@ -478,8 +478,10 @@ Not covered
 * Gate resistance is not in any simulated row: the kit's MOS cards have none and the sign-off
   extraction is capacitance only. Each RF device's gate network is computed from the drawing
   (``make gates``: 8.4, 6.1 and 9.0 ohm at res high for the CG devices, the cascodes and the
-  Q-enhancement pair), and the schematic with those resistances in series reads 0.07 dB more
-  noise figure at ss_hot (doc/design_notes.rst, gate resistance). A resistance extraction of the
+  Q-enhancement pair), and the schematic with those resistances in series reads 0.06 dB more
+  noise figure at tt and 0.08 dB more at ss_hot (doc/design_notes.rst, gate resistance). Counted
+  on top of the extracted figures, that puts the noise figure near 3.62 dB at tt, just over the
+  3.6 dB stretch, and 4.58 dB at ss_hot. A resistance extraction of the
   whole core crashes Magic in the decoupling block; cuts of single devices extract and agree with
   the figures above within 4% (16% on M3/M4).
 * Device ratings are held at the maximum inputs of each mode at the four corners. In low gain the

@@ -241,27 +241,29 @@ completed. Figures from the extracted layout:
 run                    F, B    gain   S11    NF    drop   mu     mu_cm  decay  decay_cm  tone   idd
                                (dB)   (dB)   (dB)  (dB)                 (dB)   (dB)      (dB)   (mA)
 =====================  ======  =====  =====  ====  =====  =====  =====  =====  ========  =====  =====
-ff_hot                 11, 3   20.7   -23.2  4.20  16.5   1.127  1.137  115    46.5      20.7   1.39
-ss_cold, res/cap low   11, 3   21.3   -22.3  3.31  16.5   1.117  1.132  107    33.7      21.2   1.05
-series coil, tt        8, 3    20.8                       1.063  1.016  139    46.5
-series coil, ss_hot    5, 4    19.3                       1.060  1.014  152    59.9
-series coil, ff_cold   12, 1   23.0                       1.058  1.015  125    34.4
+ff_hot                 11, 6   21.1   -18.9  4.08  15.3   1.119  1.133  115    46.3      21.0   1.61
+ss_cold, res/cap low   11, 6   21.4   -18.1  3.05  14.5   1.112  1.130  110    33.9      21.3   1.29
+series coil, tt        8, 4    20.9                       1.075  1.015  137    46.4
+series coil, ss_hot    5, 7    19.7                       1.093  1.017  149    59.8
+series coil, ff_cold   12, 0   22.2                       1.052  1.012  122    34.4
 =====================  ======  =====  =====  ====  =====  =====  =====  =====  ========  =====  =====
 
-S11 is the worse of the two modes from 2.40 to 2.48 GHz, and idd is the supply current at the
-trimmed codes (1.80 and 1.39 mA at B 7). Without the series-loss coil the least mu is in high
-gain at F 0, B 0 (3.70 and 3.75 GHz) and the least mu_cm in high gain at F 15, B 0 (4.18 and
-4.15 GHz). decay_cm is read on the supply resonance at 0.89 GHz.
+These are the design as it stands (the coupled low-gain shunt, the ladder, the redrawn gates, the
+40 uA tail, the 500 ohm snubber and the trim's -18 dB bias rule), run again with ``make crossings``
+and ``make series-coil`` on its extracted core. S11 is the worse of the two modes from 2.40 to
+2.48 GHz, and idd is the supply current at the trimmed codes (1.71 and 1.36 mA at B 7). The
+ratings testbench at its maximum inputs gives a worst junction forward bias of 0.262 V at ff_hot
+and 0.285 V at ss_cold with res and cap low, and no terminal pair above the supply.
 
 One figure misses its limit. With the series-loss coil, mu_cm is below 1.05 at every corner
-run, always in low gain: 1.016 at tt (14.59 GHz, F 15, B 5), 1.014 at ss_hot (13.45 GHz, F 7,
-B 7) and 1.015 at ff_cold (16.22 GHz, F 15, B 0). Every other figure meets its limit. The least
-margin among them is mu with the series-loss coil at ff_cold, 1.058 at 5.78 GHz (F 0, B 0, high
-gain). On the schematic with estimated wire loads the series-loss coil had given mu_cm 1.043 at
-ff_cold (8.03 GHz, F 15, B 7, high gain).
+run, always in low gain at F 15, B 7 at tt and ss_hot: 1.015 at tt (13.15 GHz), 1.017 at ss_hot
+(11.04 GHz) and 1.012 at ff_cold (15.68 GHz). Every other figure meets its limit. The least
+margin among them is mu with the series-loss coil at ff_cold, 1.052 at 5.31 GHz. The earlier
+core gave 1.016, 1.014 and 1.015 for the same crossing; on the schematic with estimated wire
+loads the series-loss coil had given mu_cm 1.043 at ff_cold (8.03 GHz, F 15, B 7, high gain).
 
-The crossings took 26 minutes of wall time and the series-coil runs 31 minutes, most of it in
-the stability testbench (about 9 minutes a corner).
+The crossings took about 35 minutes of wall time and the series-coil runs about 40 minutes while
+other runs shared the machine, most of it in the stability testbench (about 9 minutes a corner).
 
 Supply package and decoupling
 -----------------------------
@@ -636,14 +638,16 @@ extracted layout:
 =========  =========  ========  ================  ======  ========  ================
 corner     mu_cm_min  at (GHz)  state             mu_min  at (GHz)  state
 =========  =========  ========  ================  ======  ========  ================
-tt         1.0086     20.00     F 15, B 0, LG     1.136   3.69      F 0, B 0, HG
-ss_hot     1.0110     19.99     F 15, B 0, LG     1.147   10.00     F 0, B 3, HG
-ss_cold    1.0090     20.00     F 15, B 0, LG     1.143   3.81      F 0, B 0, HG
-ff_cold    1.0070     20.00     F 15, B 0, LG     1.113   3.95      F 15, B 0, HG
+tt         1.0086     20.00     F 15, B 0, LG     1.129   3.64      F 0, B 0, HG
+ss_hot     1.0111     19.99     F 15, B 0, LG     1.147   3.58      F 0, B 0, HG
+ss_cold    1.0091     20.00     F 15, B 0, LG     1.139   3.57      F 0, B 0, HG
+ff_cold    1.0070     20.00     F 15, B 0, LG     1.110   3.88      F 15, B 0, HG
 =========  =========  ========  ================  ======  ========  ================
 
-Over the 256 states of a corner mu_cm_min varies by less than 0.0003, so the state named is only
-the first of a near tie. Differential mu is that of the shared ground. The runs took about
+The table is the design as it stands (the coupled low-gain shunt, the ladder, the redrawn gates,
+the 40 uA tail and the 500 ohm snubber); the core before those changes gave the same mu_cm_min to
+the fourth decimal, and the damper what-if below was run on it. Over the 256 states of a corner
+mu_cm_min varies by less than 0.0003, so the state named is only the first of a near tie. Differential mu is that of the shared ground. The runs took about
 6 minutes a corner, two corners at a time.
 
 The mixer pin's bondwire and pad capacitance resonate at 20.5 GHz, with a Q of about 640 from the
@@ -782,6 +786,17 @@ Noise figure with the gate resistances
    strongest code, just inside its 1 dB power window (1.01 dB before), so the row at ss_hot is
    missed at the trimmed codes (D4 in design_review.rst). At tt the core trims to F 5, two codes
    below the F 6 to 8 of the design; the bank was not re-centred.
+
+Gate resistance in the design as it stands
+   After the noise-figure changes below, the same review run on the schematic with the estimated
+   wire loads gives, with the drawn gate networks in series with the six RF gates, 3.49 dB at tt
+   (F 7, B 4) and 4.38 dB at ss_hot (F 4, B 7), against 3.43 and 4.30 dB without them
+   (``python3 -m lna.bench nf --corner C``). The extracted core, which carries no gate
+   resistance, reads 3.557 and 4.499 dB (``signoff run signoff/lna.toml`` in .ci/run at 204ed9c).
+   Adding the 0.06 to 0.08 dB that the gate networks cost on the schematic puts the drawn core
+   near 3.62 dB at tt and 4.58 dB at ss_hot, within the 5.0 dB limit; the stretch at tt is met on
+   the extracted figure the row judges, and would be missed by about 0.02 dB with the gates
+   counted.
 
 Extracted figures of the redrawn core
    ``signoff sim signoff/lna.toml BENCH --corner C`` after ``signoff extract``; DRC and LVS are
