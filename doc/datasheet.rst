@@ -259,7 +259,9 @@ it.
 
 The compression curves are the model and the transistors at tt over the same one-tone sweep
 (``make model-sweeps``, record build/sweeps/compression_tt.txt). Each mode's curves end at its
-absolute maximum input, which the plot marks.
+absolute maximum input, which the plot marks. The model is pessimistic: its high-gain 1 dB point
+is -22.1 dBm against -18.3 dBm on the transistors, and its low-gain gain expands by 1 dB at
+-4.5 dBm while the transistors stay within 1 dB up to -1 dBm.
 
 Trim codes
 ----------
