@@ -54,19 +54,6 @@ PORTS = ("r", "s", "o")
 PARAMETER_FILE = "model_parameters.json"
 
 
-class ModelRun(Run):
-    """A testbench run whose decks take more placeholders than the others."""
-
-    def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
-        self.extra = {}
-
-    def values(self):
-        values = super().values()
-        values.update(self.extra)
-        return values
-
-
 def _list(values):
     return " ".join(f"{value:.6g}" for value in values)
 
@@ -428,7 +415,7 @@ def main(argv=None):
     parser.add_argument("--parameters", help="also copy the parameter set (json) here")
     args = parser.parse_args(argv)
     try:
-        run = ModelRun("model", args.corner, args.dir, netlist=args.netlist)
+        run = Run("model", args.corner, args.dir, netlist=args.netlist)
         figures = bench_model(run)
         if args.parameters:
             Path(args.parameters).parent.mkdir(parents=True, exist_ok=True)

@@ -16,9 +16,9 @@ from pathlib import Path
 import numpy as np
 
 from lna import measure, modelfit
-from lna.bench import F_CENTRE, ROOT, BenchError
+from lna.bench import F_CENTRE, ROOT, BenchError, Run
 from lna.model import (FIXED_CODES, SWINGS_IN_SMALL_V, SWINGS_OUT_V, TWO_STEP_S, TWO_STOP_S, TWO_TONE_DBM,
-                       TWO_TONE_HZ, ModelRun, _list, compression, extract, reference, run_model, tone_gain_db,
+                       TWO_TONE_HZ, _list, compression, extract, reference, run_model, tone_gain_db,
                        two_tone_sweep)
 
 # wider forced sines, so that high gain can be followed past its 1 dB point
@@ -37,7 +37,7 @@ def folder(args, name, *parts):
 
 def transistor_run(args, name, codes, mode, emfs, tones):
     """The transistors at the given codes over a sweep of one tone or two (benches/compression.cir)."""
-    run = ModelRun("compression", args.corner, folder(args, name, "transistors", mode), netlist=args.netlist)
+    run = Run("compression", args.corner, folder(args, name, "transistors", mode), netlist=args.netlist)
     second = f"alter @vsecond[sin] = [ 0 $emf {tones[1]:g} ]" if len(tones) > 1 else ""
     step, stop = (TRANSISTOR_STEP_S, TRANSISTOR_STOP_S) if len(tones) == 1 else (TWO_STEP_S, TWO_STOP_S)
     # third-order products sit 50 to 80 dB under two tones, below the default tolerances' error
@@ -61,7 +61,7 @@ def transistor_compression(args, codes, mode, powers):
 
 
 def sweep_compression(args):
-    run = ModelRun("model", args.corner, folder(args, "compression", "model"), netlist=args.netlist)
+    run = Run("model", args.corner, folder(args, "compression", "model"), netlist=args.netlist)
     transistors = reference(run)
     codes = {key: transistors[key] for key in ("freq_code", "bias_code")}
     params = extract(run, codes, swings_out=SWINGS_OUT_WIDE_V)
@@ -86,7 +86,7 @@ def sweep_compression(args):
 
 
 def sweep_intercept(args):
-    run = ModelRun("model", args.corner, folder(args, "intercept", "model"), netlist=args.netlist)
+    run = Run("model", args.corner, folder(args, "intercept", "model"), netlist=args.netlist)
     transistors = reference(run)
     codes = {key: transistors[key] for key in ("freq_code", "bias_code")}
     params = extract(run, codes)
@@ -109,13 +109,13 @@ def sweep_intercept(args):
 
 def code_sweep(args, name, key, codes, heading, columns, row):
     """One line a code at the other code that the trim picks, each from its own runs."""
-    base = ModelRun("model", args.corner, folder(args, name, "trim"), netlist=args.netlist)
+    base = Run("model", args.corner, folder(args, name, "trim"), netlist=args.netlist)
     trimmed = reference(base)
     fixed = "bias_code" if key == "freq_code" else "freq_code"
     lines = [f"# {heading} at {args.corner}, {fixed} {trimmed[fixed]}, extracted core", columns]
     for code in codes:
         values = {key: code, fixed: trimmed[fixed]}
-        run = ModelRun("model", args.corner, folder(args, name, f"{key}_{code}"), netlist=args.netlist)
+        run = Run("model", args.corner, folder(args, name, f"{key}_{code}"), netlist=args.netlist)
         lines.append(f"{code} " + row(run, values, reference(run, values)))
     return lines
 
