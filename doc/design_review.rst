@@ -294,7 +294,7 @@ from the schematic, the extracted layout or the model.
        swings (-20.2 dBm at tt with the fault).
      - [[fault]] tests/faults/gainctl_shunt_same_side.patch on lg_ip1db (signoff run).
    * - M4
-     - The model's high-gain IIP3 is 1.5 dB above the transistors' at tt (-12.3 against
+     - The model's high-gain IIP3 is 1.5 dB above the transistors' at tt on the core before the ratings repairs (-12.3 against
        -13.8 dBm).
      - minor (stretch row, judged on the model)
      - None; the transistors' figure is recorded beside it.

@@ -57,7 +57,7 @@ Every transistor figure below is from the extracted layout of the core (capacita
 | model against transistors, gain | 1 dB max | 0.08 dB | 0.075 to 0.079 dB (ss_cold) | model |
 | high-gain IIP3 (model, stretch) | -14 dBm min | -13.7 dBm | -16.5 (ff_cold) to -10.9 dBm | model |
 
-The maximum inputs are -10 dBm in high gain and -1 dBm in low gain (doc/datasheet.rst). The high-gain IIP3 stretch is missed at tt, ss_cold and ff_cold (listed in signoff/pending). Every transistor row is from `signoff run signoff/lna.toml` in .ci/run at commit 204ed9c. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
+The maximum inputs are -10 dBm in high gain and -1 dBm in low gain (doc/datasheet.rst). The high-gain IIP3 stretch is missed at ff_cold (listed in signoff/pending). Every transistor row is from `signoff run signoff/lna.toml` in .ci/run at commit 204ed9c. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
 
 ![Gain after trim](doc/gain.png)
 
