@@ -931,3 +931,15 @@ Kick in low gain
    the high-gain kick at the same frequency code, which rings, and the envelope of the low-gain
    trace is read at it. The low-gain decays are 360 to 464 dB over 10 ns at tt; the row is set by
    high gain (kick testbench, extracted core).
+
+Operating point in the model's low-gain runs
+   The first ``signoff run`` of the design as it stands failed lg_ip1db at ff_cold (-25.4 dBm):
+   the model's low-gain shunt came out as zero, so low gain modelled as high gain. In the model's
+   parameter deck every operating point at ff_cold failed direct Newton, gmin and source stepping
+   at sign-off's reltol of 1e-4, and ngspice fell back to a transient operating point, which takes
+   each source's waveform value at time zero; HG's waveform starts high, so the low-gain AC runs
+   were made in high gain. Runs outside signoff, at ngspice's default reltol, had converged. A
+   1e12 ohm resistor from every node to ground (rshunt, 2 pA at 2 V) lets every operating point
+   converge; it is in sign-off's simulator options, runs outside signoff now take the same
+   options, and a testbench whose log shows a failed source stepping stops with an error instead
+   of reading such a run.
