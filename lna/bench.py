@@ -446,13 +446,15 @@ def bench_ratings(run):
             if key not in vectors:
                 raise BenchError(f"ratings_m{mode}.raw has no {key}")
             voltages[node] = vectors[key].real[inside]
-        (pair, pair_device, pair_kind), junction = ratings.stress(devices, voltages)
         supply = ratings.supply_peak(voltages, vdd, vss)
+        # each half of the window on its own, for the drift; the worst of the two is the window's
         middle = np.searchsorted(time[inside], sum(RATINGS_WINDOW_S) / 2)
         halves = [ratings.stress(devices, {node: wave[part] for node, wave in voltages.items()})
                   for part in (slice(None, middle), slice(middle, None))]
         require_settled(f"{label} terminal pair", halves[1][0][0] - halves[0][0][0], RATINGS_DRIFT_MAX_V, "V")
         require_settled(f"{label} forward bias", halves[1][1][0] - halves[0][1][0], RATINGS_DRIFT_MAX_V, "V")
+        pair, pair_device, pair_kind = max((half[0] for half in halves), key=lambda found: found[0])
+        junction = max((half[1] for half in halves), key=lambda found: found[0])
         over = ratings.excess(pair, supply)
         print(f"# {label.upper()} at {MAX_INPUT_DBM[mode]:g} dBm: {pair:.4f} V {pair_kind} on {described[pair_device]}, "
               f"die supply peak {supply:.4f} V, forward {junction[0]:+.3f} V at the {junction[2]} of "
@@ -460,7 +462,7 @@ def bench_ratings(run):
         figures.update({f"max_input_{label}_dbm": MAX_INPUT_DBM[mode], f"pair_{label}_v": pair,
                         f"supply_{label}_v": supply, f"excess_{label}_v": over, f"forward_{label}_v": junction[0]})
         cases.append((over, pair, f"{pair_device} ({pair_kind}, {label.upper()})", junction))
-    over, pair, device, _ = max(cases, key=lambda case: case[0])
+    over, _, device, _ = max(cases, key=lambda case: case[0])
     figures.update({"excess_v": over, "excess_device": device, "pair_v": max(case[1] for case in cases)})
     junction = max((case[3] for case in cases), key=lambda found: found[0])
     figures.update({"forward_v": junction[0], "forward_device": f"{junction[1]} ({junction[2]})"})

@@ -10,7 +10,6 @@ from dataclasses import dataclass
 import numpy as np
 
 OXIDE_LIMIT_V = 1.98
-FORWARD_LIMIT_V = 0.3
 MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 
 
@@ -127,6 +126,8 @@ def stress(devices, voltages):
             raise RatingsError(f"node {name} has no finite samples")
         return values
 
+    if not devices:
+        raise RatingsError("no devices to rate")
     worst_pair = (-np.inf, "", "")
     worst_junction = (-np.inf, "", "")
     for device in devices:
@@ -140,8 +141,6 @@ def stress(devices, voltages):
             value = np.max(sign * (body - terminal))
             if value > worst_junction[0]:
                 worst_junction = (float(value), device.name, what)
-    if not devices:
-        raise RatingsError("no devices to rate")
     return worst_pair, worst_junction
 
 
