@@ -24,30 +24,34 @@ AC_POINTS, AC_START_HZ, AC_STOP_HZ = 51, 2.2e9, 2.7e9
 RESONATOR_BAND_HZ = (2.34e9, 2.54e9)
 OMEGA = 2 * math.pi * F_CENTRE
 
-# forced sines for the cubic terms, differential amplitudes in volts; a cubic is local, so high gain
-# takes its cubic terms from small swings (its intercept is read at small signals) and low gain from
-# swings out to its 1 dB point near 0 dBm
+# forced sines for the cubic terms, differential amplitudes in volts; a cubic is local, so the
+# intercept's terms come from the small swings, and each drive of a compression sweep takes the
+# describing function at its own swings out to the 1 dB points. The Q-enhancement pair's tail runs
+# in weak inversion and is switched through by 0.1 V at the drains, so the drains' small swings
+# start at 10 mV
 SWINGS_IN_SMALL_V = (0.02, 0.05, 0.08, 0.11, 0.14)
 SWINGS_IN_LARGE_V = (0.25, 0.4, 0.6, 0.8, 1.1, 1.6, 2.2)
-SWINGS_OUT_V = {1: (0.1, 0.2, 0.3, 0.4, 0.5), 0: (0.1, 0.4, 0.7, 1.0, 1.4, 2.0, 2.6, 3.4)}
+SWINGS_OUT_SMALL_V = {1: (0.01, 0.02, 0.03, 0.05, 0.1), 0: (0.02, 0.05, 0.1, 0.2)}
+SWINGS_OUT_V = {1: SWINGS_OUT_SMALL_V[1] + (0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.6, 3.4),
+                0: SWINGS_OUT_SMALL_V[0] + (0.4, 0.7, 1.0, 1.4, 2.0, 2.6, 3.4)}
 SWING_STEP_S = 4e-12
 SWING_STOP_S = 3.075e-9
 SWING_WINDOW_S = (1.23e-9, 3.075e-9)
 
-# model transients: one tone for compression, two for the intercept; the environment rings for
-# about 60 ns after the tones start (third-order bins read -50 dBc before, -75 dBc after), so the
-# two-tone window opens late
+# model transients: one tone for compression, two for the intercept, the two as the linearity
+# testbench drives the transistors: 40 MHz apart, so a 25 ns window tells them apart, at -51 and
+# -45 dBm a tone, where the transistors' third-order products still rise 3 dB/dB
 ONE_STEP_S = 5e-12
 ONE_TONE_DBM = (-30, -24, -20, -17, -14, -11, -8, -5, -2, 0, 2, 4, 7, 10)
-PASSES = 3
-PASS_TOLERANCE_DB = 0.5
+PASSES = 10
+PASS_TOLERANCE_DB = 0.02
 ONE_STOP_S = 24e-9
 ONE_WINDOW_S = (16e-9, 24e-9)
-TWO_STEP_S = 2e-12
-TWO_TONE_HZ = (2.43e9, 2.45e9)
-TWO_TONE_DBM = (-45, -40, -35, -30)
-TWO_STOP_S = 110e-9
-TWO_WINDOW_S = (60e-9, 110e-9)
+TWO_STEP_S = 5e-12
+TWO_TONE_HZ = (2.42e9, 2.46e9)
+TWO_TONE_DBM = (-51, -45)
+TWO_STOP_S = 50e-9
+TWO_WINDOW_S = (25e-9, 50e-9)
 
 PORTS = ("r", "s", "o")
 
@@ -172,8 +176,7 @@ def fundamental(time, current, swing):
 
 def cubic_parameters(run, swings_in, swings_out):
     """Describing functions of the forced sines: the input conductance and the transfer at the
-    sources, the output conductance in each mode at the drains. High gain takes its cubic terms
-    from the small swings, where its intercept is read."""
+    sources, the output conductance in each mode at the drains, and the cubic terms at small swings."""
     swings = tuple(swings_in)
     input_ratio, transfer_ratio = [], []
     for swing in swings:
@@ -189,35 +192,48 @@ def cubic_parameters(run, swings_in, swings_out):
         for swing in swings_out[mode]:
             data = swing_file(run, f"swing_out_m{mode}_{swing / 2:.6g}.txt")
             i_out = (data["i(von)"] - data["i(vop)"]) / 2
-            ratio.append(fundamental(data["time"], i_out, swing).real)
-        described[f"output_m{mode}"] = (tuple(swings_out[mode]), ratio)
+            ratio.append(fundamental(data["time"], i_out, swing))
+        described[f"output_m{mode}"] = (tuple(swings_out[mode]), [value.real for value in ratio])
+        described[f"capacitance_m{mode}"] = (tuple(swings_out[mode]), [value.imag / OMEGA for value in ratio])
 
-    small = [index for index, swing in enumerate(swings) if swing in SWINGS_IN_SMALL_V]
-    fit_in = modelfit.odd_describing_fit([swings[index] for index in small], [input_ratio[index] for index in small])
-    fit_transfer = modelfit.odd_describing_fit([swings[index] for index in small],
-                                               [transfer_ratio[index] for index in small])
-    high = [index for index, swing in enumerate(swings_out[1]) if swing in SWINGS_OUT_V[1]]
-    fit_out = modelfit.odd_describing_fit([swings_out[1][index] for index in high],
-                                          [described["output_m1"][1][index] for index in high])
-    return {"g3in": fit_in["g3"], "k3": fit_transfer["g3"] / fit_transfer["g1"], "g3n": fit_out["g3"],
-            "g3sh": 0.0, "describing": described}
+    # each port's cubic and its describing function's own zero-swing value from the small swings;
+    # the transient's conductance at the drains sits about 1% above the ac one in high gain, so the
+    # secants are taken from the transient's own value
+    fits = {}
+    for name, (amplitudes, ratio), small_swings, order in (
+            ("input", described["input"], SWINGS_IN_SMALL_V, 5),
+            ("transfer", described["transfer"], SWINGS_IN_SMALL_V, 5),
+            ("output_m1", described["output_m1"], SWINGS_OUT_SMALL_V[1], 5),
+            ("output_m0", described["output_m0"], SWINGS_OUT_SMALL_V[0], 3),
+            ("capacitance_m1", described["capacitance_m1"], SWINGS_OUT_SMALL_V[1], 5),
+            ("capacitance_m0", described["capacitance_m0"], SWINGS_OUT_SMALL_V[0], 3)):
+        picked = [index for index, swing in enumerate(amplitudes) if swing in small_swings]
+        if len(picked) != len(small_swings):
+            raise BenchError(f"the {name} forced sines lack some of the small swings {small_swings}")
+        fits[name] = modelfit.odd_describing_fit([amplitudes[index] for index in picked],
+                                                 [ratio[index] for index in picked], order=order)
+    return {"g3in": fits["input"]["g3"], "k3": fits["transfer"]["g3"] / fits["transfer"]["g1"],
+            "g3n": fits["output_m1"]["g3"], "c3n": fits["capacitance_m1"]["g3"], "g3sh": 0.0, "c3sh": 0.0,
+            "describing": described,
+            "baseline": {name: fit["g1"] for name, fit in fits.items()}}
 
 
 def cubic_at(params, swing_in, swing_out, mode=0):
     """Cubic terms whose describing functions pass through the ports' own at the given swings, in
     the given mode, or None where a swing lies beyond the forced sines."""
     described = params["describing"]
-    small = params["small_signal"]
+    small = params["baseline"]
     output = f"output_m{mode}"
     if swing_in > described["input"][0][-1] or swing_out > described[output][0][-1]:
         return None
     cubic = {"g3in": modelfit.secant_cubic(*described["input"], small["input"], swing_in),
              "k3": modelfit.secant_cubic(*described["transfer"], small["transfer"], swing_in) / small["transfer"]}
     g3 = modelfit.secant_cubic(*described[output], small[output], swing_out)
+    c3 = modelfit.secant_cubic(*described[f"capacitance_m{mode}"], small[f"capacitance_m{mode}"], swing_out)
     if mode:
-        cubic["g3n"] = g3
+        cubic.update(g3n=g3, c3n=c3)
     else:
-        cubic["g3sh"] = g3 - params["g3n"]
+        cubic.update(g3sh=g3 - params["g3n"], c3sh=c3 - params["c3n"])
     return cubic
 
 
@@ -240,10 +256,6 @@ def extract(run, codes, swings_in=SWINGS_IN_SMALL_V + SWINGS_IN_LARGE_V, swings_
     # the halves' series loss in parallel, from the coil's differential impedance
     params["rtap"] = (1 / at_centre(freq, coil)).real / 4
     params.update(shunt_parameters(freq, y_high, y_low))
-    params["small_signal"] = {"input": at_centre(freq, y_high[:, 1, 1]).real,
-                              "transfer": abs(at_centre(freq, y_high[:, 2, 1])),
-                              "output_m0": at_centre(freq, y_low[:, 2, 2]).real,
-                              "output_m1": at_centre(freq, y_high[:, 2, 2]).real}
     params.update(noise_parameters(run))
     params.update(cubic_parameters(run, swings_in, swings_out))
     return params
@@ -252,13 +264,13 @@ def extract(run, codes, swings_in=SWINGS_IN_SMALL_V + SWINGS_IN_LARGE_V, swings_
 # model
 
 MODEL_KEYS = ("gcs", "ccs", "grf", "crf", "g11", "c11", "g12", "c12", "g21", "c21", "k3", "g3in",
-              "l", "c", "g", "g3n", "rtap", "gsh", "csh", "g3sh", "noise_in", "noise_out", "channel_in", "channel_out", "channel_out_q")
+              "l", "c", "g", "g3n", "c3n", "rtap", "gsh", "csh", "g3sh", "c3sh", "noise_in", "noise_out", "channel_in", "channel_out", "channel_out_q")
 
 
 PARAMETER_UNITS = {
     "gcs": "S", "ccs": "F", "grf": "S", "crf": "F", "g11": "S", "c11": "F", "g12": "S", "c12": "F",
-    "g21": "S", "c21": "F", "k3": "1/V^2", "g3in": "A/V^3", "l": "H", "c": "F", "g": "S", "g3n": "A/V^3",
-    "rtap": "ohm", "gsh": "S", "csh": "F", "g3sh": "A/V^3", "noise_in": "A^2/Hz", "noise_out": "A^2/Hz",
+    "g21": "S", "c21": "F", "k3": "1/V^2", "g3in": "A/V^3", "l": "H", "c": "F", "g": "S", "g3n": "A/V^3", "c3n": "F/V^2",
+    "rtap": "ohm", "gsh": "S", "csh": "F", "g3sh": "A/V^3", "c3sh": "F/V^2", "noise_in": "A^2/Hz", "noise_out": "A^2/Hz",
     "channel_in": "A/sqrt(Hz)", "channel_out": "A/sqrt(Hz)", "channel_out_q": "A/sqrt(Hz)",
 }
 
@@ -301,8 +313,8 @@ def two_tone_sweep(paths, powers):
 def one_tone_block(card, one, cubics):
     lines = []
     for emf, cubic in zip(one, cubics):
-        if cubic:
-            lines.append(f"altermod {card} " + " ".join(f"{key}={value:.9g}" for key, value in cubic.items()))
+        # ngspice's altermod takes the first parameter of a line and drops the rest without a word
+        lines += [f"altermod {card} {key}={value:.9g}" for key, value in (cubic or {}).items()]
         lines += [f"alter @vin[sin] = [ 0 {emf:.6g} 2.44G ]",
                   f"tran {ONE_STEP_S:g} {ONE_STOP_S:g} 0 {ONE_STEP_S:g}",
                   "let vd = v(outp) - v(outn)", "let vs = v(sp) - v(sn)",
@@ -310,7 +322,7 @@ def one_tone_block(card, one, cubics):
     return "\n".join(lines)
 
 
-def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None, small_signal_db=None):
+def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None):
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing: run make model")
     run.file("cards.spice").write_text(cards(params))
@@ -344,7 +356,6 @@ def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None, small_sign
             swing_in.append(abs(tones["vs"][F_CENTRE]))
         result["one_tone"] = (np.array(one_dbm, dtype=float), np.array(gains))
         result["swings"] = (swing_in, swing_out)
-        result["one_db_dbm"], result["one_db_kind"] = modelfit.one_db_point_dbm(one_dbm, gains, small_signal_db)
 
     if two:
         result["two_tone"] = two_tone_sweep([run.file(f"two_{emf:.6g}.txt") for emf in two], two_dbm)
@@ -354,25 +365,31 @@ def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None, small_sign
 
 def compression(run, params, mode="lg", powers=ONE_TONE_DBM):
     """One-tone sweep in which each drive takes the cubic terms that pass through the ports'
-    describing functions at its own swings: first the linear swings, then those of the last pass."""
+    describing functions at its own swings: first the linear swings, then the geometric mean of
+    the last two passes' swings, until the gains of two passes agree."""
     number = int(mode == "hg")
     linear = run_model(run, params, mode)
     scale = {"in": 10 ** (linear["sources_db"] / 20) / 2, "out": 10 ** (linear["gain_db"] / 20) / 2}
     swings = [(scale["in"] * emf, scale["out"] * emf) for emf in map(modelfit.emf_amplitude_v, powers)]
-    passes = []
+    gains = None
     for _ in range(PASSES):
         cubics = [cubic_at(params, *swing, number) for swing in swings]
         # drives whose swings lie beyond the forced sines end the sweep
         count = next((index for index, cubic in enumerate(cubics) if cubic is None), len(cubics))
-        result = run_model(run, params, mode, one_dbm=powers[:count], cubics=cubics[:count],
-                           small_signal_db=linear["gain_db"])
-        passes.append(result["one_db_dbm"])
-        if len(passes) > 1 and abs(passes[-1] - passes[-2]) <= PASS_TOLERANCE_DB:
-            result["passes"] = passes
-            return result
-        swings = list(zip(*result["swings"])) + swings[count:]
-    raise BenchError(f"the {mode} 1 dB point did not settle over the passes: "
-                     + ", ".join(f"{point:.2f}" for point in passes) + " dBm")
+        result = run_model(run, params, mode, one_dbm=powers[:count], cubics=cubics[:count])
+        if gains is not None and len(gains) == count:
+            change = float(np.max(np.abs(result["one_tone"][1] - gains)))
+            if change <= PASS_TOLERANCE_DB:
+                result["one_db_dbm"], result["one_db_kind"] = modelfit.one_db_point_dbm(
+                    powers[:count], result["one_tone"][1], linear["gain_db"])
+                result["gain_db"] = linear["gain_db"]
+                return result
+        gains = result["one_tone"][1]
+        # the fixed point is approached from both sides, so each pass moves half way in log swing
+        swings = [(math.sqrt(old[0] * new[0]), math.sqrt(old[1] * new[1]))
+                  for old, new in zip(swings, zip(*result["swings"]))] + swings[count:]
+    raise BenchError(f"the {mode} compression sweep did not settle within {PASS_TOLERANCE_DB} dB "
+                     f"over {PASSES} passes")
 
 
 def bench_model(run):
@@ -388,7 +405,6 @@ def bench_model(run):
     figures["gain_err_db"] = modelfit.gain_error_db(high["gain_db"], transistors["gain_hg_db"])
     figures["lg_ip1db_dbm"] = low["one_db_dbm"]
     figures["lg_1db_kind"] = low["one_db_kind"]
-    figures["lg_1db_passes"] = "1 dB point over the passes: " + ", ".join(f"{point:.2f}" for point in low["passes"]) + " dBm"
     figures["hg_iip3_dbm"] = high["iip3_dbm"]
     figures["hg_iip3_side"] = high["iip3_side"]
     figures["nf_transistors_db"] = transistors["nf_2440_db"]

@@ -2,7 +2,7 @@
 transistors where a transistor run is short enough to make:
 
     compression   gain against available power in both modes, model and transistors
-    intercept     high-gain IIP3 from two tones, model and transistors
+    intercept     high-gain IIP3 of the transistors at each tone spacing, and the model's
     bias          high-gain IIP3 against the bias code at the trimmed frequency code (model)
     codes         gain at 2.44 GHz and the peak over every frequency code, model and transistors
 
@@ -15,95 +15,76 @@ from pathlib import Path
 
 import numpy as np
 
-from lna import measure, modelfit
+from lna import linearity, measure, modelfit
 from lna.bench import F_CENTRE, ROOT, BenchError, Run
-from lna.model import (FIXED_CODES, SWINGS_IN_SMALL_V, SWINGS_OUT_V, TWO_STEP_S, TWO_STOP_S, TWO_TONE_DBM,
-                       TWO_TONE_HZ, _list, compression, extract, reference, run_model, tone_gain_db,
-                       two_tone_sweep)
+from lna.model import (SWINGS_IN_SMALL_V, SWINGS_OUT_SMALL_V, TWO_TONE_DBM, compression, extract, reference,
+                       run_model)
 
-# wider forced sines, so that high gain can be followed past its 1 dB point
-SWINGS_OUT_WIDE_V = {1: SWINGS_OUT_V[1] + (0.7, 1.0, 1.4, 2.0, 2.6, 3.4), 0: SWINGS_OUT_V[0]}
 # each mode's sweep ends at its absolute maximum input
 POWERS_DBM = {"hg": (-40, -34, -30, -27, -24, -21, -18, -15, -12, -10),
               "lg": (-30, -24, -20, -15, -10, -6, -3, -1)}
-TRANSISTOR_STEP_S = 5e-12
-TRANSISTOR_STOP_S = 60e-9
-TRANSISTOR_WINDOW_S = (45e-9, 60e-9)
+# tone spacings for the intercept, each read over one period of the spacing after 25 ns
+SPACINGS_HZ = (10e6, 20e6, 40e6)
+SETTLE_S = 25e-9
 
 
 def folder(args, name, *parts):
     return Path(args.out) / f"{name}.{args.corner}" / "_".join(parts)
 
 
-def transistor_run(args, name, codes, mode, emfs, tones):
-    """The transistors at the given codes over a sweep of one tone or two (benches/compression.cir)."""
-    run = Run("compression", args.corner, folder(args, name, "transistors", mode), netlist=args.netlist)
-    second = f"alter @vsecond[sin] = [ 0 $emf {tones[1]:g} ]" if len(tones) > 1 else ""
-    step, stop = (TRANSISTOR_STEP_S, TRANSISTOR_STOP_S) if len(tones) == 1 else (TWO_STEP_S, TWO_STOP_S)
-    # third-order products sit 50 to 80 dB under two tones, below the default tolerances' error
-    options = ".options reltol=1e-5" if len(tones) > 1 else ""
-    run.extra.update({"TRIM": FIXED_CODES.format(**codes), "MODES": str(int(mode == "hg")), "EMFS": _list(emfs),
-                      "OPTIONS": options,
-                      "FIRST": f"{tones[0]:g}", "SECOND": second, "TSTEP": f"{step:g}", "TSTOP": f"{stop:g}"})
-    run.simulate("compression")
-    return run
-
-
-def transistor_compression(args, codes, mode, powers):
-    """The transistors' gain over the same one-tone sweep."""
-    emfs = [modelfit.emf_amplitude_v(power) for power in powers]
-    run = transistor_run(args, "compression", codes, mode, emfs, [F_CENTRE])
-    gains = []
-    for emf in emfs:
-        data = measure.read_wrdata(run.file(f"compression_m{int(mode == 'hg')}_{emf:.6g}.txt"), real=["time", "vd"])
-        gains.append(tone_gain_db(data, [F_CENTRE, 3 * F_CENTRE], emf, TRANSISTOR_WINDOW_S)[F_CENTRE])
-    return gains
-
-
 def sweep_compression(args):
     run = Run("model", args.corner, folder(args, "compression", "model"), netlist=args.netlist)
     transistors = reference(run)
     codes = {key: transistors[key] for key in ("freq_code", "bias_code")}
-    params = extract(run, codes, swings_out=SWINGS_OUT_WIDE_V)
+    params = extract(run, codes)
+    measured = Run("linearity", args.corner, folder(args, "compression", "transistors"), netlist=args.netlist)
     lines = [f"# compression at {args.corner}, F {codes['freq_code']}, B {codes['bias_code']}, extracted core",
              "mode pin_dbm gain_model_db gain_transistors_db"]
     summary = []
     for mode in ("hg", "lg"):
         model = compression(run, params, mode, POWERS_DBM[mode])
         powers = model["one_tone"][0]
-        measured = transistor_compression(args, codes, mode, powers)
+        gains = []
+        for power in powers:
+            time, vd, emf = linearity.transistor_trace(measured, codes, mode, power, [F_CENTRE])
+            gains.append(linearity.tone_gain(time, vd, emf, linearity.ONE_WINDOW_S[mode])[0])
         lines += [f"{mode} {power:g} {gain:.3f} {other:.3f}"
-                  for power, gain, other in zip(powers, model["one_tone"][1], measured)]
-        small = measured[0]
+                  for power, gain, other in zip(powers, model["one_tone"][1], gains)]
+        small = transistors[f"gain_{mode}_db"]
         try:
-            point, kind = modelfit.one_db_point_dbm(powers, measured, small)
+            point, kind = modelfit.one_db_point_dbm(powers, gains, small)
             own = f"{point:.2f} dBm ({kind})"
         except measure.MeasureError as error:
             own = f"not reached ({error})"
-        summary.append(f"# {mode}: model 1 dB point {model['one_db_dbm']:.2f} dBm ({model['one_db_kind']}, "
-                       f"passes {', '.join(f'{value:.2f}' for value in model['passes'])}); transistors {own}")
+        summary.append(f"# {mode}: model 1 dB point {model['one_db_dbm']:.2f} dBm ({model['one_db_kind']}); "
+                       f"transistors {own}")
     return lines + summary
 
 
 def sweep_intercept(args):
+    """The transistors' high-gain IIP3 at each tone spacing about 2.44 GHz, beside the model's at the
+    testbench's spacing."""
     run = Run("model", args.corner, folder(args, "intercept", "model"), netlist=args.netlist)
     transistors = reference(run)
     codes = {key: transistors[key] for key in ("freq_code", "bias_code")}
-    params = extract(run, codes)
-    model = run_model(run, params, "hg", two_dbm=TWO_TONE_DBM)
-    emfs = [modelfit.emf_amplitude_v(power) for power in TWO_TONE_DBM]
-    measured = transistor_run(args, "intercept", codes, "hg", emfs, TWO_TONE_HZ)
-    sweep = two_tone_sweep([measured.file(f"compression_m1_{emf:.6g}.txt") for emf in emfs], TWO_TONE_DBM)
-    low, high = TWO_TONE_HZ
-    lines = [f"# high-gain two tones at {low / 1e9:g} and {high / 1e9:g} GHz, {args.corner}, "
-             f"F {codes['freq_code']}, B {codes['bias_code']}, extracted core",
-             "pin_dbm fund_low_dbm im3_low_dbm fund_high_dbm im3_high_dbm (transistors)"]
-    columns = ("fund_low", "im3_low", "fund_high", "im3_high")
-    lines += [f"{power:g} " + " ".join(f"{sweep[name][index]:.2f}" for name in columns)
-              for index, power in enumerate(TWO_TONE_DBM)]
-    iip3, side = sweep["iip3"]
-    lines.append(f"# IIP3: model {model['iip3_dbm']:.2f} dBm ({model['iip3_side']} side), "
-                 f"transistors {iip3:.2f} dBm ({side} side)")
+    model = run_model(run, extract(run, codes), "hg", two_dbm=TWO_TONE_DBM)
+    lines = [f"# high-gain IIP3 against tone spacing at {args.corner}, F {codes['freq_code']}, "
+             f"B {codes['bias_code']}, tones at {TWO_TONE_DBM[0]:g} and {TWO_TONE_DBM[1]:g} dBm, extracted core",
+             "spacing_mhz iip3_dbm side im3_slope"]
+    for spacing in SPACINGS_HZ:
+        tones = (F_CENTRE - spacing / 2, F_CENTRE + spacing / 2)
+        window = (SETTLE_S, SETTLE_S + 1 / spacing)
+        measured = Run("linearity", args.corner, folder(args, "intercept", f"{spacing / 1e6:g}MHz"),
+                       netlist=args.netlist)
+        traces = [linearity.transistor_trace(measured, codes, "hg", power, tones, stop=window[1])[:2]
+                  for power in TWO_TONE_DBM]
+        powers = linearity.two_tone_powers(traces, TWO_TONE_DBM, window=window, freqs=tones)
+        slope = min(powers[f"im3_{side}"][1] - powers[f"im3_{side}"][0] for side in ("low", "high")) / (
+            TWO_TONE_DBM[1] - TWO_TONE_DBM[0])
+        iip3, side = linearity.intercept(TWO_TONE_DBM, powers)
+        lines.append(f"{spacing / 1e6:g} {iip3:.2f} {side} {slope:.2f}")
+    lines.append(f"# model at {linearity.TWO_TONE_HZ[1] - linearity.TWO_TONE_HZ[0]:.3g} Hz spacing: "
+                 f"{model['iip3_dbm']:.2f} dBm ({model['iip3_side']} side)")
     return lines
 
 
@@ -136,7 +117,7 @@ def peak(response):
 
 def sweep_codes(args):
     def row(run, codes, transistors):
-        params = extract(run, codes, swings_in=SWINGS_IN_SMALL_V, swings_out={1: SWINGS_OUT_V[1], 0: (0.1, 0.4, 0.7)})
+        params = extract(run, codes, swings_in=SWINGS_IN_SMALL_V, swings_out=SWINGS_OUT_SMALL_V)
         high = run_model(run, params, "hg")
         return (f"{transistors['gain_hg_db']:.3f} {high['gain_db']:.3f} "
                 f"{peak(transistors['response_hg'])[0]:.0f} {peak(high['response'])[0]:.0f}")

@@ -29,11 +29,13 @@ module lna_model(rfp, rfn, sp, sn, outp, outn, vdd);
     parameter real k3 = 0.0;
     parameter real g3in = 0.0;
 
-    // resonator: coil and tank as parallel L, C, G; G holds the negative conductance
+    // resonator: coil and tank as parallel L, C, G; G holds the negative conductance, and each
+    // cubic moves the conductance or the capacitance by 3/4 of it times the squared amplitude
     parameter real l = 16e-9 from (0:inf);
     parameter real c = 0.0;
     parameter real g = 0.0;
     parameter real g3n = 0.0;
+    parameter real c3n = 0.0;
 
     // centre-tap resistance of the coil, seen by the common mode alone
     parameter real rtap = 1.0 from (0:inf);
@@ -43,6 +45,7 @@ module lna_model(rfp, rfn, sp, sn, outp, outn, vdd);
     parameter real gsh = 0.0;
     parameter real csh = 0.0;
     parameter real g3sh = 0.0;
+    parameter real c3sh = 0.0;
 
     // noise: uncorrelated densities (A^2/Hz) and the channel's share at each port (A/sqrt(Hz)),
     // at the drains in phase and in quadrature at f0
@@ -72,13 +75,13 @@ module lna_model(rfp, rfn, sp, sn, outp, outn, vdd);
         I(outp, outn) <+ g21 * (vs + k3 * pow(vs, 3)) + c21 * ddt(vs);
 
         // resonator
-        I(outp, outn) <+ g * vo + g3n * pow(vo, 3) + c * ddt(vo);
+        I(outp, outn) <+ g * vo + g3n * pow(vo, 3) + c * ddt(vo) + c3n * ddt(pow(vo, 3));
         V(outp, tap) <+ 0.5 * l * ddt(I(outp, tap));
         V(outn, tap) <+ 0.5 * l * ddt(I(outn, tap));
         I(tap, vdd) <+ V(tap, vdd) / rtap;
 
         // low-gain shunt
-        I(outp, outn) <+ lowgain * (gsh * vo + g3sh * pow(vo, 3) + csh * ddt(vo));
+        I(outp, outn) <+ lowgain * (gsh * vo + g3sh * pow(vo, 3) + csh * ddt(vo) + c3sh * ddt(pow(vo, 3)));
 
         // noise
         I(channel) <+ V(channel);

@@ -89,3 +89,27 @@ def test_channel_noise_is_shared(osdi, tmp_path):
     simulate(osdi, tmp_path, circuit(channel_in=3e-12, channel_out=-2e-12), commands)
     data = measure.read_wrdata(tmp_path / "noise.txt", real=["frequency", "onoise_spectrum"])
     assert np.interp(F0, data["frequency"], data["onoise_spectrum"]) == pytest.approx(2e-12 / G, rel=0.01)
+
+
+def test_capacitance_cubic(osdi, tmp_path):
+    # the cubic charge adds 3/4 c3n A^2 to the tank, and c3n is picked so that the added susceptance
+    # equals G at the output swing of 0.2 V / sqrt(2): the swing that this detuning gives, within the
+    # 4% that its own third harmonic moves it
+    swing = 0.2 / math.sqrt(2)
+    c3n = G / (2 * math.pi * F0 * 0.75 * swing ** 2)
+    lines = circuit("dc 0 sin(0 0.01 {:.9g})".format(F0), "dc 0 sin(0 0.01 {:.9g} 0 0 180)".format(F0), c3n=c3n)
+    commands = ["tran 5p 60n 0 5p", "let vd = v(outp) - v(outn)", "wrdata tone.txt vd"]
+    simulate(osdi, tmp_path, lines, commands)
+    data = measure.read_wrdata(tmp_path / "tone.txt", real=["time", "vd"])
+    tone = modelfit.phasors(data["time"], data["vd"], [F0, 3 * F0], 45e-9, 60e-9)[F0]
+    assert abs(tone) == pytest.approx(swing, rel=0.06)
+    # the phase turns by 45 degrees, capacitive
+    assert math.degrees(np.angle(tone)) == pytest.approx(math.degrees(np.angle(-GM * 0.02 / (G + 1j * G))) - 90, abs=8)
+
+
+def test_each_cubic_term_on_its_own_altermod():
+    # ngspice's altermod keeps only the first parameter of a line, so every term gets a line
+    from lna.model import one_tone_block
+    block = one_tone_block("lna_hg", [0.1], [{"g3n": 1e-3, "c3n": 2e-15, "k3": 3.0}]).splitlines()
+    assert [line for line in block if line.startswith("altermod")] == [
+        "altermod lna_hg g3n=0.001", "altermod lna_hg c3n=2e-15", "altermod lna_hg k3=3"]
