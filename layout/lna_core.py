@@ -472,7 +472,9 @@ def cgpair(lib):
 
 
 QE_EDGE = 12.5
-QE_FINGERS = 12
+QE_WIDTH = 3.36
+QE_LENGTH = 0.7
+QE_FINGERS = 8
 QE_ROWS = 3
 QE_RING = 1.0
 QE_FLANK = 0.5
@@ -501,9 +503,9 @@ def qenh(lib):
 
     # M3, its source bar on the tail drain bar and its gate fed along the inner side; M4 is its mirror image
     tail_drain = tail["drain"]
-    x = -QE_GAP / 2 - 0.2 - QE_RING - rf_width(0.15, QE_FINGERS)
-    pair = rf_mos(half, x, tail_drain.y0 + rf_reach(QE_ROWS), 6, 0.15, QE_FINGERS, rows=QE_ROWS, ring=QE_RING,
-                  flank=QE_FLANK)
+    x = -QE_GAP / 2 - 0.2 - QE_RING - rf_width(QE_LENGTH, QE_FINGERS)
+    pair = rf_mos(half, x, tail_drain.y0 + rf_reach(QE_ROWS), QE_WIDTH, QE_LENGTH, QE_FINGERS, rows=QE_ROWS,
+                  ring=QE_RING, flank=QE_FLANK)
     source = pair["source"]
     via(half, Box(tail_drain.x0 + 0.1, tail_drain.y0, source.x1 - 0.1, tail_drain.y1), "met1", "met2")
     gate = via(half, pair["gate_right"], "met1", "met3")

@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 from lna import measure, model, modelfit
+from lna.modelfit import one_db_point
 from lna.bench import F_CENTRE, BenchError, Run, show
 
 MODES = {"hg": 1, "lg": 0}
@@ -35,6 +36,8 @@ TWO_STEP_S = 5e-12
 TWO_STOP_S = 50e-9
 TWO_WINDOW_S = (25e-9, 50e-9)
 TWO_OPTIONS = ".options reltol=1e-5"
+TWO_TONE_STEP_DB = 6.0
+TWO_TONE_TOP_DBM = -27.0
 
 # a model figure against the transistors'
 AGREEMENT_DB = 1.0
@@ -52,7 +55,8 @@ def one_db_search(gain_at, small_signal_db, first_dbm, last_dbm, step_db):
     """Input 1 dB point of the gain that gain_at(power) returns: steps up from first_dbm until the
     gain has moved 1 dB either way, then one more point at the interpolated crossing.
 
-    Returns the point, "compression" or "expansion", and every (power, gain) taken, by power.
+    Returns the point, "compression", "expansion" or "none" (at last_dbm), and every (power, gain)
+    taken, by power.
     """
     if step_db <= 0 or last_dbm <= first_dbm:
         raise measure.MeasureError(f"no search from {first_dbm} to {last_dbm} dBm in {step_db} dB steps")
@@ -60,29 +64,13 @@ def one_db_search(gain_at, small_signal_db, first_dbm, last_dbm, step_db):
     power = first_dbm
     while True:
         taken[power] = gain_at(power)
-        if abs(taken[power] - small_signal_db) >= 1:
+        if abs(taken[power] - small_signal_db) >= 1 or power >= last_dbm:
             break
-        if power >= last_dbm:
-            raise measure.MeasureError(
-                f"gain stays within 1 dB of {small_signal_db:.3f} dB up to {last_dbm:g} dBm, no 1 dB point")
         power = min(power + step_db, last_dbm)
-    if len(taken) < 2:
-        raise measure.MeasureError(
-            f"the gain at the first power, {first_dbm:g} dBm, is already 1 dB from {small_signal_db:.3f} dB")
-
-    def crossing():
-        powers = sorted(taken)
-        change = [taken[power] - small_signal_db for power in powers]
-        after = next(index for index, moved in enumerate(change) if abs(moved) >= 1)
-        target = math.copysign(1.0, change[after])
-        fraction = (target - change[after - 1]) / (change[after] - change[after - 1])
-        point = powers[after - 1] + fraction * (powers[after] - powers[after - 1])
-        return point, "expansion" if target > 0 else "compression"
-
-    estimate, _ = crossing()
-    if estimate not in taken:
+    estimate, kind = one_db_point(taken, small_signal_db, last_dbm)
+    if kind != "none" and estimate not in taken:
         taken[estimate] = gain_at(estimate)
-    point, kind = crossing()
+    point, kind = one_db_point(taken, small_signal_db, last_dbm)
     return point, kind, sorted(taken.items())
 
 
@@ -141,17 +129,42 @@ def transistor_linearity(run, codes, small_signal):
         figures[f"{mode}_ip1db_dbm"] = point
         figures[f"{mode}_1db_kind"] = kind
         figures[f"{mode}_taken"] = taken
-    traces = [transistor_trace(run, codes, "hg", power, TWO_TONE_HZ)[:2] for power in TWO_TONE_DBM]
-    tones = two_tone_powers(traces, TWO_TONE_DBM)
-    figures["hg_iip3_dbm"], figures["hg_iip3_side"] = intercept(TWO_TONE_DBM, tones)
-    figures["im3_slope"] = min((tones[f"im3_{side}"][1] - tones[f"im3_{side}"][0]) for side in ("low", "high")) / (
-        TWO_TONE_DBM[1] - TWO_TONE_DBM[0])
+    powers, tones = two_tone_search(lambda power: transistor_trace(run, codes, "hg", power, TWO_TONE_HZ)[:2])
+    figures["hg_iip3_dbm"], figures["hg_iip3_side"] = intercept(powers, tones)
+    figures["two_tone_dbm"] = powers
+    figures["im3_slope"] = im3_slope(powers, tones)
     return figures
+
+
+def im3_slope(powers, tones):
+    """The lower of the two products' slopes, in dB/dB."""
+    return min(tones[f"im3_{side}"][1] - tones[f"im3_{side}"][0] for side in ("low", "high")) / (powers[1] - powers[0])
+
+
+def two_tone_search(trace_at, first=TWO_TONE_DBM, step_db=TWO_TONE_STEP_DB, top_dbm=TWO_TONE_TOP_DBM):
+    """The lowest pair of powers, step_db apart from first upward, whose products rise 3 dB/dB, with
+    the tones' and products' output powers there. While the tones still rise 1 dB/dB, a pair whose
+    products do not sits on the simulator's floor or on a cancellation of two terms, so the pair moves
+    up a step; once the tones compress, or above top_dbm, the figure is refused."""
+    powers = list(first)
+    traces = {power: trace_at(power) for power in powers}
+    while True:
+        tones = two_tone_powers([traces[power] for power in powers], powers)
+        try:
+            intercept(powers, tones)
+            return powers, tones
+        except measure.MeasureError as error:
+            fund = min(tones[f"fund_{side}"][1] - tones[f"fund_{side}"][0] for side in ("low", "high"))
+            upper = powers[1] + step_db
+            if abs(fund / (powers[1] - powers[0]) - modelfit.FUND_SLOPE[0]) > modelfit.FUND_SLOPE[1] or upper > top_dbm:
+                raise measure.MeasureError(f"no intercept from {first[0]:g} to {powers[1]:g} dBm: {error}")
+            powers = [powers[1], upper]
+            traces[upper] = trace_at(upper)
 
 
 # model
 
-def model_linearity(run, params):
+def model_linearity(run, params, two_tone_dbm):
     """The model's 1 dB point in each mode, its gain against power, and its high-gain IIP3, read as
     the transistors' are."""
     figures = {}
@@ -160,10 +173,11 @@ def model_linearity(run, params):
         count = int(round((last - first) / MODEL_STEP_DB)) + 1
         powers = tuple(first + MODEL_STEP_DB * index for index in range(count))
         result = model.compression(run, params, mode, powers)
-        figures[f"{mode}_ip1db_dbm"] = result["one_db_dbm"]
-        figures[f"{mode}_1db_kind"] = result["one_db_kind"]
-        figures[f"{mode}_curve"] = (result["one_tone"][0], result["one_tone"][1] - result["gain_db"])
-    high = model.run_model(run, params, "hg", two_dbm=TWO_TONE_DBM)
+        swept, gains = result["one_tone"]
+        figures[f"{mode}_ip1db_dbm"], figures[f"{mode}_1db_kind"] = one_db_point(
+            dict(zip(swept, gains)), result["gain_db"], last)
+        figures[f"{mode}_curve"] = (swept, gains - result["gain_db"])
+    high = model.run_model(run, params, "hg", two_dbm=tuple(two_tone_dbm))
     figures["hg_iip3_dbm"], figures["hg_iip3_side"] = high["iip3_dbm"], high["iip3_side"]
     return figures
 
@@ -184,7 +198,7 @@ def bench_linearity(run):
     small_signal = {"hg": reference["gain_hg_db"], "lg": reference["gain_lg_db"]}
     transistors = transistor_linearity(run, codes, small_signal)
     params = model.extract(run, codes)
-    modelled = model_linearity(run, params)
+    modelled = model_linearity(run, params, transistors["two_tone_dbm"])
 
     figures = dict(codes)
     figures.update({f"gain_{mode}_db": gain for mode, gain in small_signal.items()})
@@ -196,6 +210,7 @@ def bench_linearity(run):
         figures[f"{mode}_curve_err_db"] = curve_error_db(transistors[f"{mode}_taken"], small_signal[mode],
                                                          modelled[f"{mode}_curve"])
     figures["im3_slope"] = transistors["im3_slope"]
+    figures["two_tone_low_dbm"], figures["two_tone_high_dbm"] = transistors["two_tone_dbm"]
     for mode in MODES:
         figures[f"{mode}_1db_kind"] = (f"transistors by {transistors[f'{mode}_1db_kind']}, "
                                       f"model by {modelled[f'{mode}_1db_kind']}")

@@ -366,7 +366,8 @@ def run_model(run, params, mode, one_dbm=(), two_dbm=(), cubics=None):
 def compression(run, params, mode="lg", powers=ONE_TONE_DBM):
     """One-tone sweep in which each drive takes the cubic terms that pass through the ports'
     describing functions at its own swings: first the linear swings, then the geometric mean of
-    the last two passes' swings, until the gains of two passes agree."""
+    the last two passes' swings, until the gains of two passes agree. The sweep ends at the first
+    drive whose swings lie beyond the forced sines."""
     number = int(mode == "hg")
     linear = run_model(run, params, mode)
     scale = {"in": 10 ** (linear["sources_db"] / 20) / 2, "out": 10 ** (linear["gain_db"] / 20) / 2}
@@ -380,8 +381,6 @@ def compression(run, params, mode="lg", powers=ONE_TONE_DBM):
         if gains is not None and len(gains) == count:
             change = float(np.max(np.abs(result["one_tone"][1] - gains)))
             if change <= PASS_TOLERANCE_DB:
-                result["one_db_dbm"], result["one_db_kind"] = modelfit.one_db_point_dbm(
-                    powers[:count], result["one_tone"][1], linear["gain_db"])
                 result["gain_db"] = linear["gain_db"]
                 return result
         gains = result["one_tone"][1]
@@ -398,6 +397,8 @@ def bench_model(run):
     params = extract(run, codes)
     high = run_model(run, params, "hg", two_dbm=TWO_TONE_DBM)
     low = compression(run, params)
+    low["one_db_dbm"], low["one_db_kind"] = modelfit.one_db_point(dict(zip(*low["one_tone"])), low["gain_db"],
+                                                                  ONE_TONE_DBM[-1])
 
     figures = dict(codes)
     figures["gain_transistors_db"] = transistors["gain_hg_db"]
@@ -440,8 +441,12 @@ def main(argv=None):
         print(f"model testbench failed: {error}", file=sys.stderr)
         return 1
     figures["hg_iip3_side"] = f"IIP3 taken from the {figures['hg_iip3_side']} third-order product"
-    figures["lg_1db_kind"] = (f"the low-gain gain first moves 1 dB by {figures['lg_1db_kind']}; "
-                              f"lg_ip1db_dbm is that point, never above the 1 dB compression point")
+    if figures["lg_1db_kind"] == "none":
+        figures["lg_1db_kind"] = (f"the low-gain gain stays within 1 dB up to {ONE_TONE_DBM[-1]} dBm, the sweep's "
+                                  f"top, which lg_ip1db_dbm gives")
+    else:
+        figures["lg_1db_kind"] = (f"the low-gain gain first moves 1 dB by {figures['lg_1db_kind']}; "
+                                  f"lg_ip1db_dbm is that point, never above the 1 dB compression point")
     show(figures)
     return 0
 

@@ -229,6 +229,30 @@ def one_db_point_dbm(pin_dbm, gain_db, small_signal_db=None):
     return float(pin[before] + fraction * (pin[after] - pin[before])), kind
 
 
+def one_db_point(taken, small_signal_db, top_dbm):
+    """First power of a sweep, interpolated, at which the gain has moved 1 dB from small_signal_db,
+    and which way; the sweep's top and "none" where it never moves that far up to top_dbm, so a
+    model and the transistors that both hold to the top agree."""
+    powers = sorted(taken)
+    if not powers:
+        raise MeasureError("a 1 dB point needs a sweep")
+    change = [taken[power] - small_signal_db for power in powers]
+    if abs(change[0]) >= 1:
+        raise MeasureError(
+            f"the gain at the first power, {powers[0]:g} dBm, is already 1 dB from {small_signal_db:.3f} dB")
+    if len(powers) < 2:
+        raise MeasureError("a 1 dB point needs at least two powers")
+    after = next((index for index, moved in enumerate(change) if abs(moved) >= 1), None)
+    if after is None:
+        if powers[-1] < top_dbm:
+            raise MeasureError(f"the sweep stops at {powers[-1]:g} dBm, short of {top_dbm:g} dBm")
+        return float(top_dbm), "none"
+    target = math.copysign(1.0, change[after])
+    fraction = (target - change[after - 1]) / (change[after] - change[after - 1])
+    point = powers[after - 1] + fraction * (powers[after] - powers[after - 1])
+    return float(point), "expansion" if target > 0 else "compression"
+
+
 def iip3_dbm(pin_dbm, fund_dbm, im3_dbm):
     """Two-tone IIP3 averaged over the small-signal points at the low end of the sweep.
 

@@ -56,7 +56,8 @@ def sweep_compression(args):
             own = f"{point:.2f} dBm ({kind})"
         except measure.MeasureError as error:
             own = f"not reached ({error})"
-        summary.append(f"# {mode}: model 1 dB point {model['one_db_dbm']:.2f} dBm ({model['one_db_kind']}); "
+        point, kind = modelfit.one_db_point(dict(zip(powers, model["one_tone"][1])), model["gain_db"], powers[-1])
+        summary.append(f"# {mode}: model 1 dB point {point:.2f} dBm ({kind}); "
                        f"transistors {own}")
     return lines + summary
 

@@ -122,7 +122,7 @@ def drawn():
 def test_every_rf_gate_within_ten_ohm(drawn):
     assert set(drawn) == set(GATE_DEVICES.values())
     for name, result in drawn.items():
-        assert result["fingers"] == (12 if name in ("M3", "M4") else 40)
+        assert result["fingers"] == (8 if name in ("M3", "M4") else 40)
         assert 0 < result["nominal"] < result["res_high"]
     assert lna_core.over_limit(drawn) == []
 

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from lna.linearity import curve_error_db, intercept, one_db_search, tone_gain, two_tone_powers
+from lna.linearity import (curve_error_db, intercept, one_db_point, one_db_search, tone_gain, two_tone_powers,
+                           two_tone_search)
 from lna.measure import MeasureError
 from lna.modelfit import available_power_dbm, emf_amplitude_v
 
@@ -119,10 +120,21 @@ def test_one_db_search_against_the_small_signal_gain():
     assert off[0] < shifted[0] - 1
 
 
+def test_one_db_search_gives_the_top_where_the_gain_holds():
+    point, kind, taken = one_db_search(lambda power: 0.5, 0.0, -34.0, -4.0, 3.0)
+    assert (point, kind) == (-4.0, "none")
+    assert taken[-1][0] == -4.0
+
+
+def test_one_db_point_refuses_a_sweep_short_of_its_top():
+    with pytest.raises(MeasureError, match="short of"):
+        one_db_point({-10.0: 0.0, -6.0: 0.2}, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        one_db_point({-10.0: 0.0}, 0.0, -10.0)
+
+
 def test_one_db_search_refuses():
     linear = lambda power: 0.0  # noqa: E731
-    with pytest.raises(MeasureError, match="no 1 dB point"):
-        one_db_search(linear, 0.0, -34.0, -4.0, 3.0)
     with pytest.raises(MeasureError, match="already 1 dB"):
         one_db_search(describing_gain_db((GAIN, -40.0, 0.0)), 0.0, 0.0, 10.0, 3.0)
     with pytest.raises(MeasureError):
@@ -236,3 +248,44 @@ def test_curve_error_refuses_points_outside_the_model_sweep():
         curve_error_db([(0.0, 20.0)], 20.0, ([-30.0, -20.0], [0.0, -0.5]))
     with pytest.raises(MeasureError):
         curve_error_db([], 20.0, ([-30.0, -20.0], [0.0, -0.5]))
+
+
+def floor_traces(coefficients, floor):
+    """trace_at for a cubic whose products sit on a fixed floor, as the simulator's error does."""
+    def trace_at(power):
+        time, y = two_tone_traces(coefficients, [power])[0]
+        for freq in (2 * LOW_HZ - HIGH_HZ, 2 * HIGH_HZ - LOW_HZ):
+            y = y + floor * np.cos(2 * math.pi * freq * time + 1.0)
+        return time, y
+    return trace_at
+
+
+def test_two_tone_search_takes_the_first_pair_of_a_cubic():
+    calls = []
+    trace_at = floor_traces((GAIN, CUBIC, 0.0), 0.0)
+    powers, tones = two_tone_search(lambda power: calls.append(power) or trace_at(power))
+    assert powers == [-51.0, -45.0] and calls == [-51.0, -45.0]
+    assert intercept(powers, tones)[0] == pytest.approx(cubic_iip3_dbm(GAIN, CUBIC), abs=0.05)
+
+
+def test_two_tone_search_steps_off_the_floor():
+    # a floor 10 dB over the products at -51 dBm, 8 dB under them at -45 dBm
+    amplitude = float(emf_amplitude_v(-51.0)) / 2
+    floor = 10 ** (10 / 20) * 0.75 * abs(CUBIC * 1e-3) * amplitude ** 3
+    powers, tones = two_tone_search(floor_traces((GAIN, CUBIC * 1e-3, 0.0), floor))
+    assert powers[0] > -51.0
+    assert intercept(powers, tones)[0] == pytest.approx(cubic_iip3_dbm(GAIN, CUBIC * 1e-3), abs=0.3)
+
+
+def test_two_tone_search_refuses_past_the_cubic_region():
+    a1, a3 = GAIN, CUBIC
+    amplitude = float(emf_amplitude_v(-45.0)) / 2
+    # the quintic's product adds to the cubic's, so the products rise faster than 3 dB/dB
+    a5 = 0.8 * 0.75 * a3 / (25 / 8 * amplitude ** 2)
+    with pytest.raises(MeasureError, match="no intercept"):
+        two_tone_search(floor_traces((a1, a3, a5), 0.0))
+
+
+def test_two_tone_search_refuses_a_floor_to_the_top():
+    with pytest.raises(MeasureError, match="no intercept"):
+        two_tone_search(floor_traces((GAIN, CUBIC * 1e-9, 0.0), 1e-6))
