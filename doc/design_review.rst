@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed (findings R1 to R11), and read again against the
 specification (findings S1 and S2). The first circuit was then reviewed (R12 to R14), a fresh
 reviewer read the revised plan (R15 to R19), and a held-out run added R20. The drawn core was then
-reviewed as a new user would try it (R21 to R25). Each finding is kept
+reviewed as a new user would try it (R21 to R25), the plan beyond the specification was
+reviewed (B1 to B5), and the redrawn core was reviewed (R26 to R29). Each finding is kept
 below with its failing case, its severity, the fix and the test or run that covers it here. The
 D rows are faults that the simulations found, the M rows findings on the model, and the L rows
 faults met while the core was drawn. Figures name the run that made them and say whether they come
@@ -257,6 +258,68 @@ from the schematic, the extracted layout or the model.
        core; the crossing stays listed in signoff/pending.
      - ``make mixer-ground`` (stability with ``--mixer-ground own`` at four corners); ``make
        damper``; design_notes.rst, mixer on a ground pin of its own.
+   * - R26
+     - The high-gain maximum input holds the junction forward bias under 0.3 V only at the trimmed
+       bias code: at ff_cold, F 11 and -10 dBm the low-gain switch's junction reads 0.276 V at
+       B 0 and 0.363 V at B 7, while the host may write any B.
+     - reliability (the datasheet's maximum input holds at one code)
+     - Open: the ratings testbench is to cover every code the host may set, and the switch gains
+       headroom or the maximum input is lowered.
+     - None yet; ratings at the trimmed codes only (signoff run).
+   * - R27
+     - The ratings rule names every terminal pair but rates gate-source, gate-drain, drain-source
+       and junction bias, and judges a pair against the die supply's own peak where that is
+       above 1.98 V.
+     - documentation (the row checks less than it says)
+     - Open: the rule is to be stated as built, pairs judged against 1.98 V and the supply peak
+       printed as a figure of its own.
+     - None yet.
+   * - R28
+     - The bank's complement PMOS runs in subthreshold at ss_cold and 1.62 V, so bit 3 takes
+       39 us to settle after a code change.
+     - blocks a wake-up within 1 us; no row at risk today
+     - Open: a complement that switches within 1 us at every corner.
+     - None yet.
+   * - R29
+     - With the trim at B 0 at ff_cold, the transistors' high-gain IIP3 was 3.7 dB below the
+       model's, so the intercept stretch was judged on a model that was wrong where it was judged.
+     - blocks the intercept stretch's verdict
+     - The model's cubic terms come from swings down to 10 mV at each corner's trimmed codes,
+       every term is applied (M5), and the linearity testbench puts the transistors' figure
+       beside the model's at every corner.
+     - model_iip3 and iip3_hg_transistors in the linearity testbench (signoff run);
+       tests/test_linearity.py.
+   * - B1
+     - With IREF drawn from the die's VDD, a power-down that diverts it inside the macro still
+       leaves 20 uA, 2000 times the off-current aim.
+     - blocks the power-down figure
+     - Open: EN low stops IREF at the host.
+     - None yet (no power-down is built).
+   * - B2
+     - An on-chip search for the largest swing at 2.44 GHz picks a code whose peak is 21 to 42 MHz
+       high, and neighbouring codes differ by less than a comparator's offset.
+     - blocks the peak row for an on-chip search
+     - Open: balance the swing at 2.40 and 2.48 GHz.
+     - None yet (no on-chip search is built).
+   * - B3
+     - With no tone, a wrong tone level, EN low or the override selected, an on-chip search ends
+       on an end code and reports done.
+     - blocks safe use of an on-chip search
+     - Open: a fail flag that keeps the previous code.
+     - None yet (no on-chip search is built).
+   * - B4
+     - A drawn coil whose winding is one net hides its capacitance between turns from the
+       extraction, which would put the self-resonance at 3.4 to 5.1 GHz while every run passes.
+     - blocks peak and freq_code_margin with a drawn coil
+     - Open: extract a copy cut into one net per half-turn.
+     - None yet (no coil is drawn).
+   * - B5
+     - A drawn coil's model of series loss over a low-loss shield, with coupled halves, leaves the
+       common mode without the shunt loss that the one-pi coil gives it.
+     - blocks mu_cm with a drawn coil
+     - Open: the halves' coupling and the shield's loss in the model, and a damper that only the
+       common mode sees if mu_cm needs it.
+     - None yet (no coil is drawn).
    * - D4
      - 0.6 ohm of bondwire loss moved S11 so that the trim picked B 3 at ss_hot, and the noise
        figure rose from 4.58 to 4.85 dB. After the redraw of R21 the same pick gave 5.14 dB at

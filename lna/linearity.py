@@ -19,7 +19,7 @@ MODES = {"hg": 1, "lg": 0}
 # one tone: coarse steps up from the first power until the gain has moved 1 dB, then one run at the
 # interpolated crossing; high gain settles to 0.01 dB within 10 ns, low gain is read later because
 # its shunt's 45 kohm bias feeds creep on for hundreds of nanoseconds
-SEARCH_DBM = {"hg": (-34.0, -4.0, 3.0), "lg": (-6.0, 10.0, 4.0)}
+SEARCH_DBM = {"hg": (-24.0, -4.0, 4.0), "lg": (-6.0, 10.0, 4.0)}
 ONE_STEP_S = 10e-12
 ONE_STOP_S = {"hg": 20e-9, "lg": 30e-9}
 ONE_WINDOW_S = {"hg": (10e-9, 20e-9), "lg": (20e-9, 30e-9)}

@@ -394,7 +394,8 @@ def compression(run, params, mode="lg", powers=ONE_TONE_DBM):
 def bench_model(run):
     transistors = reference(run)
     codes = {key: transistors[key] for key in ("freq_code", "bias_code")}
-    params = extract(run, codes)
+    # high gain is only read at small swings here, so its large forced sines are left out
+    params = extract(run, codes, swings_out={1: SWINGS_OUT_SMALL_V[1], 0: SWINGS_OUT_V[0]})
     high = run_model(run, params, "hg", two_dbm=TWO_TONE_DBM)
     low = compression(run, params)
     low["one_db_dbm"], low["one_db_kind"] = modelfit.one_db_point(dict(zip(*low["one_tone"])), low["gain_db"],
