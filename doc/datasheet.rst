@@ -144,13 +144,13 @@ extracted netlist (the model testbench, below).
      - source
    * - high-gain gain at 2.44 GHz
      - 13 dB min
-     - 21.22 dB
-     - 19.99 dB (ss_hot)
+     - 20.54 dB
+     - 19.41 dB (ss_hot)
      - extracted, gain
    * - S11, 2.40 to 2.48 GHz, high gain
      - -9 dB max
-     - -18.35 dB
-     - -17.20 dB (ff_cold)
+     - -18.29 dB
+     - -17.14 dB (ff_cold)
      - extracted, s11
    * - S11, 2.40 to 2.48 GHz, low gain
      - -9 dB max
@@ -160,7 +160,7 @@ extracted netlist (the model testbench, below).
    * - noise figure, 2.40 to 2.48 GHz
      - 5.0 dB max
      - 3.56 dB
-     - 4.50 dB (ss_hot)
+     - 4.49 dB (ss_hot)
      - extracted, nf
    * - supply current, IREF included
      - 4 mA max
@@ -169,33 +169,33 @@ extracted netlist (the model testbench, below).
      - extracted, idd and core_idd
    * - gain peak
      - 2400 to 2480 MHz
-     - 2458.5 MHz
-     - 2447.9 to 2458.5 MHz
+     - 2444.7 MHz
+     - 2434.7 to 2444.7 MHz
      - extracted, gain
    * - gain peak over 10 mismatch samples at tt
      - 2400 to 2480 MHz
      -
-     - 2421.7 to 2458.7 MHz
+     - 2444.0 to 2445.4 MHz
      - extracted, gain
    * - low-gain drop at 2.44 GHz
      - 12 dB min
-     - 15.33 dB
-     - 13.63 dB (ss_cold)
+     - 14.80 dB
+     - 13.11 dB (ss_cold)
      - extracted, lowgain
    * - stability factor mu, 0.1 to 10 GHz, 256 states
      - 1.05 min
-     - 1.129
-     - 1.110 (ff_cold)
+     - 1.142
+     - 1.122 (ff_cold)
      - extracted, stability
    * - common-mode mu, 0.1 to 20 GHz, 256 states
      - 1.05 min
-     - 1.133
-     - 1.132 (ss_cold)
+     - 1.131
+     - 1.129 (ss_cold)
      - extracted, stability
    * - ring decay over 10 ns after a differential kick
      - 12 dB min
-     - 114 dB
-     - 102 dB (ff_cold)
+     - 121 dB
+     - 111 dB (ff_cold)
      - extracted, kick
    * - decay after a common-mode kick
      - 12 dB min
@@ -204,8 +204,8 @@ extracted netlist (the model testbench, below).
      - extracted, kick
    * - whole circuit in transient, 2.44 GHz tone
      - 13 dB min
-     - 21.14 dB
-     - 19.89 dB (ss_hot)
+     - 20.48 dB
+     - 19.31 dB (ss_hot)
      - extracted, tone
    * - worst terminal pair over 1.98 V (or the die supply's peak), at the maximum inputs
      - 0 V max
@@ -214,13 +214,13 @@ extracted netlist (the model testbench, below).
      - extracted, ratings
    * - worst junction forward bias, at the maximum inputs
      - 0.3 V max
-     - 0.263 V
-     - 0.276 V (ff_cold)
+     - 0.262 V
+     - 0.267 V (ff_cold)
      - extracted, ratings
    * - low-gain input 1 dB point
      - -15 dBm min
-     - -4.4 dBm
-     - -7.1 dBm (ff_cold)
+     - +0.3 dBm
+     - -3.2 dBm (ff_cold)
      - model
    * - model against transistors, high-gain gain at 2.44 GHz
      - 1 dB max
@@ -229,25 +229,46 @@ extracted netlist (the model testbench, below).
      - model and extracted
    * - high-gain IIP3 (stretch)
      - -14 dBm min
-     - -13.7 dBm
-     - -16.5 dBm (ff_cold)
+     - -7.8 dBm
+     - -11.9 dBm (ff_cold)
      - model
+   * - high-gain IIP3 (stretch, project row)
+     - -14 dBm min
+     - -8.5 dBm
+     - -12.2 dBm (ff_cold)
+     - extracted, linearity
+   * - model against transistors, high-gain IIP3 (project row)
+     - 1 dB max
+     - 0.70 dB
+     - 2.74 dB (ss_hot)
+     - model and extracted, linearity
+   * - model against transistors, high-gain 1 dB point (project row)
+     - 1 dB max
+     - 0.16 dB
+     - 0.57 dB (ff_cold)
+     - model and extracted, linearity
+   * - model against transistors, low-gain 1 dB point (project row)
+     - 1 dB max
+     - 0.87 dB
+     - 3.48 dB (ss_cold)
+     - model and extracted, linearity
    * - noise figure at tt (stretch)
      - 3.6 dB max
-     - 3.557 dB
+     - 3.561 dB
      -
      - extracted, nf
 
-Every row is from the run of ``signoff run signoff/lna.toml`` in .ci/run at commit 204ed9c. The
-noise-figure stretch is met at tt. The high-gain IIP3 stretch is met at tt, ss_hot and ss_cold
-(-13.7, -10.9 and -13.5 dBm) and missed at ff_cold (-16.5 dBm), where the gain is highest
-(signoff/pending). The ratings rows use the maximum inputs below; the pair figure at ff_cold is a
-device across the supply pins, which sees the die supply's own ring of 0.6 mV above 1.98 V.
+Every row is from the run of ``signoff run signoff/lna.toml`` at commit a091303. Both stretch
+rows are met: the noise figure at tt, and the high-gain IIP3 at every corner on the model (-7.8,
+-7.2, -8.4 and -11.9 dBm at tt, ss_hot, ss_cold and ff_cold) and on the transistors (-8.5, -5.3,
+-9.2 and -12.2 dBm). The model's agreement with the transistors misses its 1 dB on the low-gain
+1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot (signoff/pending, and Linearity below).
+The ratings rows use the maximum inputs below; the pair figure at ff_cold is a device across the
+supply pins, which sees the die supply's own ring of 0.5 mV above 1.98 V.
 
-The low-gain 1 dB point is the input power at which the gain first moves 1 dB from its
-small-signal value, in either direction. In low gain the model's gain expands before it
-compresses, so the figure is the 1 dB expansion point and the 1 dB compression point lies above
-it.
+The 1 dB point is the input power at which the gain first moves 1 dB from its small-signal
+value, in either direction. In low gain the gain expands before it compresses, so the figure is
+the 1 dB expansion point and the 1 dB compression point lies above it.
 
 .. image:: gain.png
 
@@ -259,9 +280,48 @@ it.
 
 The compression curves are the model and the transistors at tt over the same one-tone sweep
 (``make model-sweeps``, record build/sweeps/compression_tt.txt). Each mode's curves end at its
-absolute maximum input, which the plot marks. The model is pessimistic: its high-gain 1 dB point
-is -22.1 dBm against -18.3 dBm on the transistors, and its low-gain gain expands by 1 dB at
--4.5 dBm while the transistors stay within 1 dB up to -1 dBm.
+absolute maximum input, which the plot marks.
+
+Linearity
+---------
+
+The linearity testbench (``python3 -m lna.linearity``, bench linearity in signoff/lna.toml) reads
+the transistors' input 1 dB point in each mode from one-tone transients at 2.44 GHz and the
+high-gain IIP3 from two tones at 2.42 and 2.46 GHz, at each corner's trimmed codes on the extracted
+core, and then the model's, taken from the same netlist, the same way. The IIP3 is read at -51 and
+-45 dBm a tone, where the third-order products rise 3 +- 0.3 dB/dB; where they do not, because
+they lie on the simulator's floor, the pair of powers moves up 6 dB at a time (at ss_hot it is
+read at -39 and -33 dBm). Tones 10, 20 and 40 MHz apart give intercepts within 0.25 dB of each
+other at tt and ff_cold (``make model-sweeps``, intercept). Low gain is read 20 to 30 ns after the
+tone starts; its gain keeps creeping down by about 0.2 dB over 400 ns at 0 dBm, as the low-gain
+shunt's bias feeds settle, so a continuous tone expands slightly less than the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - high-gain 1 dB point, transistors / model
+     - low-gain 1 dB point, transistors / model
+     - high-gain IIP3, transistors / model
+   * - tt
+     - -6.5 / -6.7 dBm (compression)
+     - -0.6 / +0.3 dBm (expansion)
+     - -8.5 / -7.8 dBm
+   * - ss_hot
+     - -5.5 / -5.5 dBm (compression)
+     - +1.4 / +3.1 dBm (expansion)
+     - -5.3 / -8.0 dBm (at -39 and -33 dBm)
+   * - ss_cold
+     - -4.8 / -4.9 dBm (compression)
+     - -4.8 / -1.3 dBm (expansion)
+     - -9.2 / -8.4 dBm
+   * - ff_cold
+     - -8.2 / -7.6 dBm (compression)
+     - -2.5 / -3.3 dBm (expansion)
+     - -12.2 / -11.9 dBm
+
+The table is the linearity testbench of the run above (extracted core and model). The model's
+IIP3 in the results table is the model testbench's, read at -51 and -45 dBm at every corner.
 
 Trim codes
 ----------
@@ -286,10 +346,9 @@ Trim codes
      - 0
 
 At ff_cold no bias code reaches -18 dB of S11, and the trim takes the best-matched one, B 0
-(-17.2 dB). Over the 10 mismatch samples at tt the trim picks F 8 in nine samples and F 7 in one,
-and B 2 to B 6; the trimmed peak lies from 2421.7 to 2458.7 MHz (gain testbench of the same
-run). The nominal tt core sits between F 7 (2458 MHz) and F 8 (2422 MHz), so a small shift moves
-the pick by one code. The frequency code keeps at least one code of range at each end at every
+(-17.1 dB). Over the 10 mismatch samples at tt the trim picks F 7 in every sample, and B 2 to
+B 5; the trimmed peak lies from 2444.0 to 2445.4 MHz (gain testbench of the same run). The
+frequency code keeps at least one code of range at each end at every
 corner (project row freq_code_margin, 1 to 14).
 
 Absolute maximum input
@@ -304,8 +363,7 @@ Absolute maximum input
      - what sets it
    * - high gain
      - -10 dBm
-     - the low-gain switch's junction (0.28 V of forward bias at ff_cold); above every corner's
-       high-gain 1 dB point
+     - the low-gain switch's junction (0.26 V of forward bias at ff_cold)
    * - low gain
      - -1 dBm
      - the input pair's source junction (0.26 to 0.27 V of forward bias; 0.30 V at 0 dBm),
@@ -316,9 +374,7 @@ Up to these inputs, available power from the 100 ohm source at 2.44 GHz, every M
 keeps each terminal pair within 1.98 V (or within the die supply's own ring where that rings
 higher) and every source and drain junction within 0.3 V of forward bias, at every corner (ratings
 testbench, project rows ratings_pair and ratings_forward). The transistors' 1 dB points at the
-trimmed codes are below. They come from the extracted core with the transistor one-tone sweep of
-benches/compression.cir (lna/sweeps.py, gain read 45 to 60 ns after the tone starts), run once at
-each corner outside CI.
+trimmed codes are below, from the linearity testbench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -327,21 +383,22 @@ each corner outside CI.
      - high gain
      - low gain
    * - tt
-     - -18.3 dBm (compression)
-     - +1.6 dBm (expansion)
+     - -6.5 dBm (compression)
+     - -0.6 dBm (expansion)
    * - ss_hot
-     - -11.7 dBm (compression)
-     - none up to +5 dBm
+     - -5.5 dBm (compression)
+     - +1.4 dBm (expansion)
    * - ss_cold
-     - -18.8 dBm (compression)
-     - -3.6 dBm (expansion)
+     - -4.8 dBm (compression)
+     - -4.8 dBm (expansion)
    * - ff_cold
-     - -24.7 dBm (compression)
-     - -0.1 dBm (expansion)
+     - -8.2 dBm (compression)
+     - -2.5 dBm (expansion)
 
-In high gain the maximum input lies above every 1 dB point. In low gain it lies below the 1 dB
-point at tt, ss_hot and ff_cold: the gain there stays within 1 dB of its small-signal value up to
-the maximum input, and no operating point above -1 dBm is quoted (signoff/pending).
+Both maximum inputs lie below some corners' 1 dB points: in high gain below every corner's, and
+in low gain below those at tt and ss_hot. The gain there stays within 1 dB of its small-signal
+value up to the maximum input, and no operating point above the maximum input is quoted
+(signoff/pending).
 
 Trim sweep format
 -----------------
@@ -427,20 +484,22 @@ about 2.44 GHz. It has five parts:
 * the pair as its two-port admittances, source port to drain port, with a cubic term on the
   transfer and on the input conductance;
 * the resonator as parallel L, C and G, where G holds the negative conductance of the
-  Q-enhancement pair, with a cubic term, and the coil's centre-tap loss for the common mode;
-* the low-gain shunt as a conductance and capacitance with a cubic term;
+  Q-enhancement pair, with cubic terms on G and C, and the coil's centre-tap loss for the common
+  mode;
+* the low-gain shunt as a conductance and capacitance, each with a cubic term;
 * the noise as the short-circuit noise currents of the two ports, with their correlation on one
   shared source.
 
 The model testbench (``python3 -m lna.model``, bench model in signoff/lna.toml) trims the
 transistors, takes the three-port admittance of the core and coil from AC runs at the trimmed
 codes, the noise currents from .noise, and the describing functions of each port from transients
-with a forced sine, all on the netlist that signoff supplies. No parameter is typed in. High
-gain takes its cubic terms from swings up to 0.14 V at the sources and 0.5 V at the drains, where
-its intercept is read. In low gain each drive of the one-tone sweep takes the cubic terms that
-pass through the ports' describing functions at the swings the model itself sees there, in
-passes until the 1 dB point moves less than 0.5 dB. The IIP3 is read from two tones 20 MHz
-apart at 2.43 and 2.45 GHz, after the 60 ns in which the environment settles.
+with a forced sine, all on the netlist that signoff supplies. No parameter is typed in. The
+intercept's cubic terms come from swings up to 0.14 V at the sources and 0.1 V at the drains,
+where the IIP3 is read, each from its describing function's own zero-swing value. In a one-tone
+sweep each drive takes the cubic terms that pass through the ports' describing functions at the
+swings the model itself sees there, in passes until no gain moves more than 0.02 dB. The IIP3 is
+read from two tones 40 MHz apart at 2.42 and 2.46 GHz, at -51 and -45 dBm a tone, from 25 to
+50 ns.
 
 .. list-table::
    :header-rows: 1
@@ -451,53 +510,50 @@ apart at 2.43 and 2.45 GHz, after the 60 ns in which the environment settles.
      - noise figure at 2.44 GHz, transistors / model
      - low-gain drop, transistors / model
    * - tt
-     - 21.22 dB
-     - 21.29 dB
-     - 3.54 / 3.53 dB
-     - 15.33 / 15.32 dB
+     - 20.54 dB
+     - 20.62 dB
+     - 3.55 / 3.54 dB
+     - 14.80 / 14.80 dB
    * - ss_hot
-     - 19.99 dB
-     - 20.07 dB
-     - 4.49 / 4.43 dB
-     - 13.72 / 13.71 dB
+     - 19.41 dB
+     - 19.48 dB
+     - 4.48 / 4.43 dB
+     - 13.28 / 13.27 dB
    * - ss_cold
-     - 20.76 dB
-     - 20.84 dB
-     - 3.05 / 3.02 dB
-     - 13.63 / 13.62 dB
+     - 20.08 dB
+     - 20.16 dB
+     - 3.07 / 3.04 dB
+     - 13.11 / 13.11 dB
    * - ff_cold
-     - 22.40 dB
-     - 22.48 dB
-     - 2.68 / 2.69 dB
-     - 16.78 / 16.78 dB
+     - 21.52 dB
+     - 21.60 dB
+     - 2.70 / 2.72 dB
+     - 16.06 / 16.05 dB
 
-The table is the model testbench of the same run. On the earlier design (F 7, B 3 at tt, ``make model-sweeps``), over every frequency code at tt
-the model's gain at 2.44 GHz was within 0.08 dB of the transistors', and its peak lies 10 to 20 MHz below theirs, because the resonator is fitted as
-parallel L, C and G from 2.34 to 2.54 GHz while the coil's loss is in series (record
-build/sweeps/codes_tt.txt). The high-gain IIP3 at tt falls from -11.2 dBm at bias code 0 to
--13.3 dBm at bias code 7 (build/sweeps/bias_tt.txt).
+The table is the model testbench of the same run. On the first drawn core (F 7, B 3 at tt,
+``make model-sweeps``), over every frequency code at tt the model's gain at 2.44 GHz was within
+0.08 dB of the transistors', and its peak lay 10 to 20 MHz below theirs, because the resonator
+is fitted as parallel L, C and G from 2.34 to 2.54 GHz while the coil's loss is in series.
 
 Not covered
 -----------
 
 * Gate resistance is not in any simulated row: the kit's MOS cards have none and the sign-off
   extraction is capacitance only. Each RF device's gate network is computed from the drawing
-  (``make gates``: 8.4, 6.1 and 9.0 ohm at res high for the CG devices, the cascodes and the
-  Q-enhancement pair), and the schematic with those resistances in series reads 0.06 dB more
-  noise figure at tt and 0.08 dB more at ss_hot (doc/design_notes.rst, gate resistance). Counted
-  on top of the extracted figures, that puts the noise figure near 3.62 dB at tt, just over the
-  3.6 dB stretch, and 4.58 dB at ss_hot. A resistance extraction of the
+  (``make gates``: 8.4, 6.1 and 5.7 ohm at res high for the CG devices, the cascodes and the
+  Q-enhancement pair), and the schematic with the first two in series, and 9.0 ohm on the
+  Q-enhancement pair as first drawn, read 0.06 dB more noise figure at tt and 0.08 dB more at
+  ss_hot (doc/design_notes.rst, gate resistance). Counted on top of the extracted figures, that
+  puts the noise figure near 3.62 dB at tt, just over the 3.6 dB stretch, and 4.57 dB at ss_hot. A resistance extraction of the
   whole core crashes Magic in the decoupling block; cuts of single devices extract and agree with
   the figures above within 4% (16% on M3/M4).
-* Device ratings are held at the maximum inputs of each mode at the four corners. In low gain the
-  maximum input lies below the transistors' 1 dB point at tt, ss_hot and ff_cold
-  (signoff/pending).
-* The model's compression differs from the transistors' (low-gain 1 dB point -4.4 dBm against
-  +1.6 dBm at tt); the cause has not been isolated, and the high-gain IIP3 stretch row is judged
-  on the model, as the specification writes it.
+* Device ratings are held at the maximum inputs of each mode at the four corners, at the trimmed
+  codes only. The maximum inputs lie below the transistors' 1 dB point in high gain at every
+  corner and in low gain at tt and ss_hot (signoff/pending).
+* The model's low-gain 1 dB point lies 1.7 and 3.5 dB from the transistors' at ss_hot and ss_cold,
+  and its high-gain IIP3 2.7 dB from theirs at ss_hot (signoff/pending).
 * The model is differential only. The common mode of its ports is left to the environment,
   apart from the coil's centre-tap loss.
 * Electrostatic discharge protection, the pads themselves and the routing to them are outside
   the macro. The board chokes, the coil and the mixer are modelled parts, not drawn ones.
 * Mismatch runs are made at tt only, as the specification's rows are written.
-* The high-gain IIP3 stretch is missed at ff_cold (signoff/pending).

@@ -168,63 +168,127 @@ R11, supply current
    ``signoff run signoff/lna.toml`` (idd, extracted, settled): 1.354 mA at the trimmed B 3 and
    1.768 mA at B 7 at tt. The first cut's 1.28 mA was read before the bias had settled (R13).
 
+Linearity
+---------
+
+The linearity testbench (``python3 -m lna.linearity``, signoff bench linearity) runs the extracted
+core at its trimmed codes at every corner. Each mode's gain is read from one-tone transients at
+2.44 GHz, stepped up in power until it has moved 1 dB from the ac gain at 2.44 GHz, with one more
+run at the interpolated crossing; high gain settles to 0.01 dB within 10 ns and is read from 10 to
+20 ns, low gain from 20 to 30 ns. The high-gain IIP3 comes from two tones at 2.42 and 2.46 GHz,
+read from 25 to 50 ns at -51 and -45 dBm a tone, where the third-order products must rise
+3 +- 0.3 dB/dB and the tones 1 +- 0.1 dB/dB, or the figure is refused. While the tones still rise
+1 dB/dB, a pair of powers whose products do not is moved up 6 dB (up to -27 dBm), because at these
+levels the products sit within 20 dB of the simulator's floor (about -87 dBc at reltol 1e-5 and a
+5 ps step) or on a cancellation of two terms. The model is then fitted from the same netlist and
+swept the same way, and each figure is printed beside the transistors'.
+
+Model linearity
+   At tt on the first drawn core the model's 1 dB points were 5.5 and 6.6 dB pessimistic and its
+   IIP3 1.5 to 3.7 dB optimistic (R29). Three causes were found, and each is fixed.
+
+   * ngspice's ``altermod`` takes the first parameter on its line and drops the rest without a
+     warning. The one-tone sweep wrote every drive's cubic terms on one line, so only the input
+     conductance's term changed, and every drive kept the small-signal cubic of the drains, far
+     too strong at large swings. Each term now has its own line, which tests/test_model.py checks.
+   * The Q-enhancement pair ran in weak inversion and switched through by 0.1 V at the drains, so
+     its describing function is not cubic above a few tens of millivolts. The drains' cubic was
+     fitted over 0.1 to 0.5 V and gave half the small-signal term (0.99 against 1.90 mA/V^3 at
+     tt). The forced sines at the drains now start at 10 mV, and the intercept's terms come from
+     the swings up to 0.1 V.
+   * A forced sine's conductance at the drains read 1.3% above the ac one at every swing, because
+     the 3 ns run holds the start of the coil's current. The secants are now taken from each
+     describing function's own zero-swing value.
+
+   With these, at tt on the first drawn core, the model's IIP3 was -16.54 dBm against -16.82 dBm
+   on the transistors, and its gain against power followed the transistors' within 0.1 dB in both
+   modes (the 1 dB points are then -17.1 against -19.0 dBm in high gain, where the gain falls
+   only 0.05 dB/dB near -1 dB, and +1.7 against +0.9 dBm in low gain). A cubic of the drains'
+   capacitance was then added to the model, because the tank loses 1.6 fF a side at 0.5 V; it
+   moved the gains by 0.01 dB.
+
+   On the resized pair (below) the model's high-gain 1 dB points lie within 0.6 dB of the
+   transistors' and its IIP3 within 0.8 dB at tt, ss_cold and ff_cold. Two rows still miss
+   (signoff/pending):
+
+   * Low gain at ss_cold (3.48 dB apart) and ss_hot (1.65 dB). Low gain expands slowly by about
+     1 dB over 10 dB of drive, so 0.1 dB of gain moves the point by several decibels, and the
+     transistors keep creeping after the tone starts: at tt and 0 dBm the gain falls from +0.97 to
+     +0.79 dB over 400 ns, because the coupled shunt's 45 kohm bias feeds and 1 pF plates settle
+     with a time constant near 50 ns. The forced sines last 3 ns and the transistors are read at
+     20 to 30 ns. A run with the forced sines at the drains lasting 30 ns is recorded below.
+   * The IIP3 at ss_hot (2.74 dB apart). There the products of the pair and of the input stage
+     nearly cancel: at -51 and -45 dBm the transistors' products lie on the simulator's floor, the
+     testbench moves to -39 and -33 dBm and reads -5.3 dBm, while the model's cubic terms read
+     -8.0 dBm at the same powers.
+
+Intercept stretch
+   The stretch asks for a high-gain IIP3 of -14 dBm or better at every corner on the model. With
+   the model repaired, the first drawn core read -16.8 dBm at tt and -20.9 dBm at ff_cold on the
+   transistors (10, 20 and 40 MHz apart: -16.9, -16.9 and -16.7 dBm at tt). The products come
+   almost wholly from the Q-enhancement pair: by the model's parameters at tt its cubic term is
+   about 40 times the input stage's, referred to the drains. Three attempts were made on the extracted core, the first two
+   as what-if runs on a copy of the extracted netlist with the pair's fingers or the tail's units
+   changed (tt and ff_cold, transistors, two tones at -51 and -45 dBm):
+
+   =========================================  ======  =======  ======  =======  =======
+   attempt                                    IIP3    IIP3     gain    NF tt    NF
+                                              tt      ff_cold  tt      2.44     ss_hot
+                                              (dBm)   (dBm)    (dB)    GHz      2.44 GHz
+   =========================================  ======  =======  ======  =======  =======
+   first drawn core, W 6 um, L 0.15 um        -16.8   -20.9    21.22   3.545    4.50
+   2. pair W 3 um, L 0.3 um, tail 160 uA      -10.6   -16.2    22.10   3.847
+   2. pair W 2 um, L 0.3 um, tail 160 uA       -6.9   -11.2    21.45   3.753    4.64
+   3. pair W 2 um, L 0.3 um, tail 40 uA        -9.5   -13.6    20.44   3.575    4.50
+   3. pair W 3.36 um, L 0.3 um, tail 40 uA    -13.5   -17.7    20.74   3.614
+   3. pair W 3.36 um, L 0.5 um, tail 40 uA    -10.5   -14.6    20.71   3.566    4.49
+   3. pair W 3.36 um, L 0.7 um, tail 40 uA     -8.5   -12.2    20.54   3.548    4.48
+   =========================================  ======  =======  ======  =======  =======
+
+   1. The trim's bias rule could weigh the gain so that ff_cold trims to less of it. It already
+      picks B 0 there, the lowest code, so no rule can lower the gain at ff_cold this way; the
+      rule was left as it is.
+   2. A stronger tail at the same transconductance lets the pair switch over a larger swing. Four
+      times the tail current with half or a third of the fingers at L 0.3 um raised the IIP3 by
+      6 to 10 dB, but the tail's and the pair's noise cost 0.2 to 0.3 dB of noise figure at tt
+      (the stretch of 3.6 dB is lost) and 0.14 dB at ss_hot; four times the tail alone gave
+      3.96 dB at tt.
+   3. The same tail with a smaller W/L moves the pair out of weak inversion at no current. W 2 um
+      at L 0.3 um met the stretch at tt, ss_cold (-10.4 dBm) and ff_cold, with ss_hot's products
+      on the simulator's floor, but its drawn gate network is 15.3 ohm at
+      res high, over the 10 ohm that the gates are held to; eight fingers of 0.42 um meet it. At
+      L 0.3 um the eight fingers leave too much W/L, and L 0.7 um (W/L 4.8, 5.7 ohm) was adopted.
+      It meets the stretch at every corner on the model and on the transistors, keeps the
+      noise-figure stretch (3.561 dB at tt) and every binding row, and draws no more current. The
+      larger gate area moved the tt peak from 2458.5 to 2444.7 MHz with the same codes.
+
+   On the adopted design (``signoff run signoff/lna.toml`` at commit a091303, extracted core) the
+   IIP3 is -7.8, -7.2, -8.4 and -11.9 dBm on the model at tt, ss_hot, ss_cold and ff_cold, and
+   -8.5, -5.3, -9.2 and -12.2 dBm on the transistors. ``make model-sweeps`` (intercept) gives
+   -8.67, -8.63 and -8.51 dBm at tt and -12.43, -12.37 and -12.18 dBm at ff_cold for tones 10, 20
+   and 40 MHz apart, so the bias feeds' corners near 10 MHz move the intercept by 0.25 dB at most.
+
+   The transistors' 1 dB points moved up with the pair: high gain from -19.0 to -6.5 dBm at tt,
+   so the high-gain maximum input of -10 dBm now lies below every corner's 1 dB point.
+
 Model records
 -------------
 
-``make model-sweeps`` (python3 -m lna.sweeps, extracted core, tt) records what the model
-testbench is too short to hold. Each record lies in build/sweeps and names its run.
+``make model-sweeps`` (python3 -m lna.sweeps, extracted core, tt) records what the testbenches
+are too short to hold: compression in both modes over a fixed sweep (model and transistors), the
+intercept against tone spacing, the model's IIP3 against the bias code, and the response over
+every frequency code. Each record lies in build/sweeps and names its run.
 
-Compression, F 7, B 3, gain in dB against available power:
+Response over every frequency code at B 3 on the first drawn core: the model's gain at 2.44 GHz is
+0.07 to 0.08 dB above the transistors' at every code from F 0 to F 15. Its peak is 10 to 20 MHz
+below theirs (2440 against 2460 MHz at F 7), because the resonator is a parallel L, C and G fitted
+from 2.34 to 2.54 GHz while the coil's loss is in series.
 
-==========  ==============  ==============  ==============  ==============
-pin (dBm)   high, model     high, trans.    low, model      low, trans.
-==========  ==============  ==============  ==============  ==============
--40         21.12           21.05
--30         20.99           20.88           5.26            5.18
--24         20.60           20.55           5.27            5.19
--20                                         5.30            5.20
--18         19.57           20.17
--15         18.73           20.04           5.39            5.22
--12         17.70           19.89
--10                                         5.69            5.34
--9          16.55           19.30
--6                                          6.37            5.61
--3                                          7.16            5.89
-0                                           8.21            6.19
-3                                           9.24            6.35
-6                                           9.97            6.20
-==========  ==============  ==============  ==============  ==============
-
-The 1 dB points are -20.75 dBm (model) and -15.25 dBm (transistors) in high gain, by compression,
-and -6.66 dBm (model) and -0.02 dBm (transistors) in low gain, by expansion. The model is
-pessimistic in both modes by 5.5 and 6.6 dB. Its cubic terms come from one port at a time with
-the other held at ac ground, which the working circuit never does; the cause has not been
-isolated further. The transistor sweep (benches/compression.cir) reads 45 to 60 ns after the
-tone starts. In low gain at 10 dBm the transistors are still within 0.3 dB of their small-signal
-gain, so their 1 dB compression point lies above 10 dBm.
-
-High-gain intercept at F 7, B 3, two tones at 2.43 and 2.45 GHz read from 60 to 110 ns: the
-transistors give -13.77 dBm, from third-order products of -85.4 to -57.7 dBm at -45 to -35 dBm a
-tone, and the model -12.29 dBm, both on the high side. The transistor deck runs at reltol 1e-5.
-
-High-gain IIP3 against the bias code at F 7: -11.18, -11.62, -12.00, -12.29, -12.55, -12.75,
--13.14 and -13.30 dBm for B 0 to 7, as the gain rises from 20.08 to 21.87 dB. The model's gain
-is 0.06 to 0.07 dB above the transistors' at every code.
-
-Response over every frequency code at B 3: the model's gain at 2.44 GHz is 0.07 to 0.08 dB above
-the transistors' at every code from F 0 to F 15. Its peak is 10 to 20 MHz below theirs (2440
-against 2460 MHz at F 7), because the resonator is a parallel L, C and G fitted from 2.34 to
-2.54 GHz while the coil's loss is in series.
-
-The planted gain-control fault (tests/faults/gainctl_shunt_same_side.patch), run by hand on its
-extracted core: the model's low-gain 1 dB point is -20.2 dBm at tt and -25.2 dBm at ff_cold, by
-compression, against -15 dBm. On the transistors the same sweep in high gain, which the fault
-leaves in low gain too, reads -15.3 dBm at tt, about -22.5 dBm at ff_cold and above -13 dBm at
-ss_hot (benches/compression.cir).
-
-The model testbench costs 80 to 120 s of CPU a corner on the extracted core, timed by hand at tt
-and ff_cold: about 10 s for the transistor reference, 40 s for the parameter runs (twenty-five
-forced-sine transients), 20 s for the two-tone runs and 10 s a pass for the low-gain sweep.
+The planted gain-control fault (tests/faults/gainctl_shunt_same_side.patch) leaves low gain with
+nearly the high-gain gain. On the first drawn core the model's low-gain 1 dB point fell to
+-20.2 dBm at tt, below the -15 dBm of lg_ip1db, which caught it. With the resized pair high gain
+compresses near -6.5 dBm, so the fault moves the model's low-gain 1 dB point only to about that
+and lg_ip1db no longer fails; the fault is now caught by lg_drop.
 
 Crossings
 ---------
@@ -545,8 +609,9 @@ Maximum input
    swings with the input, whatever the gain. The low-gain maximum input is set 1 dB lower, at
    -1 dBm, where the same junction reaches 0.261 to 0.273 V. In high gain at -10 dBm the PMOS
    switch's junction reached 0.359 V at ff_cold, because the tank keeps growing past the
-   compression knee. The high-gain maximum is -12 dBm, where it is 0.227 V. Both are absolute
-   maximum inputs in the datasheet.
+   compression knee. The high-gain maximum was first set at -12 dBm, where it is 0.227 V, and
+   later raised to -10 dBm, above the transistors' high-gain 1 dB point at every corner as the
+   core was then drawn. Both are absolute maximum inputs in the datasheet.
 
 Ratings repairs, drawn
 ----------------------

@@ -7,7 +7,7 @@ reviewer read the revised plan (R15 to R19), and a held-out run added R20. The d
 reviewed as a new user would try it (R21 to R25), the plan beyond the specification was
 reviewed (B1 to B5), and the redrawn core was reviewed (R26 to R29). Each finding is kept
 below with its failing case, its severity, the fix and the test or run that covers it here. The
-D rows are faults that the simulations found, the M rows findings on the model, and the L rows
+D rows are faults that the simulations found, the M rows findings on the model and its linearity, and the L rows
 faults met while the core was drawn. Figures name the run that made them and say whether they come
 from the schematic, the extracted layout or the model.
 
@@ -338,11 +338,18 @@ from the schematic, the extracted layout or the model.
        code.
      - kick at every corner (signoff run).
    * - M1
-     - The model's compression disagrees with the transistors': at tt its 1 dB points are
-       -20.8 dBm in high gain and -6.7 dBm in low gain, against -15.3 and 0.0 dBm.
+     - The model's compression disagreed with the transistors': on the first drawn core at tt its
+       1 dB points were -20.8 dBm in high gain and -6.7 dBm in low gain, against -15.3 and
+       0.0 dBm.
      - costs margin (pessimistic model figures)
-     - None yet. The low-gain row is met with the model as it is (-8.2 dBm at worst, ss_cold).
-     - ``make model-sweeps`` (compression, model beside transistors), design_notes.rst.
+     - Found in three causes (M5, the drains' cubic fitted over swings where the weakly inverted
+       Q-enhancement pair is no longer cubic, and a 1.3% offset of the forced sines' conductance),
+       each fixed. The high-gain 1 dB points now agree within 0.6 dB at every corner; the
+       low-gain ones miss by 1.65 dB at ss_hot and 3.48 dB at ss_cold, where the gain expands by
+       1 dB over 10 dB of drive and the transistors' shunt bias creeps for hundreds of
+       nanoseconds (signoff/pending).
+     - model_hg_ip1db and model_lg_ip1db in the linearity testbench (signoff run);
+       tests/test_linearity.py; design_notes.rst, linearity.
    * - M2
      - The model's peak is 10 to 20 MHz below the transistors', because its resonator is a
        parallel L, C and G while the coil's loss is in series.
@@ -357,11 +364,30 @@ from the schematic, the extracted layout or the model.
        swings (-20.2 dBm at tt with the fault).
      - [[fault]] tests/faults/gainctl_shunt_same_side.patch on lg_ip1db (signoff run).
    * - M4
-     - The model's high-gain IIP3 is 1.5 dB above the transistors' at tt on the core before the ratings repairs (-12.3 against
-       -13.8 dBm).
-     - minor (stretch row, judged on the model)
-     - None; the transistors' figure is recorded beside it.
-     - ``make model-sweeps`` (intercept), design_notes.rst.
+     - The model's high-gain IIP3 was 1.5 dB above the transistors' at tt on the core before the
+       ratings repairs (-12.3 against -13.8 dBm), and 3.7 dB at ff_cold after them (R29).
+     - blocks the intercept stretch's verdict
+     - The drains' cubic from swings down to 10 mV, with M5: the model is within 0.8 dB of the
+       transistors at tt, ss_cold and ff_cold. At ss_hot the pair's and the input stage's
+       products nearly cancel, the transistors are read at -39 and -33 dBm, and the two differ by
+       2.7 dB (signoff/pending).
+     - model_iip3 and iip3_hg_transistors in the linearity testbench (signoff run).
+   * - M5
+     - ngspice's altermod keeps only the first parameter of a line, so every drive of the model's
+       one-tone sweeps changed only the input conductance's cubic and kept the drains'
+       small-signal cubic at any swing.
+     - blocks model_hg_ip1db and model_lg_ip1db
+     - One altermod line for each term.
+     - tests/test_model.py (one line a term); the linearity testbench's model sweeps.
+   * - M6
+     - The high-gain intercept missed the stretch at every corner once the model was repaired
+       (-16.8 dBm at tt and -20.9 dBm at ff_cold on the transistors): the Q-enhancement pair ran in
+       weak inversion and switched through by 0.1 V at the drains.
+     - loses the intercept stretch
+     - The pair drawn at W 3.36 um and L 0.7 um in eight fingers, at the same tail: -8.5 dBm at tt
+       and -12.2 dBm at ff_cold on the transistors, the noise-figure stretch kept. Two attempts
+       before it are recorded in design_notes.rst.
+     - iip3_hg and iip3_hg_transistors (signoff run); design_notes.rst, intercept stretch.
    * - L1
      - Magic counts the met4 top plate over the met3 bottom plate of every MIM as a further
        capacitor, about 4.4% of each Cc and Cs and about 1 fF a bank unit.

@@ -218,6 +218,15 @@ class Run:
         return self.dir / name
 
 
+def standalone_parser(prog):
+    """Options of a testbench module run outside signoff."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--netlist", help="extracted lna_core; default the schematic blocks")
+    parser.add_argument("--dir", help="run folder outside signoff")
+    return parser
+
+
 def echoed(log, name):
     """A figure that the deck echoed as 'name = value'; the last one counts."""
     found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)

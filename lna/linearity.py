@@ -4,15 +4,14 @@ trimmed codes, then the model's, taken from the same netlist, beside them.
 Under signoff it reads SIGNOFF_HEADER and SIGNOFF_NETLIST; outside, give --corner and --netlist.
 """
 
-import argparse
 import math
 import sys
 
 import numpy as np
 
 from lna import measure, model, modelfit
+from lna.bench import F_CENTRE, BenchError, Run, show, standalone_parser
 from lna.modelfit import one_db_point
-from lna.bench import F_CENTRE, BenchError, Run, show
 
 MODES = {"hg": 1, "lg": 0}
 
@@ -27,20 +26,13 @@ ONE_WINDOW_S = {"hg": (10e-9, 20e-9), "lg": (20e-9, 30e-9)}
 MODEL_STEP_DB = 2.0
 DRIFT_MAX_DB = 0.05
 
-# two tones 40 MHz apart, so a 25 ns window tells them apart; at -51 and -45 dBm a tone the third-order
-# products rise 3 dB/dB (within IM3_SLOPE of modelfit), which the reading checks; the products sit 60 to
-# 70 dB under the tones, so the deck tightens reltol and the step
-TWO_TONE_HZ = (2.42e9, 2.46e9)
-TWO_TONE_DBM = (-51.0, -45.0)
-TWO_STEP_S = 5e-12
-TWO_STOP_S = 50e-9
-TWO_WINDOW_S = (25e-9, 50e-9)
+# two tones as the model takes them; the products sit 60 to 70 dB under the tones, so the deck
+# tightens reltol; a pair of powers whose products do not rise 3 dB/dB moves up a step at a time
+TWO_TONE_HZ, TWO_TONE_DBM = model.TWO_TONE_HZ, model.TWO_TONE_DBM
+TWO_STEP_S, TWO_STOP_S, TWO_WINDOW_S = model.TWO_STEP_S, model.TWO_STOP_S, model.TWO_WINDOW_S
 TWO_OPTIONS = ".options reltol=1e-5"
 TWO_TONE_STEP_DB = 6.0
 TWO_TONE_TOP_DBM = -27.0
-
-# a model figure against the transistors'
-AGREEMENT_DB = 1.0
 
 
 def tone_gain(time, vd, emf, window, freq=F_CENTRE):
@@ -223,10 +215,7 @@ def bench_linearity(run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lna.linearity")
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--netlist", help="extracted lna_core; default the schematic blocks")
-    parser.add_argument("--dir", help="run folder outside signoff")
+    parser = standalone_parser("python3 -m lna.linearity")
     args = parser.parse_args(argv)
     try:
         run = Run("linearity", args.corner, args.dir, netlist=args.netlist)

@@ -5,7 +5,6 @@ its coil.
 Under signoff it reads SIGNOFF_HEADER and SIGNOFF_NETLIST; outside, give --corner and --netlist.
 """
 
-import argparse
 import json
 import math
 import os
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from lna import measure, modelfit
-from lna.bench import F_CENTRE, ROOT, BenchError, Run, show, trim_summary
+from lna.bench import F_CENTRE, ROOT, BenchError, Run, show, standalone_parser, trim_summary
 
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 
@@ -426,10 +425,7 @@ def bench_model(run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lna.model")
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--netlist", help="extracted lna_core; default the schematic blocks")
-    parser.add_argument("--dir", help="run folder outside signoff")
+    parser = standalone_parser("python3 -m lna.model")
     parser.add_argument("--parameters", help="also copy the parameter set (json) here")
     args = parser.parse_args(argv)
     try:

@@ -1,6 +1,6 @@
 # Ticvane
 
-Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded, matches each 50 ohm side at half the current of a plain common-gate stage and drives a lumped 16 nH differential coil. A cross-coupled NMOS pair across the coil raises its effective Q without cancelling its loss. A 4-bit MIM bank centres the resonance, a 3-bit mirror trims the bias, and a PMOS shunt, coupled to the tank through 1 pF a side, gives a low-gain mode. A ladder of poly resistors holds the bank's plates and the shunt's switch at 0.2, 0.5 and 0.8 of the supply, so that no device sees more than its rating at the stated maximum input. A damped 23 pF MOS capacitor decouples the supply inside the core. The trim codes are found by a Python procedure (lna/trim.py) from tester-style sweeps. The core is drawn by a gdstk script (layout/lna_core.py), 172 x 162 um, and every row is simulated on its extracted netlist.
+Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded, matches each 50 ohm side at half the current of a plain common-gate stage and drives a lumped 16 nH differential coil. A cross-coupled NMOS pair across the coil raises its effective Q without cancelling its loss; it is drawn long (L 0.7 um) so that it stays out of weak inversion and linear over 0.3 V of swing. A 4-bit MIM bank centres the resonance, a 3-bit mirror trims the bias, and a PMOS shunt, coupled to the tank through 1 pF a side, gives a low-gain mode. A ladder of poly resistors holds the bank's plates and the shunt's switch at 0.2, 0.5 and 0.8 of the supply, so that no device sees more than its rating at the stated maximum input. A damped 23 pF MOS capacitor decouples the supply inside the core. The trim codes are found by a Python procedure (lna/trim.py) from tester-style sweeps. The core is drawn by a gdstk script (layout/lna_core.py), 172 x 162 um, and every row is simulated on its extracted netlist.
 
 ## Block diagram
 
@@ -9,7 +9,7 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
  source ── 3 nH ── RFP pad ── Cs ──┬── M1 ── M1c (gate VDD) ── OUTP ──┬── coil 16 nH, Q 5, centre tap at VDD
                      200 fF        │   gate ← Cc ← source of M2         ├── lna_qenh: M3/M4 cross-coupled, tail M5, RC snubber
  board choke ── 3 nH ── CHP pad ───┘                                    ├── lna_bank: fixed plates, F[3:0] binary MIM bank
-                        200 fF                                          ├── lna_gainctl: PMOS + 150 ohm poly, HG
+                        200 fF                                          ├── lna_gainctl: PMOS + 107 ohm poly, HG
                                                                         └── mixer gate pair (load)
  IREF 20 uA ── lna_bias: mirror, B[2:0] legs, replica of M1 ── VBCG to the M1/M2 gates, VBT to M5
  VDD ── lna_ladder: ten 45 kohm units ── VHI (0.8 VDD) to the shunt's switch, VMID and VLO (0.5, 0.2 VDD) to the bank plates
@@ -36,28 +36,34 @@ Every transistor figure below is from the extracted layout of the core (capacita
 
 | figure | limit | tt | spread over tt, ss_hot, ss_cold, ff_cold | testbench |
 |---|---|---|---|---|
-| high-gain gain at 2.44 GHz | 13 dB min | 21.2 dB | 20.0 (ss_hot) to 22.4 dB (ff_cold) | gain |
-| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -18.3 dB | -20.1 to -17.2 dB (ff_cold) | s11 |
+| high-gain gain at 2.44 GHz | 13 dB min | 20.5 dB | 19.4 (ss_hot) to 21.5 dB (ff_cold) | gain |
+| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -18.3 dB | -20.0 to -17.1 dB (ff_cold) | s11 |
 | S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -17.9 dB | -19.7 to -16.8 dB (ff_cold) | s11 |
-| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.56 dB | 2.69 (ff_cold) to 4.50 dB (ss_hot) | nf |
+| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.56 dB | 2.72 (ff_cold) to 4.49 dB (ss_hot) | nf |
 | supply current, IREF included, settled | 4 mA max at tt | 1.442 mA | | idd, core_idd |
-| gain peak after trim | 2400 to 2480 MHz | 2458.5 MHz | 2447.9 to 2458.5 MHz | gain |
-| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2421.7 to 2458.7 MHz | gain |
-| low-gain drop at 2.44 GHz | 12 dB min | 15.3 dB | 13.6 (ss_cold) to 16.8 dB | lowgain |
-| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.129 | 1.110 (ff_cold) to 1.147 | stability |
-| common-mode mu, 0.1 to 20 GHz, 256 states (project row) | 1.05 min | 1.133 | 1.132 (ss_cold) to 1.133 | stability |
-| ring decay over 10 ns after a differential kick | 12 dB min | 114 dB | 102 (ff_cold) to 127 dB | kick |
+| gain peak after trim | 2400 to 2480 MHz | 2444.7 MHz | 2434.7 to 2444.7 MHz | gain |
+| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2444.0 to 2445.4 MHz | gain |
+| low-gain drop at 2.44 GHz | 12 dB min | 14.8 dB | 13.1 (ss_cold) to 16.1 dB | lowgain |
+| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.142 | 1.122 (ff_cold) to 1.159 | stability |
+| common-mode mu, 0.1 to 20 GHz, 256 states (project row) | 1.05 min | 1.131 | 1.129 (ss_cold) to 1.131 | stability |
+| ring decay over 10 ns after a differential kick | 12 dB min | 121 dB | 111 (ff_cold) to 133 dB | kick |
 | decay after a common-mode kick (project row) | 12 dB min | 46 dB | 34 (ff_cold) to 59 dB | kick |
-| whole circuit in transient, 2.44 GHz tone | 13 dB min | 21.1 dB | 19.9 (ss_hot) to 22.3 dB | tone |
+| whole circuit in transient, 2.44 GHz tone | 13 dB min | 20.5 dB | 19.3 (ss_hot) to 21.5 dB | tone |
 | worst terminal pair over 1.98 V at the maximum inputs (project row) | 0 V max | -0.18 V | -0.0001 V (ff_cold) | ratings |
-| worst junction forward bias at the maximum inputs (project row) | 0.3 V max | 0.26 V | 0.28 V (ff_cold) | ratings |
+| worst junction forward bias at the maximum inputs (project row) | 0.3 V max | 0.26 V | 0.27 V (ff_cold) | ratings |
 | trimmed codes F, B | F from 1 to 14 | F 7, B 4 | F 4 to 11, B 0 to 7 | gain |
 | core area, drawn | | 27,938 um2 (172 x 162 um) | | signoff/lna_core.toml |
-| low-gain input 1 dB point (model) | -15 dBm min | -4.4 dBm | -7.1 (ff_cold) to -1.9 dBm | model |
-| model against transistors, gain | 1 dB max | 0.08 dB | 0.075 to 0.079 dB (ss_cold) | model |
-| high-gain IIP3 (model, stretch) | -14 dBm min | -13.7 dBm | -16.5 (ff_cold) to -10.9 dBm | model |
+| low-gain input 1 dB point (model) | -15 dBm min | +0.3 dBm | -3.2 (ff_cold) to +3.1 dBm | model |
+| model against transistors, gain | 1 dB max | 0.08 dB | 0.076 to 0.079 dB (ss_cold) | model |
+| high-gain IIP3 (model, stretch) | -14 dBm min | -7.8 dBm | -11.9 (ff_cold) to -7.2 dBm | model |
+| high-gain IIP3 (transistors, stretch, project row) | -14 dBm min | -8.5 dBm | -12.2 (ff_cold) to -5.3 dBm | linearity |
+| high-gain input 1 dB point (transistors) | | -6.5 dBm | -8.2 (ff_cold) to -4.8 dBm | linearity |
+| low-gain input 1 dB point (transistors) | | -0.6 dBm | -4.8 (ss_cold) to +1.4 dBm | linearity |
+| model against transistors, IIP3 (project row) | 1 dB max | 0.70 dB | 0.30 to 2.74 dB (ss_hot) | linearity |
+| model against transistors, high-gain 1 dB point (project row) | 1 dB max | 0.16 dB | 0.02 to 0.57 dB (ff_cold) | linearity |
+| model against transistors, low-gain 1 dB point (project row) | 1 dB max | 0.87 dB | 0.76 to 3.48 dB (ss_cold) | linearity |
 
-The maximum inputs are -10 dBm in high gain and -1 dBm in low gain (doc/datasheet.rst). The high-gain IIP3 stretch is missed at ff_cold (listed in signoff/pending). Every transistor row is from `signoff run signoff/lna.toml` in .ci/run at commit 204ed9c. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
+The maximum inputs are -10 dBm in high gain and -1 dBm in low gain (doc/datasheet.rst). Both stretch rows are met at every corner. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` at commit a091303 on an 8-core machine. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
 
 ![Gain after trim](doc/gain.png)
 
@@ -95,7 +101,7 @@ The first of them creates a virtual environment in .venv with the python3 found 
 | `make code-tables` | doc/code_tables.rst: supply current of every bias code, peak of every frequency code, floating pins (extracted core) |
 | `make model-params` | doc/model_parameters.rst: the model's parameter set at every corner (extracted core) |
 
-`make sim CORNER=ss_hot` runs another corner, and `make sim NETLIST=build/extracted/lna_core.spice` runs the extracted core in place of the schematic. Each command here that names build/extracted/lna_core.spice needs `make extracted` first. `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff, and `python3 -m lna.model --corner C --netlist build/extracted/lna_core.spice` runs the model testbench the same way. `make crossings`, `make series-coil`, `make mixer-ground`, `make damper`, `make model-sweeps` (all on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
+`make sim CORNER=ss_hot` runs another corner, and `make sim NETLIST=build/extracted/lna_core.spice` runs the extracted core in place of the schematic. Each command here that names build/extracted/lna_core.spice needs `make extracted` first. `python3 -m lna.bench NAME --corner C --netlist build/extracted/lna_core.spice` runs one testbench on the extracted core outside signoff, and `python3 -m lna.model --corner C --netlist build/extracted/lna_core.spice` runs the model testbench the same way. `python3 -m lna.linearity --corner C --netlist build/extracted/lna_core.spice` runs the linearity testbench: the transistors' 1 dB point in each mode and high-gain IIP3, with the model's beside them. `make crossings`, `make series-coil`, `make mixer-ground`, `make damper`, `make model-sweeps` (all on the extracted core) and `make review` run the longer checks recorded in doc/design_notes.rst. `make plots` redraws the curves above.
 
 The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias FOLDER`. `python3 -m lna.trim --help` gives the sweep format (file names, columns, separators and span), which doc/datasheet.rst repeats.
 
