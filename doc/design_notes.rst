@@ -227,17 +227,18 @@ Intercept stretch
    the model repaired, the first drawn core read -16.8 dBm at tt and -20.9 dBm at ff_cold on the
    transistors (10, 20 and 40 MHz apart: -16.9, -16.9 and -16.7 dBm at tt). The products come
    almost wholly from the Q-enhancement pair: by the model's parameters at tt its cubic term is
-   about 40 times the input stage's, referred to the drains. Three attempts were made on the extracted core, the first two
-   as what-if runs on a copy of the extracted netlist with the pair's fingers or the tail's units
-   changed (tt and ff_cold, transistors, two tones at -51 and -45 dBm):
+   about 40 times the input stage's, referred to the drains. Three attempts were made. The second
+   and third were tried as what-if runs on a copy of the extracted netlist with the pair's fingers
+   and length or the tail's units changed, and the adopted one was then drawn and extracted
+   (transistors, two tones at -51 and -45 dBm, noise figure at 2.44 GHz):
 
    =========================================  ======  =======  ======  =======  =======
    attempt                                    IIP3    IIP3     gain    NF tt    NF
                                               tt      ff_cold  tt      2.44     ss_hot
                                               (dBm)   (dBm)    (dB)    GHz      2.44 GHz
    =========================================  ======  =======  ======  =======  =======
-   first drawn core, W 6 um, L 0.15 um        -16.8   -20.9    21.22   3.545    4.50
-   2. pair W 3 um, L 0.3 um, tail 160 uA      -10.6   -16.2    22.10   3.847
+   first drawn core, W 6 um, L 0.15 um        -16.8   -20.9    21.22   3.545    4.49
+   2. pair W 3 um, L 0.3 um, tail 160 uA      -10.6   -16.2    22.10   3.847    4.72
    2. pair W 2 um, L 0.3 um, tail 160 uA       -6.9   -11.2    21.45   3.753    4.64
    3. pair W 2 um, L 0.3 um, tail 40 uA        -9.5   -13.6    20.44   3.575    4.50
    3. pair W 3.36 um, L 0.3 um, tail 40 uA    -13.5   -17.7    20.74   3.614
@@ -251,7 +252,7 @@ Intercept stretch
    2. A stronger tail at the same transconductance lets the pair switch over a larger swing. Four
       times the tail current with half or a third of the fingers at L 0.3 um raised the IIP3 by
       6 to 10 dB, but the tail's and the pair's noise cost 0.2 to 0.3 dB of noise figure at tt
-      (the stretch of 3.6 dB is lost) and 0.14 dB at ss_hot; four times the tail alone gave
+      (the stretch of 3.6 dB is lost) and 0.15 to 0.23 dB at ss_hot; four times the tail alone gave
       3.96 dB at tt.
    3. The same tail with a smaller W/L moves the pair out of weak inversion at no current. W 2 um
       at L 0.3 um met the stretch at tt, ss_cold (-10.4 dBm) and ff_cold, with ss_hot's products
