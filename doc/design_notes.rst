@@ -216,7 +216,11 @@ Model linearity
      transistors keep creeping after the tone starts: at tt and 0 dBm the gain falls from +0.97 to
      +0.79 dB over 400 ns, because the coupled shunt's 45 kohm bias feeds and 1 pF plates settle
      with a time constant near 50 ns. The forced sines last 3 ns and the transistors are read at
-     20 to 30 ns. A run with the forced sines at the drains lasting 30 ns is recorded below.
+     20 to 30 ns. As a third attempt the forced sines were run for 30 ns and read from 20 to 30 ns
+     at ss_cold (outside CI): the model's point moved from -1.32 to -0.90 dBm, no nearer the
+     transistors' -4.80 dBm, and at -6 dBm it still expands +0.51 dB against +0.78 dB. What is left
+     lies in the two ports swinging together, which forced sines at one port at a time do not see;
+     a joint drive of both ports is the next candidate.
    * The IIP3 at ss_hot (2.74 dB apart). There the products of the pair and of the input stage
      nearly cancel: at -51 and -45 dBm the transistors' products lie on the simulator's floor, the
      testbench moves to -39 and -33 dBm and reads -5.3 dBm, while the model's cubic terms read
