@@ -183,6 +183,12 @@ levels the products sit within 20 dB of the simulator's floor (about -87 dBc at 
 5 ps step) or on a cancellation of two terms. The model is then fitted from the same netlist and
 swept the same way, and each figure is printed beside the transistors'.
 
+In ``signoff run signoff/lna.toml`` at commit a091303 the linearity testbench took 630 to 710 s a
+corner and the model testbench 370 to 420 s, with the stability testbench (1100 to 1170 s) and
+the rest sharing the 8 cores, and the row group took 1720 s. The testbenches are since listed
+longest first, so that the short ones run beside the stability testbench, and high gain starts
+its search at -24 dBm in 4 dB steps instead of -34 dBm in 3 dB steps.
+
 Model linearity
    At tt on the first drawn core the model's 1 dB points were 5.5 and 6.6 dB pessimistic and its
    IIP3 1.5 to 3.7 dB optimistic (R29). Three causes were found, and each is fixed.
