@@ -316,29 +316,32 @@ completed. Figures from the extracted layout:
 run                    F, B    gain   S11    NF    drop   mu     mu_cm  decay  decay_cm  tone   idd
                                (dB)   (dB)   (dB)  (dB)                 (dB)   (dB)      (dB)   (mA)
 =====================  ======  =====  =====  ====  =====  =====  =====  =====  ========  =====  =====
-ff_hot                 11, 6   21.1   -18.9  4.08  15.3   1.119  1.133  115    46.3      21.0   1.61
-ss_cold, res/cap low   11, 6   21.4   -18.1  3.05  14.5   1.112  1.130  110    33.9      21.3   1.29
-series coil, tt        8, 4    20.9                       1.075  1.015  137    46.4
-series coil, ss_hot    5, 7    19.7                       1.093  1.017  149    59.8
-series coil, ff_cold   12, 0   22.2                       1.052  1.012  122    34.4
+ff_hot                 11, 6   20.4   -18.9  4.08  14.8   1.132  1.130  123    46.2      20.3   1.61
+ss_cold, res/cap low   10, 6   20.7   -18.1  3.07  13.9   1.125  1.127  118    33.9      20.7   1.29
+series coil, tt        8, 4    20.2                       1.086  1.015  148    46.4
+series coil, ss_hot    4, 7    19.4                       1.096  1.013  160    59.8
+series coil, ff_cold   12, 0   21.3                       1.065  1.012  134    34.4
 =====================  ======  =====  =====  ====  =====  =====  =====  =====  ========  =====  =====
 
 These are the design as it stands (the coupled low-gain shunt, the ladder, the redrawn gates, the
-40 uA tail, the 500 ohm snubber and the trim's -18 dB bias rule), run again with ``make crossings``
-and ``make series-coil`` on its extracted core. S11 is the worse of the two modes from 2.40 to
-2.48 GHz, and idd is the supply current at the trimmed codes (1.71 and 1.36 mA at B 7). The
-ratings testbench at its maximum inputs gives a worst junction forward bias of 0.262 V at ff_hot
-and 0.285 V at ss_cold with res and cap low, and no terminal pair above the supply.
+40 uA tail, the 500 ohm snubber, the trim's -18 dB bias rule and the Q-enhancement pair at L 0.7 um),
+run again with ``make crossings`` and ``make series-coil`` on its extracted core at commit
+a091303. S11 is the worse of the two modes from 2.40 to 2.48 GHz, and idd is the supply current at
+the trimmed codes. The ratings testbench at its maximum inputs gives a worst junction forward bias
+of 0.262 V at ff_hot and 0.288 V at ss_cold with res and cap low, and no terminal pair above the
+supply.
 
 One figure misses its limit. With the series-loss coil, mu_cm is below 1.05 at every corner
-run, always in low gain at F 15, B 7 at tt and ss_hot: 1.015 at tt (13.15 GHz), 1.017 at ss_hot
-(11.04 GHz) and 1.012 at ff_cold (15.68 GHz). Every other figure meets its limit. The least
-margin among them is mu with the series-loss coil at ff_cold, 1.052 at 5.31 GHz. The earlier
-core gave 1.016, 1.014 and 1.015 for the same crossing; on the schematic with estimated wire
-loads the series-loss coil had given mu_cm 1.043 at ff_cold (8.03 GHz, F 15, B 7, high gain).
+run, always at F 15: 1.015 at tt (10.62 GHz, B 1, high gain), 1.013 at ss_hot (10.81 GHz, B 7,
+low gain) and 1.012 at ff_cold (12.55 GHz, B 0, high gain). Every other figure meets its limit.
+The least margin among them is mu with the series-loss coil at ff_cold, 1.065 at 5.58 GHz. With
+the Q-enhancement pair as first drawn the same crossing gave 1.015, 1.017 and 1.012, and the
+earlier core 1.016, 1.014 and 1.015; on the schematic with estimated wire loads the series-loss
+coil had given mu_cm 1.043 at ff_cold (8.03 GHz, F 15, B 7, high gain).
 
-The crossings took about 35 minutes of wall time and the series-coil runs about 40 minutes while
-other runs shared the machine, most of it in the stability testbench (about 9 minutes a corner).
+The crossings took about 60 minutes of wall time and the series-coil runs about 60 minutes while
+other runs shared the machine, most of it in the stability testbench (10 to 25 minutes a corner
+with the machine shared).
 
 Supply package and decoupling
 -----------------------------
@@ -697,7 +700,7 @@ Planted faults
    point is -19.9 dBm (model testbench, ``signoff sim``), so lg_ip1db fails as intended.
    tests/faults/bank_unit_missing.patch applies unchanged, and LVS still fails on it (13 MIMs in
    the layout against 17 in the schematic).
-=======
+
 Mixer on a ground pin of its own
 --------------------------------
 
@@ -720,9 +723,10 @@ ss_cold    1.0091     20.00     F 15, B 0, LG     1.139   3.57      F 0, B 0, HG
 ff_cold    1.0070     20.00     F 15, B 0, LG     1.110   3.88      F 15, B 0, HG
 =========  =========  ========  ================  ======  ========  ================
 
-The table is the design as it stands (the coupled low-gain shunt, the ladder, the redrawn gates,
-the 40 uA tail and the 500 ohm snubber); the core before those changes gave the same mu_cm_min to
-the fourth decimal, and the damper what-if below was run on it. Over the 256 states of a corner
+The table is the core before the Q-enhancement pair was resized (the coupled low-gain shunt, the
+ladder, the redrawn gates, the 40 uA tail and the 500 ohm snubber). The resized pair (commit
+a091303) gives the same mu_cm_min to the fourth decimal at every corner (1.0086, 1.0111, 1.0091
+and 1.0070, ``make mixer-ground``), and so did the core before the earlier changes, and the damper what-if below was run on it. Over the 256 states of a corner
 mu_cm_min varies by less than 0.0003, so the state named is only the first of a near tie. Differential mu is that of the shared ground. The runs took about
 6 minutes a corner, two corners at a time.
 
@@ -788,7 +792,7 @@ Frequency code steps as drawn
    floating bottom plate of its neighbour. Half the largest step, 23 MHz, still keeps a trimmed
    peak inside the band. The fix is to space or shield the bottom-plate routes of neighbouring
    bits in the drawing, which this change leaves as it is.
-=======
+
 Gate resistance
 ---------------
 
