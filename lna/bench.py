@@ -221,10 +221,21 @@ class Run:
 def standalone_parser(prog):
     """Options of a testbench module run outside signoff."""
     parser = argparse.ArgumentParser(prog=prog)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--corner", choices=sorted(KIT_CORNERS), help="run outside signoff at this corner")
     parser.add_argument("--netlist", help="extracted lna_core; default the schematic blocks")
     parser.add_argument("--dir", help="run folder outside signoff")
     return parser
+
+
+def report(label, figures):
+    """Prints the figures that figures() returns, or its error with exit code 1."""
+    try:
+        values = figures()
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        return 1
+    show(values)
+    return 0
 
 
 def echoed(log, name):
@@ -558,18 +569,16 @@ def main(argv=None):
     parser.add_argument("--mixer-ground", default="core", choices=sorted(MIXER_GROUNDS),
                         help="stability only: the mixer pair on the core's VSS, or on a ground pin of its own")
     args = parser.parse_args(argv)
-    try:
+
+    def figures():
         if args.bench == "summary" and not args.corner:
             raise BenchError("summary runs outside signoff: give --corner")
         if args.netlist and not args.corner:
             raise BenchError("--netlist runs outside signoff: give --corner")
         run = Run(args.bench, args.corner, args.dir, args.coil, args.netlist, mixer_ground=args.mixer_ground)
-        figures = BENCH_FUNCTIONS[args.bench](run)
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
-        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
-        return 1
-    show(figures)
-    return 0
+        return BENCH_FUNCTIONS[args.bench](run)
+
+    return report(f"bench {args.bench}", figures)
 
 
 if __name__ == "__main__":

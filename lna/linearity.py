@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from lna import measure, model, modelfit
-from lna.bench import F_CENTRE, BenchError, Run, show, standalone_parser
+from lna.bench import F_CENTRE, BenchError, Run, report, standalone_parser
 from lna.modelfit import one_db_point
 
 MODES = {"hg": 1, "lg": 0}
@@ -215,16 +215,9 @@ def bench_linearity(run):
 
 
 def main(argv=None):
-    parser = standalone_parser("python3 -m lna.linearity")
-    args = parser.parse_args(argv)
-    try:
-        run = Run("linearity", args.corner, args.dir, netlist=args.netlist)
-        figures = bench_linearity(run)
-    except (BenchError, measure.MeasureError, OSError) as error:
-        print(f"linearity testbench failed: {error}", file=sys.stderr)
-        return 1
-    show(figures)
-    return 0
+    args = standalone_parser("python3 -m lna.linearity").parse_args(argv)
+    return report("linearity testbench",
+                  lambda: bench_linearity(Run("linearity", args.corner, args.dir, netlist=args.netlist)))
 
 
 if __name__ == "__main__":
