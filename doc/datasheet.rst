@@ -293,7 +293,7 @@ core, and then the model's, taken from the same netlist, the same way. The IIP3 
 they lie on the simulator's floor, the pair of powers moves up 6 dB at a time (at ss_hot it is
 read at -39 and -33 dBm). Tones 10, 20 and 40 MHz apart give intercepts within 0.25 dB of each
 other at tt and ff_cold (``make model-sweeps``, intercept). Low gain is read 20 to 30 ns after the
-tone starts; its gain keeps creeping down by about 0.2 dB over 400 ns at 0 dBm, as the low-gain
+tone starts; its gain keeps creeping down, by 0.18 dB over 400 ns at 0 dBm on tt as first drawn, as the low-gain
 shunt's bias feeds settle, so a continuous tone expands slightly less than the figures below.
 
 .. list-table::
