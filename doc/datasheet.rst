@@ -244,8 +244,8 @@ extracted netlist (the model testbench, below).
      - model and extracted, linearity
    * - model against transistors, high-gain 1 dB point (project row)
      - 1 dB max
-     - 0.16 dB
-     - 0.57 dB (ff_cold)
+     - 0.04 dB
+     - 0.37 dB (ff_cold)
      - model and extracted, linearity
    * - model against transistors, low-gain 1 dB point (project row)
      - 1 dB max
@@ -258,7 +258,7 @@ extracted netlist (the model testbench, below).
      -
      - extracted, nf
 
-Every row is from the run of ``signoff run signoff/lna.toml`` at commit a091303. Both stretch
+Every row is from the run of ``signoff run signoff/lna.toml`` in .ci/run at commit 50952a9. Both stretch
 rows are met: the noise figure at tt, and the high-gain IIP3 at every corner on the model (-7.8,
 -7.2, -8.4 and -11.9 dBm at tt, ss_hot, ss_cold and ff_cold) and on the transistors (-8.5, -5.3,
 -9.2 and -12.2 dBm). The model's agreement with the transistors misses its 1 dB on the low-gain
@@ -304,19 +304,19 @@ shunt's bias feeds settle, so a continuous tone expands slightly less than the f
      - low-gain 1 dB point, transistors / model
      - high-gain IIP3, transistors / model
    * - tt
-     - -6.5 / -6.7 dBm (compression)
+     - -6.7 / -6.7 dBm (compression)
      - -0.6 / +0.3 dBm (expansion)
      - -8.5 / -7.8 dBm
    * - ss_hot
-     - -5.5 / -5.5 dBm (compression)
+     - -5.6 / -5.5 dBm (compression)
      - +1.4 / +3.1 dBm (expansion)
      - -5.3 / -8.0 dBm (at -39 and -33 dBm)
    * - ss_cold
-     - -4.8 / -4.9 dBm (compression)
+     - -4.9 / -4.9 dBm (compression)
      - -4.8 / -1.3 dBm (expansion)
      - -9.2 / -8.4 dBm
    * - ff_cold
-     - -8.2 / -7.6 dBm (compression)
+     - -8.0 / -7.6 dBm (compression)
      - -2.5 / -3.3 dBm (expansion)
      - -12.2 / -11.9 dBm
 
@@ -383,16 +383,16 @@ trimmed codes are below, from the linearity testbench of the same run.
      - high gain
      - low gain
    * - tt
-     - -6.5 dBm (compression)
+     - -6.7 dBm (compression)
      - -0.6 dBm (expansion)
    * - ss_hot
-     - -5.5 dBm (compression)
+     - -5.6 dBm (compression)
      - +1.4 dBm (expansion)
    * - ss_cold
-     - -4.8 dBm (compression)
+     - -4.9 dBm (compression)
      - -4.8 dBm (expansion)
    * - ff_cold
-     - -8.2 dBm (compression)
+     - -8.0 dBm (compression)
      - -2.5 dBm (expansion)
 
 Both maximum inputs lie below some corners' 1 dB points: in high gain below every corner's, and

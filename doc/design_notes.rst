@@ -213,8 +213,8 @@ Model linearity
    capacitance was then added to the model, because the tank loses 1.6 fF a side at 0.5 V; it
    moved the gains by 0.01 dB.
 
-   On the resized pair (below) the model's high-gain 1 dB points lie within 0.6 dB of the
-   transistors' and its IIP3 within 0.8 dB at tt, ss_cold and ff_cold. Two rows still miss
+   On the resized pair (below) the model's high-gain 1 dB points lie within 0.4 dB of the
+   transistors' (.ci/run at commit 50952a9) and its IIP3 within 0.8 dB at tt, ss_cold and ff_cold. Two rows still miss
    (signoff/pending):
 
    * Low gain at ss_cold (3.48 dB apart) and ss_hot (1.65 dB). Low gain expands slowly by about
@@ -279,7 +279,7 @@ Intercept stretch
    -8.67, -8.63 and -8.51 dBm at tt and -12.43, -12.37 and -12.18 dBm at ff_cold for tones 10, 20
    and 40 MHz apart, so the bias feeds' corners near 10 MHz move the intercept by 0.25 dB at most.
 
-   The transistors' 1 dB points moved up with the pair: high gain from -19.0 to -6.5 dBm at tt,
+   The transistors' 1 dB points moved up with the pair: high gain from -19.0 to -6.7 dBm at tt,
    so the high-gain maximum input of -10 dBm now lies below every corner's 1 dB point.
 
 Model records

@@ -344,7 +344,7 @@ from the schematic, the extracted layout or the model.
      - costs margin (pessimistic model figures)
      - Found in three causes (M5, the drains' cubic fitted over swings where the weakly inverted
        Q-enhancement pair is no longer cubic, and a 1.3% offset of the forced sines' conductance),
-       each fixed. The high-gain 1 dB points now agree within 0.6 dB at every corner; the
+       each fixed. The high-gain 1 dB points now agree within 0.4 dB at every corner; the
        low-gain ones miss by 1.65 dB at ss_hot and 3.48 dB at ss_cold, where the gain expands by
        1 dB over 10 dB of drive and the transistors' shunt bias creeps for hundreds of
        nanoseconds (signoff/pending).

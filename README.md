@@ -57,13 +57,13 @@ Every transistor figure below is from the extracted layout of the core (capacita
 | model against transistors, gain | 1 dB max | 0.08 dB | 0.076 to 0.079 dB (ss_cold) | model |
 | high-gain IIP3 (model, stretch) | -14 dBm min | -7.8 dBm | -11.9 (ff_cold) to -7.2 dBm | model |
 | high-gain IIP3 (transistors, stretch, project row) | -14 dBm min | -8.5 dBm | -12.2 (ff_cold) to -5.3 dBm | linearity |
-| high-gain input 1 dB point (transistors) | | -6.5 dBm | -8.2 (ff_cold) to -4.8 dBm | linearity |
+| high-gain input 1 dB point (transistors) | | -6.7 dBm | -8.0 (ff_cold) to -4.9 dBm | linearity |
 | low-gain input 1 dB point (transistors) | | -0.6 dBm | -4.8 (ss_cold) to +1.4 dBm | linearity |
 | model against transistors, IIP3 (project row) | 1 dB max | 0.70 dB | 0.30 to 2.74 dB (ss_hot) | linearity |
-| model against transistors, high-gain 1 dB point (project row) | 1 dB max | 0.16 dB | 0.02 to 0.57 dB (ff_cold) | linearity |
+| model against transistors, high-gain 1 dB point (project row) | 1 dB max | 0.04 dB | 0.04 to 0.37 dB (ff_cold) | linearity |
 | model against transistors, low-gain 1 dB point (project row) | 1 dB max | 0.87 dB | 0.76 to 3.48 dB (ss_cold) | linearity |
 
-The maximum inputs are -10 dBm in high gain and -1 dBm in low gain (doc/datasheet.rst). Both stretch rows are met at every corner. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` at commit a091303 on an 8-core machine. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
+The maximum inputs are -10 dBm in high gain and -1 dBm in low gain (doc/datasheet.rst). Both stretch rows are met at every corner. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` in .ci/run at commit 50952a9. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
 
 ![Gain after trim](doc/gain.png)
 
@@ -107,7 +107,7 @@ The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias F
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, compiles the model, runs `make test` and then `signoff run` on each configuration. It took 2194 s of wall time in a fresh clone on an 8-core machine at commit 16e24fd while the crossing runs shared it (load near 12); the stability, linearity and model testbenches on the extracted core are most of it, and signoff starts them first.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, compiles the model, runs `make test` and then `signoff run` on each configuration. It took 1541 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 50952a9), and 2194 s at 16e24fd while the crossing runs shared it; the stability, linearity and model testbenches on the extracted core are most of it, and signoff starts them first.
 
 ## Layout of the repository
 
