@@ -11,6 +11,7 @@ import numpy as np
 
 from lna import measure, model, modelfit
 from lna.bench import F_CENTRE, BenchError, Run, report, standalone_parser
+from lna.model import two_tone_powers
 from lna.modelfit import one_db_point
 
 MODES = {"hg": 1, "lg": 0}
@@ -72,20 +73,6 @@ def intercept(powers_dbm, tones):
     if len(powers_dbm) != 2:
         raise measure.MeasureError(f"the intercept is read from exactly two powers, got {len(powers_dbm)}")
     return modelfit.worst_iip3(powers_dbm, tones["fund_low"], tones["im3_low"], tones["fund_high"], tones["im3_high"])
-
-
-def two_tone_powers(traces, powers_dbm, window=TWO_WINDOW_S, freqs=TWO_TONE_HZ):
-    """Output power of each tone and third-order product, as available input power plus gain, for
-    one trace (time, vd) an input power."""
-    low, high = freqs
-    bins = {"fund_low": low, "im3_low": 2 * low - high, "fund_high": high, "im3_high": 2 * high - low}
-    result = {name: [] for name in bins}
-    for (time, vd), power in zip(traces, powers_dbm, strict=True):
-        emf = float(modelfit.emf_amplitude_v(power))
-        tones = modelfit.phasors(time, vd, list(bins.values()), *window)
-        for name, freq in bins.items():
-            result[name].append(power + 20 * math.log10(max(abs(tones[freq]), 1e-30) / (emf / 2)))
-    return result
 
 
 # transistors

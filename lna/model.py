@@ -288,22 +288,28 @@ def cards(params):
             f".model lna_lg lna_model hg=0 {values}\n")
 
 
-def tone_gain_db(data, freqs, emf, window):
-    tones = modelfit.phasors(data["time"], data["vd"], freqs, *window)
-    return {f: 20 * math.log10(abs(tones[f]) / (emf / 2)) for f in freqs}
+def two_tone_powers(traces, powers_dbm, window=TWO_WINDOW_S, freqs=TWO_TONE_HZ):
+    """Output power of each tone and third-order product, as available input power plus gain, for
+    one trace (time, vd) an input power."""
+    low, high = freqs
+    bins = {"fund_low": low, "im3_low": 2 * low - high, "fund_high": high, "im3_high": 2 * high - low}
+    result = {name: [] for name in bins}
+    for (time, vd), power in zip(traces, powers_dbm, strict=True):
+        emf = float(modelfit.emf_amplitude_v(power))
+        tones = modelfit.phasors(time, vd, list(bins.values()), *window)
+        for name, freq in bins.items():
+            result[name].append(power + 20 * math.log10(max(abs(tones[freq]), 1e-30) / (emf / 2)))
+    return result
 
 
 def two_tone_sweep(paths, powers):
     """Output power of each tone and third-order product over a two-tone sweep, one trace a power,
     and the worse side's IIP3."""
-    low, high = TWO_TONE_HZ
-    tones = {"fund_low": low, "im3_low": 2 * low - high, "fund_high": high, "im3_high": 2 * high - low}
-    sweep = {name: [] for name in tones}
-    for path, power in zip(paths, powers):
+    traces = []
+    for path in paths:
         data = measure.read_wrdata(path, real=["time", "vd"])
-        gains = tone_gain_db(data, list(tones.values()), modelfit.emf_amplitude_v(power), TWO_WINDOW_S)
-        for name, tone in tones.items():
-            sweep[name].append(power + gains[tone])
+        traces.append((data["time"], data["vd"]))
+    sweep = two_tone_powers(traces, powers)
     sweep["iip3"] = modelfit.worst_iip3(powers, sweep["fund_low"], sweep["im3_low"],
                                         sweep["fund_high"], sweep["im3_high"])
     return sweep
