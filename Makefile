@@ -32,6 +32,7 @@ gmid: setup
 
 layout: setup
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+	$(PYTHON) layout/lna_coil.py build/gds
 
 # gate network of each RF device from the drawing, and Magic's resistance extraction beside it
 gates: setup
@@ -69,7 +70,7 @@ series-coil: $(EXTRACTED)
 	@mkdir -p build/crossings
 	@for corner in tt ss_hot ff_cold; do for bench in gain stability kick; do \
 		echo "== $$bench $$corner coil_series"; \
-		$(PYTHON) -m lna.bench $$bench --corner $$corner --coil coil_series --netlist $(EXTRACTED) --dir build/crossings/$$bench.$$corner.series || echo "FAILED $$bench $$corner"; \
+		$(PYTHON) -m lna.bench $$bench --corner $$corner --coil series --netlist $(EXTRACTED) --dir build/crossings/$$bench.$$corner.series || echo "FAILED $$bench $$corner"; \
 	done; done 2>&1 | tee build/crossings/series_coil.txt
 
 # the mixer pair on a ground pin of its own, ports 3 and 4 against that pin; two corners at a time

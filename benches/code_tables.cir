@@ -1,7 +1,7 @@
 * ticvane code tables: trim, then power-up transients at every bias code in high gain and at the end codes in low gain
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart=0 vtone=0 hg0={hglevel} hg1={hglevel} thg=1 hglevel={vdd}

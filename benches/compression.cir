@@ -1,7 +1,7 @@
 * ticvane compression testbench: trim, then one tone or two swept in power through the transistors in each mode
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart={vdd} vtone=0 hg0={vdd} hg1={vdd} thg=1

@@ -1,7 +1,7 @@
 * ticvane code pins: trim, then each code pin and HG in turn at 0, half and full supply, the others at their codes
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart={vdd} vtone=0 hg0={vdd} hg1={vdd} thg=1

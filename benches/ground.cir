@@ -1,7 +1,7 @@
 * ticvane ground review: four-port S-parameters at the extreme codes against the inductance of the ground paddle
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/fourport.spice
 .param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1

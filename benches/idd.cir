@@ -1,7 +1,7 @@
 * ticvane idd testbench: trim codes, then power-up transients at the trimmed codes and at B = 7
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart=0 vtone=0 hg0={vdd} hg1={vdd} thg=1

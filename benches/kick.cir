@@ -1,7 +1,7 @@
 * ticvane kick testbench: 100 ps current pulses into the tank from a settled point, differential and common mode
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart={vdd} vtone=0 hg0={hglevel} hg1={hglevel} thg=1 hglevel={vdd} kdiff=100u kcm=0

@@ -1,7 +1,7 @@
 * ticvane lowgain testbench: trim, then gain at 2.44 GHz in both modes
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart={vdd} vtone=0 hg0={vdd} hg1={vdd} thg=1

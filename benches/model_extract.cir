@@ -1,7 +1,7 @@
 * ticvane model testbench, parameters: the core and its coil at the trimmed codes, rf pins held by sources
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/passives/package.spice
 .include @ROOT@/benches/supply.spice
 .param lvss=0.3n

@@ -1,7 +1,7 @@
 * ticvane mode check: coupling ratio of the cg pair and the input admittance in both modes
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart={vdd} vtone=0 hg0={vdd} hg1={vdd} thg=1

@@ -1,7 +1,7 @@
 * ticvane nf testbench: trim, then .noise from 2.40 to 2.48 GHz in high gain
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart={vdd} vtone=0 hg0={vdd} hg1={vdd} thg=1

@@ -1,7 +1,7 @@
 * ticvane stability testbench: four-port S-parameters in all 256 code and mode states or in a given list
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @SETUP@
 .include @FOURPORT@
 .param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1

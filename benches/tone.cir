@@ -1,7 +1,7 @@
 * ticvane tone testbench: power-up, trim codes, a -40 dBm 2.44 GHz tone, high gain then low gain
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/passives/@COIL@.spice
+.include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart=0 vtone=@TONE@ hg0={vdd} hg1=0 thg=360n

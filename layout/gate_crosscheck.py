@@ -21,6 +21,7 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import spsolve
 
+import devices
 import gate_network
 import lna_core
 
@@ -61,7 +62,7 @@ def cut(cells, record, name):
             cell.add(piece)
     # a pin, so that extresist takes the net whatever its delay
     layer, box = record["ports"][0]
-    lna_core.label(cell, layer, box, "GATE")
+    devices.label(cell, layer, box, "GATE")
     return cell
 
 
@@ -146,8 +147,8 @@ def main(argv=None):
             cells = {cell.name: cell for cell in library.cells}
             if args.gds[1] not in cells:
                 raise gate_network.GateError(f"{args.gds[0]} has no cell {args.gds[1]}")
-            window = lna_core.Box(*gate_network.parse_box(args.window))
-            ports = [(layer, lna_core.Box(*gate_network.parse_box(box)))
+            window = devices.Box(*gate_network.parse_box(args.window))
+            ports = [(layer, devices.Box(*gate_network.parse_box(box)))
                      for layer, box in (port.split(":") for port in args.port)]
             record = {"cell": args.gds[1], "window": window, "ports": ports}
             if not compare("cut", cut(cells, record, "cut"), [(layer, (box.x0, box.y0, box.x1, box.y1))

@@ -78,6 +78,26 @@ class BenchError(RuntimeError):
     pass
 
 
+# the load coil: the specification's lumped one-pi, the series-loss crossing, or the drawn coil's model,
+# which the build writes for each corner (make coil)
+COILS = {"lumped": "passives/coil.spice", "series": "passives/coil_series.spice",
+         "drawn": "build/coil/lna_coil.{corner}.spice"}
+
+
+def coil_file(coil, corner):
+    """The file that defines subcircuit coil: one of COILS, or a path to a model of its own."""
+    if coil in COILS:
+        if "{corner}" in COILS[coil] and not corner:
+            raise BenchError(f"the {coil} coil's model is made for a corner, and none is set")
+        path = ROOT / COILS[coil].format(corner=corner)
+    else:
+        path = Path(coil).resolve()
+    if not path.is_file():
+        hint = " (make coil builds it)" if coil == "drawn" else ""
+        raise BenchError(f"no model of the {coil} coil at {path}{hint}")
+    return path
+
+
 def kit_header(corner):
     """Model header for running a testbench outside signoff (crossings, quick looks)."""
     process, res, cap, rescap, temp, vdd = KIT_CORNERS[corner]
@@ -140,7 +160,7 @@ MIXER_GROUND_BENCHES = ("stability",)
 
 
 class Run:
-    def __init__(self, name, corner=None, workdir=None, coil="coil", netlist=None, states=None, mixer_ground="core"):
+    def __init__(self, name, corner=None, workdir=None, coil="lumped", netlist=None, states=None, mixer_ground="core"):
         if mixer_ground not in MIXER_GROUNDS:
             raise BenchError(f"no mixer ground {mixer_ground!r}, only {', '.join(MIXER_GROUNDS)}")
         if mixer_ground != "core" and name not in MIXER_GROUND_BENCHES:
@@ -171,6 +191,7 @@ class Run:
             except KeyError as missing:
                 raise BenchError(f"{missing} is not set: run under signoff or give --corner")
         self.coil = coil
+        self.coil_file = coil_file(coil, corner or os.environ.get("SIGNOFF_CORNER"))
         self.extra = {}
 
     def values(self):
@@ -178,7 +199,7 @@ class Run:
             "HEADER": str(self.header),
             "NETLIST": str(self.netlist),
             "ROOT": str(ROOT),
-            "COIL": self.coil,
+            "COIL": str(self.coil_file),
             "SETUP": str(BENCHES / MIXER_GROUNDS[self.mixer_ground][0]),
             "FOURPORT": str(BENCHES / MIXER_GROUNDS[self.mixer_ground][1]),
             "VDD": repr(self.vdd),
@@ -224,6 +245,7 @@ def standalone_parser(prog):
     parser.add_argument("--corner", choices=sorted(KIT_CORNERS), help="run outside signoff at this corner")
     parser.add_argument("--netlist", help="extracted lna_core; default the schematic blocks")
     parser.add_argument("--dir", help="run folder outside signoff")
+    parser.add_argument("--coil", default="lumped", choices=sorted(COILS), help="load coil (default %(default)s)")
     return parser
 
 
@@ -563,7 +585,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCH_FUNCTIONS))
     parser.add_argument("--corner", choices=sorted(KIT_CORNERS),
                         help="run outside signoff with the kit's corner files")
-    parser.add_argument("--coil", default="coil", choices=["coil", "coil_series"])
+    parser.add_argument("--coil", default="lumped", choices=sorted(COILS), help="load coil (default %(default)s)")
     parser.add_argument("--dir", help="run folder (with --corner)")
     parser.add_argument("--netlist", help="extracted lna_core to simulate in place of the schematic (with --corner)")
     parser.add_argument("--mixer-ground", default="core", choices=sorted(MIXER_GROUNDS),

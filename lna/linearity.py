@@ -204,7 +204,7 @@ def bench_linearity(run):
 def main(argv=None):
     args = standalone_parser("python3 -m lna.linearity").parse_args(argv)
     return report("linearity testbench",
-                  lambda: bench_linearity(Run("linearity", args.corner, args.dir, netlist=args.netlist)))
+                  lambda: bench_linearity(Run("linearity", args.corner, args.dir, args.coil, args.netlist)))
 
 
 if __name__ == "__main__":

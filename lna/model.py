@@ -435,7 +435,7 @@ def main(argv=None):
     parser.add_argument("--parameters", help="also copy the parameter set (json) here")
     args = parser.parse_args(argv)
     try:
-        run = Run("model", args.corner, args.dir, netlist=args.netlist)
+        run = Run("model", args.corner, args.dir, args.coil, args.netlist)
         figures = bench_model(run)
         if args.parameters:
             Path(args.parameters).parent.mkdir(parents=True, exist_ok=True)

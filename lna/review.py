@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from lna import measure
-from lna.bench import (CM_BAND_HZ, DIFF_BAND_HZ, F_CENTRE, GROUNDS_NH, KIT_CORNERS, ROOT, BenchError, Run,
+from lna.bench import (CM_BAND_HZ, COILS, DIFF_BAND_HZ, F_CENTRE, GROUNDS_NH, KIT_CORNERS, ROOT, BenchError, Run,
                        bench_nf, bench_stability, stability_states, trim_summary)
 
 # schematic instance of each RF device that the layout reports
@@ -158,7 +158,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.review")
     parser.add_argument("review", choices=sorted(REVIEWS))
     parser.add_argument("--corner", choices=sorted(KIT_CORNERS), default="tt")
-    parser.add_argument("--coil", default="coil", choices=["coil", "coil_series"])
+    parser.add_argument("--coil", default="lumped", choices=sorted(COILS))
     parser.add_argument("--netlist", help="extracted lna_core to simulate in place of the schematic")
     parser.add_argument("--ohm", action="append", default=[], metavar="XM1=OHM",
                         help="gates: a gate resistance in place of the drawn one (repeat for each device)")

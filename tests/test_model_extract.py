@@ -25,7 +25,7 @@ def extracted(tmp_path_factory, monkeypatch_module):
     monkeypatch_module.setenv("SIGNOFF_HEADER", str(CASES / "plain_header.spice"))
     monkeypatch_module.setenv("SIGNOFF_NETLIST", str(CASES / "known_core.spice"))
     monkeypatch_module.setenv("SIGNOFF_VDD", "1.8")
-    run = model.Run("model", coil="../tests/cases/ideal_coil")
+    run = model.Run("model", coil=str(CASES / "ideal_coil.spice"))
     return model.extract(run, {"freq_code": 5, "bias_code": 3})
 
 
