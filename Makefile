@@ -6,7 +6,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone ratings
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout gates extracted model model-sweeps signoff crossings series-coil mixer-ground damper model-params code-tables review plots clean
+.PHONY: setup sim test gmid layout gates extracted coil coil-range model model-sweeps signoff crossings series-coil mixer-ground damper model-params code-tables review plots clean
 
 # project environment, made with the first python3 on PATH
 $(PYTHON):
@@ -38,6 +38,30 @@ layout: setup
 gates: setup
 	$(PYTHON) layout/lna_core.py --gates
 	$(PYTHON) layout/gate_crosscheck.py
+
+# the drawn coil's model at every corner, from its drawing and the extraction of its cut copy, and with
+# half and one and a half times its own capacitance
+coil: layout
+	signoff extract signoff/lna_coil.toml lna_coil_cut
+	$(PYTHON) -m lna.coil
+	$(PYTHON) -m lna.coil --cap-scale 0.5
+	$(PYTHON) -m lna.coil --cap-scale 1.5
+
+# the bank's range for the drawn coil's capacitance: the trim at each corner with 0.5 and 1.5 of it
+COIL_RANGE_RUNS = $(foreach corner,tt ss_hot ss_cold ff_cold,$(foreach scale,c50 c150,$(corner).$(scale)))
+COIL_RANGE_RECORDS = $(COIL_RANGE_RUNS:%=build/coil/range/%.txt)
+
+coil-range: $(EXTRACTED)
+	rm -f $(COIL_RANGE_RECORDS) build/coil/range/summary.txt
+	$(MAKE) --no-print-directory -j2 $(COIL_RANGE_RECORDS)
+	cat $(COIL_RANGE_RECORDS) > build/coil/range/summary.txt
+
+build/coil/range/%.txt:
+	@mkdir -p build/coil/range
+	set -- $(subst ., ,$*); \
+	echo "== gain $$1 drawn coil, $$2 of its own capacitance" > $@.part; \
+	$(PYTHON) -m lna.bench gain --corner $$1 --coil drawn_$$2 --netlist $(EXTRACTED) --dir build/coil/range/$* >> $@.part
+	mv $@.part $@
 
 model: build/model/lna.osdi
 

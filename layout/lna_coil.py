@@ -9,10 +9,10 @@ import gdstk
 
 from devices import GRID, LAYER, Box, label, rect, snap, via
 
-OUTER = 290.0      # across the outer turn's flats, outer metal edge
-TURNS = 5
-WIDTH = 9.0
-SPACE = 2.0
+OUTER = 296.0      # across the outer turn's flats, outer metal edge
+TURNS = 6
+WIDTH = 8.0
+SPACE = 3.0
 
 LEAD = 12.0        # port and tap leads beyond the outer turn
 TAP_WIDTH = 4.0

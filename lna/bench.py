@@ -81,7 +81,8 @@ class BenchError(RuntimeError):
 # the load coil: the specification's lumped one-pi, the series-loss crossing, or the drawn coil's model,
 # which the build writes for each corner (make coil)
 COILS = {"lumped": "passives/coil.spice", "series": "passives/coil_series.spice",
-         "drawn": "build/coil/lna_coil.{corner}.spice"}
+         "drawn": "build/coil/lna_coil.{corner}.spice",
+         "drawn_c50": "build/coil/lna_coil.{corner}.c50.spice", "drawn_c150": "build/coil/lna_coil.{corner}.c150.spice"}
 
 
 def coil_file(coil, corner):
@@ -93,7 +94,7 @@ def coil_file(coil, corner):
     else:
         path = Path(coil).resolve()
     if not path.is_file():
-        hint = " (make coil builds it)" if coil == "drawn" else ""
+        hint = " (make coil builds it)" if coil.startswith("drawn") else ""
         raise BenchError(f"no model of the {coil} coil at {path}{hint}")
     return path
 

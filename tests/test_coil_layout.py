@@ -159,9 +159,12 @@ def test_winding_length_by_hand():
 def test_tap_leaves_the_join_outward():
     x, y = lna_coil.join_point()
     tap = [segment for segment in lna_coil.winding() if segment.net == "CT"]
-    assert (tap[0].x0, tap[0].y0) == (x, y) == (0.0, (lna_coil.OUTER - lna_coil.WIDTH) / 2 - 4 * 11.0)
-    assert tap[-1].y1 > lna_coil.OUTER / 2 and tap[0].layer == "met3"
-    # an even turn count joins at the bottom
+    inner = (lna_coil.OUTER - lna_coil.WIDTH) / 2 - (lna_coil.TURNS - 1) * (lna_coil.WIDTH + lna_coil.SPACE)
+    side = 1 if lna_coil.TURNS % 2 else -1
+    assert (tap[0].x0, tap[0].y0) == (x, y) == (0.0, side * inner)
+    assert side * tap[-1].y1 > lna_coil.OUTER / 2 and tap[0].layer == "met3"
+    # an odd turn count joins at the top, an even one at the bottom
+    assert lna_coil.join_point(turns=5, width=9.0, space=2.0, outer=290.0) == (0.0, 140.5 - 44.0)
     assert lna_coil.join_point(turns=4)[1] < 0
 
 
