@@ -183,9 +183,10 @@ review: setup
 build/sweeps/compression_tt.txt: $(EXTRACTED) model
 	$(PYTHON) -m lna.sweeps compression --corner tt --netlist $(EXTRACTED)
 
-plots: $(EXTRACTED) build/sweeps/compression_tt.txt $(VENV)/installed-plot
+plots: $(EXTRACTED) coil build/sweeps/compression_tt.txt $(VENV)/installed-plot
 	$(PYTHON) -m lna.plots
-	klayout -zz -r layout/render.py -rd gds=build/gds/lna_core.gds -rd png=doc/layout.png
+	$(PYTHON) layout/lna_coil.py --beside build/gds/lna_core.gds build/gds/lna_macro.gds
+	klayout -zz -r layout/render.py -rd gds=build/gds/lna_macro.gds -rd png=doc/layout.png -rd hide=68/20
 
 clean:
 	rm -rf build

@@ -323,6 +323,195 @@ shunt's bias feeds settle, so a continuous tone expands slightly less than the f
 The table is the linearity testbench of the run above (extracted core and model). The model's
 IIP3 in the results table is the model testbench's, read at -51 and -45 dBm at every corner.
 
+Integrated load coil
+--------------------
+
+The specification's rows are judged with its lumped coil (passives/coil.spice). The macro's own
+coil, lna_coil, is drawn beside the core by layout/lna_coil.py (``make layout``, build/gds/lna_coil.gds):
+a symmetric, centre-tapped octagonal spiral of 6 turns, 8 um wide and 3 um apart, 296 um across
+the outer turn's flats, on met5. The turns cross on met4 at the symmetry line, the centre tap leaves
+the inner turn on met3 between the two ends, and a met1 shield of 2 um strips across the current,
+slotted along the diagonals and open at one corner so that no loop closes, lies under it on VSS.
+With the shield the coil takes 306 x 313 um (95,778 um2). The core and the coil, as placed for the
+picture with the coil's ends facing OUTP and OUTN (``make plots``), take 306 x 495 um
+(0.151 mm2); the wiring between them is the level above's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - joins
+   * - OUTP, OUTN
+     - the core's OUTP and OUTN
+   * - CT
+     - VDD, as the core's supply
+   * - VSS
+     - the core's VSS (the shield)
+
+No field solver is on this machine, so every figure of the coil is an estimate from its own drawn
+metal (python3 -m lna.coil, ``make coil``):
+
+* inductance and resistance against frequency by a partial-element calculation over the drawn
+  segments, each split into filaments across its width and thickness, with the two halves'
+  coupling and each layer's sheet resistance and temperature coefficients at the corner;
+* the capacitance between turns from Magic's extraction of a copy whose winding is cut into one
+  net per half-turn (lna_coil_cut), and the capacitance to the shield with the shield strips'
+  resistance to VSS;
+* a multi-section SPICE model, one coupled section per half-turn, written for each corner to
+  build/coil/lna_coil.CORNER.spice.
+
+Figures of that model at 2.44 GHz, differential (bench coil of ``signoff run
+signoff/lna_coil.toml``, and python3 -m lna.coil):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - inductance at 10 MHz
+     - 11.77 nH
+     - 11.73 nH
+     - 11.77 nH
+     - 11.79 nH
+   * - effective inductance
+     - 16.55 nH
+     - 17.89 nH
+     - 17.95 nH
+     - 15.22 nH
+   * - Q
+     - 6.22
+     - 4.30
+     - 6.11
+     - 9.16
+   * - self-resonance
+     - 4.38 GHz
+     - 3.99 GHz
+     - 4.01 GHz
+     - 4.92 GHz
+   * - common-mode inductance, ends against CT
+     - 0.342 nH
+     - 0.335 nH
+     - 0.343 nH
+     - 0.343 nH
+   * - coupling of the halves
+     - 0.81
+     - 0.82
+     - 0.81
+     - 0.81
+
+The cut copy's extraction holds 683 fF from the winding to the shield and substrate and 183 fF
+between half-turns. Because the one-piece winding joins OUTP, CT and OUTN, Magic reads it as one
+net with the capacitance to the shield alone, and signoff can extract neither it nor match it
+(signoff/pending). The aims of Q 8 and a self-resonance of 6 GHz are not reached: the capacitance
+to the shield brings the self-resonance near 4 GHz (signoff/pending, coil_q and coil_srf).
+
+.. image:: coil.png
+
+Every row of signoff/lna.toml is also run with this model in place of the lumped coil
+(``signoff run signoff/lna.toml -D coil=drawn``, in .ci/run). Nothing in the core was retuned. The
+coil's outer size was set so that the trim lands inside F 1 to 14 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - worst (corner)
+     - lumped coil, tt
+   * - high-gain gain at 2.44 GHz
+     - 13 dB min
+     - 22.42 dB
+     - 19.61 dB (ss_hot)
+     - 20.54 dB
+   * - S11, high gain / low gain
+     - -9 dB max
+     - -18.36 / -17.91 dB
+     - -17.26 / -16.82 dB (ff_cold)
+     - -18.29 / -17.91 dB
+   * - noise figure
+     - 5.0 dB max
+     - 3.40 dB
+     - 4.48 dB (ss_hot)
+     - 3.56 dB
+   * - supply current
+     - 4 mA max
+     - 1.442 mA
+     -
+     - 1.442 mA
+   * - gain peak after trim
+     - 2400 to 2480 MHz
+     - 2438.5 MHz
+     - 2429.4 to 2440.4 MHz
+     - 2444.7 MHz
+   * - gain peak, 10 mismatch samples
+     - 2400 to 2480 MHz
+     -
+     - 2437.9 to 2439.1 MHz
+     -
+   * - frequency code (1 to 14)
+     -
+     - 6
+     - 1 (ss_hot, ss_cold), 14 (ff_cold)
+     - 7
+   * - low-gain drop
+     - 12 dB min
+     - 16.40 dB
+     - 13.46 dB (ss_hot)
+     - 14.80 dB
+   * - mu, 0.1 to 10 GHz
+     - 1.05 min
+     - 1.075
+     - 1.057 (ff_cold)
+     - 1.142
+   * - common-mode mu, 0.1 to 20 GHz
+     - 1.05 min
+     - 1.226
+     - 1.146 (ff_cold)
+     - 1.131
+   * - ring decay, differential / common mode
+     - 12 dB min
+     - 84 / 45 dB
+     - 56 / 33 dB (ff_cold)
+     - 121 / 46 dB
+   * - whole circuit in transient
+     - 13 dB min
+     - 22.34 dB
+     - 19.52 dB (ss_hot)
+     - 20.48 dB
+   * - low-gain input 1 dB point (model)
+     - -15 dBm min
+     - +0.2 dBm
+     - -1.4 dBm (ss_cold), none at ff_cold
+     - +0.3 dBm
+   * - high-gain IIP3, transistors (stretch)
+     - -14 dBm min
+     - -10.5 dBm
+     - -12.2 dBm (ss_cold)
+     - -8.5 dBm
+
+These figures are from ``signoff run signoff/lna.toml -D coil=drawn`` on the extracted core at
+the commit that sized the coil (6 turns, 8 um, 3 um, 296 um). The higher Q buys 1.9 dB of gain and
+0.16 dB of noise figure at tt at the same current, and up to 5.5 dB of gain at ff_cold, where the Q
+is 9. No damper is needed: the common-mode mu stays at 1.146 or more. The coil's common-mode
+inductance is a tenth of the lumped model's, since its halves couple with k 0.81.
+
+What the drawn coil does not meet yet, each in signoff/pending with its figures:
+
+* At the -10 dBm high-gain maximum input the extra gain overstresses the core: 0.41 to 0.56 V of
+  forward bias at the low-gain switch (tt, ss_cold, ff_cold) and 2.11 V from gate to drain on the
+  Q-enhancement pair at ff_cold. The low-gain half of the ratings testbench does not settle within
+  its window. With the drawn coil no maximum input is stated.
+* The model testbench stops at ff_cold at the top of its low-gain sweep (+10 dBm), and the
+  linearity testbench gives no figure at ff_cold (the high gain is already 1 dB compressed at
+  -24 dBm) and at ss_hot (the first two-tone step reads a slope of 3.39 dB/dB).
+* The bank does not keep range for +-50% of the coil's own capacitance (``make coil-range``): at
+  1.5 times it the trim ends at F 0 with the peak at 2255 MHz at ss_hot, and at 0.5 times at F 15
+  with 2586 MHz at ff_cold.
+
 Trim codes
 ----------
 
@@ -467,7 +656,9 @@ Area
 ----
 
 The core is 172 x 162 um, 27,938 um2 of drawn area (lna_core.area_um2 in ``signoff run
-signoff/lna_core.toml``). Its layout is drawn by layout/lna_core.py.
+signoff/lna_core.toml``). Its layout is drawn by layout/lna_core.py. With the integrated coil
+(95,778 um2, lna_coil.area_um2 in ``signoff run signoff/lna_coil.toml``) placed above it, the
+macro takes 306 x 495 um, 0.151 mm2. The picture shows the coil with its met1 shield left out.
 
 .. image:: layout.png
 
@@ -555,5 +746,9 @@ Not covered
 * The model is differential only. The common mode of its ports is left to the environment,
   apart from the coil's centre-tap loss.
 * Electrostatic discharge protection, the pads themselves and the routing to them are outside
-  the macro. The board chokes, the coil and the mixer are modelled parts, not drawn ones.
+  the macro. The board chokes and the mixer are modelled parts, not drawn ones. The drawn coil's
+  figures are estimates with no field solver: its substrate loss under the shield's slots, the
+  capacitance that Magic gives to the substrate through them (treated as lossless), and any current
+  in the shield beyond its strips' resistance are not modelled, and the one-piece winding is checked
+  by the project's own connectivity test, not by LVS.
 * Mismatch runs are made at tt only, as the specification's rows are written.

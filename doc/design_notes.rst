@@ -1023,3 +1023,53 @@ Operating point in the model's low-gain runs
    converge; it is in sign-off's simulator options, runs outside signoff now take the same
    options, and a testbench whose log shows a failed source stepping stops with an error instead
    of reading such a run.
+
+Integrated coil
+---------------
+
+The coil is drawn by layout/lna_coil.py and modelled by lna/coil.py from the same list of
+segments, so the model's metal is the drawing's. The model's known answers are in
+tests/test_coil.py: a bar and a pair of bars against Ruehli's and Grover's partial inductances, a
+square loop, the sheet resistance and its temperature coefficients, the skin-effect rise of stacked
+wide strips, and the drawn spiral against the current-sheet expression of Mohan, Hershenson, Boyd
+and Lee ("Simple accurate expressions for planar spiral inductances"), 3% below it. The modified
+Wheeler expression in that paper has K1 = 2.25 for an octagon; with 3.25 it reads 45% high (13.5
+against 9.3 nH on the first cut).
+
+First cut too small
+   The first drawing (5 turns, 9 um wide, 2 um apart, 290 um) was sized from the modified Wheeler
+   expression with K1 = 3.25. Its model gave 9.0 nH at 10 MHz and 11.3 nH effective at tt, Q 6.87
+   and a self-resonance of 5.16 GHz, and the trim ran to F 15 with the peak at 2602 MHz
+   (``lna.bench gain --corner tt --coil drawn``). The capacitance to the met1 shield, 610 fF, and
+   between turns, 186 fF, is several times what the lumped coil carries (175 fF in all).
+
+Size for 16 nH
+   ``python3 -m lna.coil sweep`` tried 54 sizes (4 to 7 turns, 6 to 14 um, 1.6 to 6 um), each with
+   its outer size solved for 16 nH effective at tt and its capacitance scaled from the extraction.
+   No size reaches Q 8 or 6 GHz at every corner: the best worst-corner Q is 4.75 at 371 um, and
+   4.39 within 320 um (6 turns, 8 um, 3 um, 292 um). The capacitance to the shield sets both,
+   since it brings the self-resonance to about 4 GHz. That size was adopted.
+
+Bank range with the drawn coil
+   The drawn coil's capacitance moves with the cap corners, so its effective inductance spans
+   15.2 nH (ff_cold) to 18.0 nH (ss_cold) where the lumped coil has none of that. At 292 um the trim
+   took F 2 at ss and F 15 at ff_cold, at 299 um F 0 at ss and F 13 at ff_cold, at 295 um F 1 and
+   F 15, and at 297 um F 0 (ss_hot) and F 13. At 296 um every corner lands inside F 1 to 14 (F 6 at
+   tt, F 1 at ss_hot and ss_cold, F 14 at ff_cold), with no code to spare, and that size is drawn.
+   ``make coil-range`` shows that +-50% of the coil's own capacitance is far outside the bank's
+   range (coil_bank_range in signoff/pending).
+
+Every row with the drawn coil
+   ``signoff run signoff/lna.toml -D coil=drawn`` took 1812 s for its spec group on an otherwise
+   idle 8-core machine. The gain, match, noise, peak, mismatch, low-gain drop, stability, kicks and
+   whole-circuit rows all hold at every corner. The higher Q gives 22.4 dB at tt and 26.1 dB at
+   ff_cold, which overstresses the core at the -10 dBm high-gain maximum input (the ratings rows),
+   compresses the high gain below -24 dBm at ff_cold, and takes the model's low-gain sweep at
+   ff_cold to a failed transient at +10 dBm. Those rows stand in signoff/pending under lna-drawn.
+   No damper was needed: mu_cm is 1.146 at ff_cold and more elsewhere.
+
+Extraction of the one-piece coil
+   signoff refuses to extract lna_coil because OUTP, CT and OUTN are one piece of metal, and its
+   LVS refuses both coil cells because their schematics hold no device. tests/test_coil_layout.py
+   checks the drawing's connectivity instead, and the sign-off bench reads the cut copy.
+

@@ -311,15 +311,27 @@ from the schematic, the extracted layout or the model.
      - A drawn coil whose winding is one net hides its capacitance between turns from the
        extraction, which would put the self-resonance at 3.4 to 5.1 GHz while every run passes.
      - blocks peak and freq_code_margin with a drawn coil
-     - Open: extract a copy cut into one net per half-turn.
-     - None yet (no coil is drawn).
+     - The coil's model takes the capacitance between turns from Magic's extraction of lna_coil_cut,
+       a copy whose winding is cut into one net per half-turn (183 fF between half-turns, 683 fF to
+       the shield and substrate at tt), placed at the section ends of a multi-section model. The
+       outer size was set so that every corner trims inside F 1 to 14. Open: the bank does not keep
+       range for +-50% of that capacitance (coil_bank_range in signoff/pending).
+     - bench coil of ``signoff run signoff/lna_coil.toml`` (the cut copy's capacitance and the
+       model's self-resonance, 3.99 to 4.92 GHz); gain, peak and freq_code_margin at every corner in
+       ``signoff run signoff/lna.toml -D coil=drawn`` (F 6 at tt, F 1 at ss_hot and ss_cold, F 14 at
+       ff_cold); ``make coil-range`` (F 0 at 1.5 times the capacitance at tt, ss_hot and ss_cold,
+       F 15 at 0.5 times at ff_cold). The one-net extraction can't be made by signoff (its ports
+       are one piece of metal), so the two extractions are not set side by side.
    * - B5
      - A drawn coil's model of series loss over a low-loss shield, with coupled halves, leaves the
        common mode without the shunt loss that the one-pi coil gives it.
      - blocks mu_cm with a drawn coil
-     - Open: the halves' coupling and the shield's loss in the model, and a damper that only the
-       common mode sees if mu_cm needs it.
-     - None yet (no coil is drawn).
+     - The model keeps the mutual inductance of every pair of sections (the halves couple with
+       k 0.81, and the common-mode inductance is 0.34 nH against 3.9 nH in the lumped coil) and the
+       shield strips' resistance. mu_cm holds without a damper, so none is added.
+     - stability and kick at every corner in ``signoff run signoff/lna.toml -D coil=drawn``: mu_cm
+       1.146 to 1.305, decay_cm 33 to 57 dB, mu 1.057 to 1.091; the series-loss crossing stays as
+       recorded (signoff/pending).
    * - D4
      - 0.6 ohm of bondwire loss moved S11 so that the trim picked B 3 at ss_hot, and the noise
        figure rose from 4.58 to 4.85 dB. After the redraw of R21 the same pick gave 5.14 dB at

@@ -32,21 +32,6 @@ TAN = math.tan(math.pi / 8)
 
 
 @dataclass(frozen=True)
-class Segment:
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-    width: float
-    layer: str
-    net: str
-
-    @property
-    def length(self):
-        return math.hypot(self.x1 - self.x0, self.y1 - self.y0)
-
-
-@dataclass(frozen=True)
 class Strip:
     x0: float
     y0: float
@@ -54,6 +39,15 @@ class Strip:
     y1: float
     width: float
     layer: str
+
+    @property
+    def length(self):
+        return math.hypot(self.x1 - self.x0, self.y1 - self.y0)
+
+
+@dataclass(frozen=True)
+class Segment(Strip):
+    net: str
 
 
 def even(value):
@@ -405,8 +399,34 @@ def write(folder="build/gds", turns=TURNS, width=WIDTH, space=SPACE, outer=OUTER
         library.write_gds(folder / f"{name}.gds")
 
 
+GAP_TO_CORE = 20.0
+
+
+def beside(core_gds, path):
+    """The core with the coil above it, its ports facing the core's outputs, for the macro's picture and area.
+
+    Only the two blocks are placed: the routing between them is left to the level above.
+    """
+    library = gdstk.read_gds(core_gds)
+    core = next(cell for cell in library.top_level() if cell.name == "lna_core")
+    coil = draw("lna_coil")
+    (_, _), (_, core_top) = core.bounding_box()
+    (_, coil_bottom), (_, _) = coil.bounding_box()
+    macro = gdstk.Cell("lna_macro")
+    macro.add(gdstk.Reference(core))
+    macro.add(gdstk.Reference(coil, (0.0, core_top + GAP_TO_CORE - coil_bottom)))
+    output = gdstk.Library()
+    output.add(macro, *macro.dependencies(True))
+    output.write_gds(path)
+    (x0, y0), (x1, y1) = macro.bounding_box()
+    print(f"lna_macro: {x1 - x0:.1f} by {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2 with the coil")
+
+
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["--beside"]:
+            beside(*sys.argv[2:4])
+            sys.exit(0)
         write(*sys.argv[1:2])
     except ValueError as error:
         print(f"lna_coil: {error}", file=sys.stderr)

@@ -8,6 +8,7 @@ python3 -m lna.plots [--out doc] [--runs build/plots] [--netlist build/extracted
 """
 
 import argparse
+import json
 from pathlib import Path
 
 import matplotlib
@@ -93,6 +94,29 @@ def plot_compression(out, compression):
     figure.savefig(out / "compression.png")
 
 
+def plot_coil(out, figures_path):
+    """Effective inductance and Q of the drawn coil's model against frequency at each corner."""
+    record = json.loads(Path(figures_path).read_text())
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=90, sharex=True)
+    for corner in CORNERS:
+        curve = record["corners"][corner]["curve"]
+        freq = [value / 1e9 for value in curve["freq_hz"]]
+        upper.plot(freq, curve["l_eff_nh"], label=corner)
+        lower.plot(freq, curve["q"], label=corner)
+    for axis in (upper, lower):
+        axis.axvline(2.44, color="k", linestyle=":", linewidth=1)
+        axis.grid(True, linewidth=0.3)
+    upper.set_ylim(0, 60)
+    lower.set_ylim(0, 12)
+    upper.set_ylabel("L_eff (nH)")
+    lower.set_ylabel("Q")
+    lower.set_xlabel("frequency (GHz)")
+    upper.set_title("Drawn coil, differential, from its model (python3 -m lna.coil)", fontsize=10)
+    upper.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "coil.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.plots")
     parser.add_argument("--out", default=str(ROOT / "doc"))
@@ -101,9 +125,15 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(ROOT / "build" / "plots"), help="folder for the testbench runs")
     parser.add_argument("--compression", default=str(ROOT / "build" / "sweeps" / "compression_tt.txt"),
                         help="record of python3 -m lna.sweeps compression")
+    parser.add_argument("--coil", default=str(ROOT / "build" / "coil" / "figures.json"),
+                        help="figures of python3 -m lna.coil (make coil)")
+    parser.add_argument("--only-coil", action="store_true", help="draw the coil's curves alone")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    plot_coil(out, args.coil)
+    if args.only_coil:
+        return 0
     compression = read_compression(args.compression)
 
     results = {corner: collect(corner, args.netlist, args.runs) for corner in CORNERS}

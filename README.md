@@ -1,6 +1,6 @@
 # Ticvane
 
-Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded, matches each 50 ohm side at half the current of a plain common-gate stage and drives a lumped 16 nH differential coil. A cross-coupled NMOS pair across the coil raises its effective Q without cancelling its loss; it is drawn long (L 0.7 um) so that it stays out of weak inversion and linear over 0.3 V of swing. A 4-bit MIM bank centres the resonance, a 3-bit mirror trims the bias, and a PMOS shunt, coupled to the tank through 1 pF a side, gives a low-gain mode. A ladder of poly resistors holds the bank's plates and the shunt's switch at 0.2, 0.5 and 0.8 of the supply, so that no device sees more than its rating at the stated maximum input. A damped 23 pF MOS capacitor decouples the supply inside the core. The trim codes are found by a Python procedure (lna/trim.py) from tester-style sweeps. The core is drawn by a gdstk script (layout/lna_core.py), 172 x 162 um, and every row is simulated on its extracted netlist.
+Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY130 for the receiver of a battery-powered sensor node. A capacitively cross-coupled common-gate pair, cascoded, matches each 50 ohm side at half the current of a plain common-gate stage and drives a lumped 16 nH differential coil. A cross-coupled NMOS pair across the coil raises its effective Q without cancelling its loss; it is drawn long (L 0.7 um) so that it stays out of weak inversion and linear over 0.3 V of swing. A 4-bit MIM bank centres the resonance, a 3-bit mirror trims the bias, and a PMOS shunt, coupled to the tank through 1 pF a side, gives a low-gain mode. A ladder of poly resistors holds the bank's plates and the shunt's switch at 0.2, 0.5 and 0.8 of the supply, so that no device sees more than its rating at the stated maximum input. A damped 23 pF MOS capacitor decouples the supply inside the core. The trim codes are found by a Python procedure (lna/trim.py) from tester-style sweeps. The core is drawn by a gdstk script (layout/lna_core.py), 172 x 162 um, and every row is simulated on its extracted netlist. The macro's own coil, a centre-tapped octagonal met5 spiral over a slotted met1 shield (layout/lna_coil.py, 306 x 313 um), is drawn beside it and modelled from its own metal (lna/coil.py); every row is also run with that model in place of the lumped coil (doc/datasheet.rst, Integrated load coil).
 
 ## Block diagram
 
@@ -94,9 +94,11 @@ The first of them creates a virtual environment in .venv with the python3 found 
 |---|---|
 | `make sim` | the whole circuit at typical on the schematic, with the estimated wire loads inside the core: trim, then gain, peak, NF, S11 in both modes, supply current and the codes, each beside its limit from signoff/lna.limits.toml |
 | `make test` | the tests (`python3 -m pytest -q` in the environment) |
-| `make layout` | draws the core into build/gds/lna_core.gds |
+| `make layout` | draws the core into build/gds/lna_core.gds, and the coil and its cut copy into build/gds/lna_coil.gds and lna_coil_cut.gds |
 | `make extracted` | draws the core and extracts it into build/extracted/lna_core.spice (`make layout`, then `signoff extract signoff/lna_core.toml lna_core`) |
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi |
+| `make coil` | draws the coil, extracts its cut copy (`signoff extract signoff/lna_coil.toml lna_coil_cut`) and writes the coil's model for every corner into build/coil (`python3 -m lna.coil`), also with half and one and a half times its own capacitance |
+| `make coil-range` | the trim at each corner with the drawn coil's capacitance at 0.5 and 1.5 of its extracted value (build/coil/range/summary.txt) |
 | `make gates` | prints the gate network of every RF device from the drawing, and fails above 10 ohm at res high |
 | `make code-tables` | doc/code_tables.rst: supply current of every bias code, peak of every frequency code, floating pins (extracted core) |
 | `make model-params` | doc/model_parameters.rst: the model's parameter set at every corner (extracted core) |
@@ -107,7 +109,7 @@ The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias F
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core, compiles the model, runs `make test` and then `signoff run` on each configuration. It took 1541 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 50952a9), and 2194 s at 16e24fd while the crossing runs shared it; the stability, linearity and model testbenches on the extracted core are most of it, and signoff starts them first.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. It simulates the specification's lumped coil; `signoff run signoff/lna.toml -D coil=drawn` runs every row again with the drawn coil's model in place of it (after `make coil`), and its items are named lna-drawn. `signoff run signoff/lna_coil.toml` checks the drawn coil: DRC on it and its cut copy, and its Q, self-resonance and effective inductance from its model. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core and the coil, compiles the model, builds the coil's model, runs `make test` and then `signoff run` on each configuration, the LNA with the lumped coil and with the drawn one side by side. It took 1541 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 50952a9), and 2194 s at 16e24fd while the crossing runs shared it; the stability, linearity and model testbenches on the extracted core are most of it, and signoff starts them first. The run with the drawn coil, now beside it, took 1812 s for its spec group alone on an idle machine, so CI no longer meets its 30 minutes; .ci/run prints its wall time at the end.
 
 ## Layout of the repository
 
