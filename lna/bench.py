@@ -160,6 +160,17 @@ MIXER_GROUNDS = {"core": ("setup.spice", "fourport.spice"),
 MIXER_GROUND_BENCHES = ("stability",)
 
 
+def ngspice_errors(log):
+    """The lines of an ngspice log that void its run.
+
+    A failed operating point falls back to the sources' values at time zero, which leaves a stepped
+    input such as HG where its waveform starts, so it is an error here.
+    """
+    return [line for line in log.splitlines()
+            if re.match(r"\s*(Error|error:|Fatal)", line) or "simulation(s) aborted" in line
+            or "source stepping failed" in line]
+
+
 class Run:
     def __init__(self, name, corner=None, workdir=None, coil="lumped", netlist=None, states=None, mixer_ground="core"):
         if mixer_ground not in MIXER_GROUNDS:
@@ -227,11 +238,7 @@ class Run:
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.dir / f"{path.stem}.log").write_text(log)
-        # a failed operating point falls back to the sources' values at time zero, which leaves
-        # a stepped input such as HG where its waveform starts, so it is an error here
-        errors = [line for line in log.splitlines()
-                  if re.match(r"\s*(Error|error:|Fatal)", line) or "simulation(s) aborted" in line
-                  or "source stepping failed" in line]
+        errors = ngspice_errors(log)
         if result.returncode != 0 or errors:
             raise BenchError(f"ngspice failed on {path.name}: " + "; ".join(errors[:5] or [log[-500:]]))
         return log

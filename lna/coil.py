@@ -22,7 +22,7 @@ import numpy as np
 from scipy import optimize
 
 from lna.measure import read_wrdata
-from lna.bench import F_CENTRE, KIT_CORNERS, ROOT, SPICEINIT
+from lna.bench import F_CENTRE, KIT_CORNERS, ROOT, SPICEINIT, ngspice_errors
 
 MU0 = 4e-7 * math.pi
 UM = 1e-6
@@ -1357,8 +1357,7 @@ def measure(path, folder=None):
         result = subprocess.run(["ngspice", "-b", "coil_z.cir"], cwd=work, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (work / "coil_z.log").write_text(log)
-        errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line)
-                  or "simulation(s) aborted" in line]
+        errors = ngspice_errors(log)
         if result.returncode != 0 or errors:
             raise CoilError(f"ngspice failed on {path.name}: " + "; ".join(errors[:3] or [log[-300:]]))
         data = read_wrdata(work / "coil_z.txt", real=["frequency"], complex=probes)
