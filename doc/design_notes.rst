@@ -1068,6 +1068,12 @@ Every row with the drawn coil
    ff_cold to a failed transient at +10 dBm. Those rows stand in signoff/pending under lna-drawn.
    No damper was needed: mu_cm is 1.146 at ff_cold and more elsewhere.
 
+Two sign-off runs side by side
+   The first CI with the drawn coil ran the lumped and the drawn sign-off of signoff/lna.toml at
+   once, 16 simulations on 8 cores. Each stability run then passed signoff's 30 minutes, so mu and
+   mu_cm had no value in either run and CI failed (3295 s, fresh clone at commit b01eea8). .ci/run
+   now runs the drawn-coil sign-off after the others, and passed in 3156 s at commit 7c6efc9.
+
 Extraction of the one-piece coil
    signoff refuses to extract lna_coil because OUTP, CT and OUTN are one piece of metal, and its
    LVS refuses both coil cells because their schematics hold no device. tests/test_coil_layout.py
