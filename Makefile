@@ -6,7 +6,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone ratings
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout gates extracted coil coil-range model model-sweeps signoff crossings series-coil mixer-ground damper model-params code-tables review plots clean
+.PHONY: setup sim test gmid layout views gates extracted coil coil-range model model-sweeps signoff crossings series-coil mixer-ground damper model-params code-tables review plots clean
 
 # project environment, made with the first python3 on PATH
 $(PYTHON):
@@ -33,6 +33,11 @@ gmid: setup
 layout: setup
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 	$(PYTHON) layout/lna_coil.py build/gds
+
+# the core's abstract and blackbox, from its drawing and the ports of its subcircuit
+views: layout
+	$(PYTHON) layout/lef.py build/gds/lna_core.gds spice/lna_core.spice build/lef/lna_core.lef
+	$(PYTHON) layout/verilog_stub.py spice/lna_core.spice build/views/lna_core.v
 
 # gate network of each RF device from the drawing, and Magic's resistance extraction beside it
 gates: setup

@@ -4,7 +4,7 @@
 .include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
-.param tramp=10n vstart=0 vtone=0 hg0={hglevel} hg1={hglevel} thg=1 hglevel={vdd}
+.param tramp=10n vstart=0 vtone=0 hg0={hglevel} hg1={hglevel} thg=1 hglevel={vdd} en0={vdd} en1={vdd} ten=1
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 .include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
-.param tramp=10n vstart={vdd} vtone=0 hg0={hglevel} hg1={hglevel} thg=1 hglevel={vdd} kdiff=100u kcm=0
+.param tramp=10n vstart={vdd} vtone=0 hg0={hglevel} hg1={hglevel} thg=1 hglevel={vdd} kdiff=100u kcm=0 en0={vdd} en1={vdd} ten=1
 
 * differential kick at 5 ns, kdiff into OUTP and out of OUTN
 IKP 0 outp pulse(0 {kdiff} 5n 10p 10p 100p 1)

@@ -5,9 +5,9 @@
 .include @ROOT@/passives/package.spice
 .include @ROOT@/benches/supply.spice
 .param lvss=0.3n
-.param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1
+.param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1 en0={vdd} en1={vdd} ten=1
 
-XCORE rfp rfn sp sn outp outn iref f0 f1 f2 f3 b0 b1 b2 hg vddc vssc lna_core
+XCORE rfp rfn sp sn outp outn iref f0 f1 f2 f3 b0 b1 b2 hg en vddc vssc lna_core
 XCOIL outp outn vddc vssc coil
 
 * ports held by sources at the pins' own bias: the rf pins and sources at ground, the drains at the supply pin

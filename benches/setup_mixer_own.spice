@@ -9,5 +9,5 @@
 .param lchoke=4n
 .param lvss=0.3n
 
-XCORE rfp rfn sp sn outp outn iref f0 f1 f2 f3 b0 b1 b2 hg vddc vssc lna_core
+XCORE rfp rfn sp sn outp outn iref f0 f1 f2 f3 b0 b1 b2 hg en vddc vssc lna_core
 XCOIL outp outn vddc vssc coil

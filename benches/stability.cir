@@ -4,7 +4,7 @@
 .include @COIL@
 .include @SETUP@
 .include @FOURPORT@
-.param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1
+.param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1 en0={vdd} en1={vdd} ten=1
 
 .control
 set num_threads=1

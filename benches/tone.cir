@@ -4,7 +4,7 @@
 .include @COIL@
 .include @ROOT@/benches/setup.spice
 .include @ROOT@/benches/source.spice
-.param tramp=10n vstart=0 vtone=@TONE@ hg0={vdd} hg1=0 thg=360n
+.param tramp=10n vstart=0 vtone=@TONE@ hg0={vdd} hg1=0 thg=360n en0={vdd} en1={vdd} ten=1
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "capm": (89, 44),
-    "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
+    "rpm": (86, 20), "polyres": (66, 13), "lvtn": (125, 44), "boundary": (235, 4),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
@@ -112,13 +112,14 @@ POLY_OVER = 0.13   # gate end cap past diffusion
 GATE_BAR = 0.33    # poly bar that joins the gates, below the diffusion
 
 
-def mos(cell, x, y, kind, width, length, fingers, tied=False):
+def mos(cell, x, y, kind, width, length, fingers, tied=False, lvt=False):
     """Multi-finger MOS with its lower-left diffusion corner at (x, y).
 
     Source and drain alternate, sources at both ends for an even finger count.
     Returns met1 boxes: gate pad, source bar, drain bar, and the device outline.
     A tied device (a MOS capacitor) takes every column up to the drain bar and runs
-    met1 along the whole gate strap, which it returns as the gate.
+    met1 along the whole gate strap, which it returns as the gate. An lvt device
+    has lvtn over its diffusion, 0.18 um past every gate.
     """
     finger = width / fingers
     pitch = length + SD
@@ -128,6 +129,8 @@ def mos(cell, x, y, kind, width, length, fingers, tied=False):
     rect(cell, implant, diff.grow(0.125))
     if kind == "p":
         rect(cell, "nwell", diff.grow(0.18))
+    if lvt:
+        rect(cell, "lvtn", diff.grow(0.18))
 
     # gates and the poly bar below
     centres = [x + SD_END + gate * pitch + length / 2 for gate in range(fingers)]

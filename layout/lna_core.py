@@ -382,12 +382,12 @@ def bank(lib):
         # complement inverter; the pfet's lower bar is the output, shared with the nfet's upper bar
         x = below + 0.425
         n = mos(cell, x, 2.0, "n", 0.42, 0.15, 1)
-        p = mos(cell, x, 3.805, "p", 0.84, 0.15, 1)
+        p = mos(cell, x, 3.76, "p", 1.0, 0.35, 1, lvt=True)
         lows.append(n["source"])
         mids.append(p["drain"])
         for device in (n, p):
             via(cell, landing_box(device["gate"]), "met1", "met2")
-        output = rect(cell, "met1", Box(n["drain"].x0, n["drain"].y0, x + 1.6, n["drain"].y1))
+        output = rect(cell, "met1", Box(n["drain"].x0, p["source"].y0, x + 1.6, n["drain"].y1))
         track = complement_track[bit]
         column = Box(x + 1.23, track, x + 1.55, output.y1)
         via(cell, Box(column.x0, output.cy - 0.16, column.x1, output.cy + 0.16), "met1", "met2")
@@ -410,7 +410,7 @@ def bank(lib):
 
     # pfet sources on VMID, a met3 line under the VDD strip
     bar = mids[0]
-    line = Box(-half + 0.1, bar.cy - 0.185, max(box.x1 for box in mids) - 0.05, bar.cy + 0.185)
+    line = Box(-half + 0.1, bar.y1 - 0.37, max(box.x1 for box in mids) - 0.05, bar.y1)
     for bar in mids:
         via(cell, Box(bar.x1 - 0.42, line.y0, bar.x1 - 0.05, line.y1), "met1", "met3")
     rect(cell, "met3", line)
@@ -485,7 +485,7 @@ def gainctl(lib):
 # reference ladder
 
 LADDER_UNITS = 10
-LADDER_LENGTH = 53.0
+LADDER_LENGTH = 17.7
 
 
 def ladder(lib):
@@ -494,7 +494,7 @@ def ladder(lib):
     # one implant over the group, to avoid slivers between the units
     rect(cell, "psdm", Box(-0.2, -0.2, (LADDER_UNITS - 1) * RES_PITCH + 0.55, 2 * RES_HEAD + LADDER_LENGTH + 0.2))
 
-    # units in series, joined at alternate ends: VDD at the first foot, VSS at the last
+    # units in series, joined at alternate ends: VDD at the first foot, the cut switch at the last
     joint = {}
     for unit in range(LADDER_UNITS - 1):
         end = "top" if unit % 2 == 0 else "bottom"
@@ -502,7 +502,7 @@ def ladder(lib):
         joint[unit + 1] = rect(cell, "met1", Box(first.x0, first.y0, second.x1, first.y1))
 
     # taps after 2, 5 and 8 units; each leaves at the bottom edge on met2
-    feet = {"VDD": units[0]["bottom"], "VHI": joint[2], "VLO": joint[8], "VSS": units[-1]["bottom"]}
+    feet = {"VDD": units[0]["bottom"], "VHI": joint[2], "VLO": joint[8]}
     for name, head in feet.items():
         landing = via(cell, Box(head.cx - 0.16, head.y0 + 0.2, head.cx + 0.16, head.y0 + 0.52), "met1", "met2")
         rect(cell, "met2", Box(landing.x0, -1.0, landing.x1, landing.y1))
@@ -513,6 +513,19 @@ def ladder(lib):
     rect(cell, "met2", Box(landing.x0, landing.y0, column + 0.16, landing.y1))
     rect(cell, "met2", Box(column - 0.16, -1.0, column + 0.16, landing.y1))
     label(cell, "met2", Box(column - 0.16, -1.0, column + 0.16, -0.6), "VMID")
+
+    # cut switch beyond the VMID column, drain on the last foot, its own substrate tap on the source bar;
+    # EN and VSS leave at the bottom edge
+    cut = mos(cell, column + 1.1, 0.6, "n", 1.0, 0.15, 1)
+    head = units[-1]["bottom"]
+    rect(cell, "met1", Box(head.x0, cut["drain"].y0, cut["drain"].x0, cut["drain"].y1))
+    source = cut["source"]
+    strip = tap(cell, Box(source.x1 + 0.33, source.y0, source.x1 + 0.78, cut["diff"].y1), "p")
+    rect(cell, "met1", Box(source.x1, source.y0, strip.x0, source.y1))
+    for name, x, y in (("EN", cut["gate"].cx, cut["gate"].cy), ("VSS", source.x1 - 0.35, source.cy)):
+        landing = via(cell, Box(x - 0.16, y - 0.16, x + 0.16, y + 0.16), "met1", "met2")
+        rect(cell, "met2", Box(landing.x0, -1.0, landing.x1, landing.y1))
+        label(cell, "met2", Box(landing.x0, -1.0, landing.x1, -0.6), name)
     return cell
 
 
@@ -521,18 +534,20 @@ def ladder(lib):
 def bias(lib):
     cell = lib.new_cell("lna_bias")
 
-    # current-source row: legs, reference diode, fixed leg, replica
+    # current-source row: legs, reference diode, fixed leg, replica, then the power-down nfets
     x = 0.0
     row = {}
     for name, width, length, fingers in (("MB2", 2, 1, 1), ("MB3", 4, 1, 1), ("MB4", 8, 1, 2),
-                                         ("MB0", 8, 1, 2), ("MB1", 15, 1, 3), ("MR", 8, 0.15, 4)):
+                                         ("MB0", 8, 1, 2), ("MB1", 15, 1, 3), ("MR", 8, 0.15, 4),
+                                         ("MEN", 0.42, 0.15, 1), ("MDC", 0.42, 0.15, 1), ("MDI", 0.42, 0.15, 1)):
         row[name] = mos(cell, x, 0, "n", width, length, fingers)
         x = row[name]["diff"].x1 + 1.2
     left = row["MB2"]["outline"].x0
     right = row["MR"]["outline"].x1
-    ground = Box(left - 4.0, -1.7, right, -1.29)
+    east = row["MDI"]["outline"].x1
+    ground = Box(left - 4.0, -1.7, east, -1.29)
     tap(cell, ground, "p")
-    rect(cell, "met1", Box(left, ground.y0, right, row["MR"]["source"].y1))
+    rect(cell, "met1", Box(left, ground.y0, east, row["MR"]["source"].y1))
 
     # switches stacked on their legs, sources on the leg drains
     switch = {}
@@ -545,10 +560,16 @@ def bias(lib):
     mirror_y = supply_y + 1.5
     mp1 = mos(cell, 1.0, mirror_y, "p", 24, 0.5, 4)
     mp2 = mos(cell, right - 0.2 - mp1["diff"].width, mirror_y, "p", 24, 0.5, 4)
-    supply = Box(mp1["outline"].x0, supply_y, mp2["outline"].x1, supply_y + 0.41)
+    supply = Box(mp1["outline"].x0, supply_y, row["MDC"]["outline"].x1, supply_y + 0.41)
     tap(cell, supply, "n")
     rect(cell, "nwell", Box(supply.x0 - 0.18, supply.y0 - 0.18, supply.x1 + 0.18, mp2["diff"].y1 + 0.18))
     rect(cell, "met1", Box(supply.x0, supply.y0, supply.x1, mp1["source"].y1))
+
+    # power-down pfets hung from the tap, upper bars on VDD, in a well joined to the tap's
+    for name, below in (("MEP", "MEN"), ("MDS", "MDC")):
+        row[name] = mos(cell, row[below]["diff"].x0, supply_y - 0.84 - 0.6, "p", 0.84, 0.15, 1)
+    rect(cell, "nwell", Box(row["MEP"]["diff"].x0 - 0.18, row["MEP"]["diff"].y0 - 0.18,
+                            row["MDS"]["diff"].x1 + 0.18, supply.y0))
 
     # iref: diode gate and drain, leg gates, resistor to the tail bias
     resistor = poly_resistor(cell, left - 3.0, 2.08, 0.35, 53)
@@ -593,12 +614,49 @@ def bias(lib):
     landing(cell, vbcg_x, output.cy, "met3")
     wire(cell, "met3", vbcg_x, replica["gate"].cy, vbcg_x, output.cy)
 
+    # power-down: EN up from the bottom edge to the inverter on met3, and on met2 across to the sum pull-up
+    men, mep, mdc, mdi, mds = (row[name] for name in ("MEN", "MEP", "MDC", "MDI", "MDS"))
+    enable_x = men["gate"].cx
+    wire(cell, "met2", enable_x, ground.y0 - 0.5, enable_x, men["gate"].cy)
+    for device in (men, mep):
+        landing(cell, enable_x, device["gate"].cy, "met3")
+    wire(cell, "met3", enable_x, men["gate"].cy, enable_x, mep["gate"].cy)
+    landing(cell, mds["gate"].cx, mds["gate"].cy)
+    wire(cell, "met2", enable_x, mep["gate"].cy, mds["gate"].cx, mds["gate"].cy)
+
+    # ENB: inverter output joined on met3, down the nfet's right side to the hold gates, out east on met2
+    inverter_x = men["drain"].x1 - 0.19
+    for bar in (men["drain"], mep["source"]):
+        landing(cell, inverter_x, bar.cy, "met3")
+    wire(cell, "met3", inverter_x, men["drain"].cy, inverter_x, mep["source"].cy)
+    rect(cell, "met1", Box(men["drain"].x1 - 0.23, men["gate"].y0, men["drain"].x1, men["drain"].y1))
+    rect(cell, "met1", Box(men["drain"].x1 - 0.23, mdc["gate"].y0, mdc["gate"].x1, mdc["gate"].y1))
+    for device in (mdc, mdi):
+        landing(cell, device["gate"].cx, device["gate"].cy)
+    hold_x = east + 1.0
+    wire(cell, "met2", mdc["gate"].cx, mdc["gate"].cy, hold_x, mdc["gate"].cy)
+
+    # holds: VBCG through the replica's drain bar, IREF on met2 to the diode's landing, SUM to the mirror gates
+    bar = mdc["drain"]
+    rect(cell, "met1", Box(bar.x0, bar.y0, bar.x0 + 0.3, replica["drain"].y1))
+    rect(cell, "met1", Box(replica["drain"].x1, replica["drain"].y0, bar.x0 + 0.3, replica["drain"].y1))
+    bar = mdi["drain"]
+    landing(cell, bar.x1 - 0.2, bar.cy)
+    wire(cell, "met2", bar.x1 - 0.2, bar.cy, bar.x1 - 0.2, diode.cy)
+    wire(cell, "met2", diode.x0 + 0.4, diode.cy, bar.x1 - 0.2, diode.cy)
+    bar = mds["source"]
+    landing(cell, bar.x1 - 0.2, bar.cy)
+    wire(cell, "met2", bar.x1 - 0.2, bar.cy, bar.x1 - 0.2, gate_y)
+    wire(cell, "met2", mp2["gate"].cx, gate_y, bar.x1 - 0.2, gate_y)
+
     # ports
     label(cell, "met1", ground, "VSS")
     label(cell, "met1", supply, "VDD")
     label(cell, "met2", Box(head.cx - 0.16, iref_y - 0.16, head.cx + 0.16, iref_y + 0.16), "IREF")
     label(cell, "met1", resistor["top"], "VBT")
     label(cell, "met3", Box(vbcg_x - 0.16, output.cy - 2.0, vbcg_x + 0.16, output.cy - 1.0), "VBCG")
+    label(cell, "met2", Box(enable_x - 0.16, ground.y0 - 0.8, enable_x + 0.16, ground.y0 - 0.4), "EN")
+    label(cell, "met2", Box(hold_x - 0.16, mdc["gate"].cy - 0.16, hold_x + 0.16, mdc["gate"].cy + 0.16), "ENB")
     # trim inputs leave through the bottom edge on met3, over the iref line and the tap
     for name, port in (("MS2", "B0"), ("MS3", "B1"), ("MS4", "B2")):
         pad = switch[name]["gate"]
@@ -772,6 +830,28 @@ def core(lib):
     pad = gain["HG"]
     rect(top, "met1", Box(-EDGE, pad.y0, pad.x1, pad.y1))
     pins.append(("met1", Box(-EDGE, pad.cy - 0.2, -EDGE + 1.0, pad.cy + 0.2), "HG"))
+
+    # enable under the bias block to the inverter and on to the ladder's cut switch
+    level = pair["VSS"].y1 + 1.1 + 0.8 * 3
+    pad = bias["EN"]
+    wire(top, "met2", pad.cx, pad.cy, pad.cx, level)
+    foot = ladder["EN"]
+    wire(top, "met2", -EDGE, level, foot.cx, level)
+    wire(top, "met2", foot.cx, level, foot.cx, foot.cy)
+    pins.append(("met2", Box(-EDGE, level - 0.2, -EDGE + 1.0, level + 0.2), "EN"))
+
+    # tail bias hold beside its drop, gate on ENB from the bias block across both supply straps on met1
+    strip = bias["VSS"]
+    hold = mos(top, drop + 1.75, strip.y1 + 1.29, "n", 0.42, 0.15, 1)
+    source = hold["source"]
+    rect(top, "met1", Box(-VSS_STRAP[0], strip.y0, source.x1, strip.y1))
+    rect(top, "met1", Box(source.x0, strip.y0, source.x1, source.y0))
+    bar = hold["drain"]
+    via(top, Box(bar.x0, bar.cy - 0.16, bar.x0 + 0.32, bar.cy + 0.16), "met1", "met2")
+    wire(top, "met2", drop, bar.cy, bar.x0 + 0.16, bar.cy)
+    pad = bias["ENB"]
+    via(top, pad, "met1", "met2")
+    wire(top, "met1", pad.cx, pad.cy, hold["gate"].cx, pad.cy)
 
     # ladder taps down to tracks that cross the supply straps on met1, beside the bank's own supplies
     vhi = Box(-HOLD_X - 0.185, bank["VSS"].y1 + 0.42, -HOLD_X + 0.185, bank["VSS"].y1 + 0.74)

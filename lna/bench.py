@@ -57,6 +57,30 @@ RATINGS_DRIFT_MAX_V = 0.01
 # -40 dBm available from 100 ohm, as an emf amplitude
 TONE_EMF_V = float(np.sqrt(8 * 100 * 1e-7))
 
+# power-down: the current read once the off state has settled, and the devices rated with a 0 dBm tone
+# from a transmitter that shares the antenna
+OFF_IDD_STEP_S = 0.1e-9
+OFF_IDD_STOP_S = 300e-9
+OFF_IDD_WINDOW_S = (200e-9, 300e-9)
+OFF_IDD_DRIFT_MAX = 0.01
+OFF_INPUT_DBM = 0.0
+
+# wake: EN rises at 20 ns and the gain is read over 20 ns from 1 us after it; the tone starts 100 ns
+# before the reading, so that the bias settles on long time steps
+WAKE_EN_S = 20e-9
+WAKE_DELAY_S = 1e-6
+WAKE_WINDOW_S = 20e-9
+WAKE_TONE_LEAD_S = 100e-9
+WAKE_STEP_S = 5e-12
+WAKE_MAX_STEP_S = 1e-9
+
+# code change: every bank bit switched on at the first edge and off at the second, 2 us apart; a plate
+# has settled once it stays within 1% of its step from the rail that it ends on
+SETTLE_EDGES_S = (20e-9, 2.02e-6)
+SETTLE_STOP_S = 4.02e-6
+SETTLE_STEP_S = 1e-9
+SETTLE_BAND = 0.01
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -465,57 +489,225 @@ def bench_tone(run):
     return figures
 
 
-def bench_ratings(run):
-    """Each mode at its maximum input: the worst terminal-pair voltage of any MOS against the highest
-    supply, and the worst junction forward bias, each with the device that sets it.
+# the codes that the sign-off rates, as (F less the trimmed F, B or None for the trimmed B, HG); the
+# worst of every code the host may set, from make ratings-codes (doc/design_notes.rst, device ratings)
+RATINGS_CASES = ((0, None, 1), (0, 7, 1), (-1, 7, 1), (1, 7, 1), (0, None, 0), (0, 7, 0))
+RATINGS_ALL_CASES = tuple((offset, bcode, mode) for mode in (1, 0) for offset in (0, -1, 1) for bcode in range(8))
 
-    A device across the supply pins sees the die supply's own ring, so a pair is judged against the
-    larger of 1.98 V and that ring's peak, which is printed beside it.
+RATINGS_CASE = """setplot const
+let fcode = ftrim + ({offset})
+let bcode = {bcode}
+let hgmode = {mode}
+if fcode >= 0
+  if fcode <= 15
+    {codes}
+    alter @vhg[pwl] = [ 0 $&level 1 $&level ]
+    alter @vin[sin] = [ 0 {emf} 2.44G ]
+    save {nodes}
+    tran {step:g} {stop:g} {start:g} {step:g}
+    write ratings_{index}.raw {nodes}
+    destroy all
+  end
+end
+"""
+
+
+def ratings_cases(run, cases, nodes):
+    """The control lines that rate each case in turn, after the trim."""
+    blocks = []
+    for index, (offset, bcode, mode) in enumerate(cases):
+        blocks.append(RATINGS_CASE.format(
+            offset=offset, bcode="btrim" if bcode is None else bcode, mode=mode, index=index,
+            codes=render((BENCHES / "codes.ctl").read_text(), {"VDD": repr(run.vdd)}).replace("\n", "\n    "),
+            emf=f"{emf_amplitude_v(MAX_INPUT_DBM[mode]):.6g}", nodes=nodes, step=RATINGS_STEP_S,
+            stop=RATINGS_STOP_S, start=RATINGS_WINDOW_S[0]))
+    return "\n".join(blocks)
+
+
+def bench_ratings(run, cases=RATINGS_CASES):
+    """Each mode at its maximum input at the codes listed: the worst terminal pair of any MOS against
+    1.98 V, and the worst junction forward bias, each with the device and the code that set it.
+
+    The decoupling lies across the die supply, and a logic gate or a mirror at rest sees no more than
+    it, so those pairs are the die supply's; its peak, which the macro's own ring lifts above the
+    board's, is printed as a figure of its own.
     """
+    devices, nodes, supply_nodes, described = rated_devices(run)
+    text = run.netlist.read_text()
+    supply_nets = set(supply_nodes) | {core_node(text, "xdecap", "damp")}
+    decoupling, rated = ratings.across_supply(devices, supply_nets)
+    if not decoupling or not rated:
+        raise BenchError("the core's devices do not split into the decoupling and the rest")
+    run.extra = {"CASES": ratings_cases(run, cases, " ".join(f"v({node})" for node in nodes))}
+    log = run.simulate()
+    figures = trim_summary(log)
+    ftrim, btrim = figures["freq_code"], figures["bias_code"]
+    worst = {}
+    for index, (offset, bcode, mode) in enumerate(cases):
+        fcode, bcode = ftrim + offset, btrim if bcode is None else bcode
+        label = f"F {fcode} B {bcode} {'HG' if mode else 'LG'}"
+        if not 0 <= fcode <= 15:
+            print(f"# {label}: no such code, not rated")
+            continue
+        pair, junction, supply = rate_window(run.file(f"ratings_{index}.raw"), rated, nodes, supply_nodes, label,
+                                             run.vdd)
+        print(f"# {label} at {MAX_INPUT_DBM[mode]:g} dBm: {pair[0]:+.4f} V over the bar, {pair[2]} on {described[pair[1]]}, "
+              f"die supply peak {supply:.4f} V, forward {junction[0]:+.3f} V at the {junction[2]} of "
+              f"{described[junction[1]]}")
+        for key, value in (("pair", (pair[0], f"{pair[1]} ({pair[2]}, {label})")),
+                           ("forward", (junction[0], f"{junction[1]} ({junction[2]}, {label})")),
+                           ("supply", (supply, label))):
+            for scope in (key, f"{key}_{'hg' if mode else 'lg'}"):
+                if scope not in worst or value[0] > worst[scope][0]:
+                    worst[scope] = value
+    if "pair_hg" not in worst or "pair_lg" not in worst:
+        raise BenchError("no case was rated in one of the modes")
+    for mode in ("hg", "lg"):
+        figures.update({f"max_input_{mode}_dbm": MAX_INPUT_DBM[mode == "hg"], f"excess_{mode}_v": worst[f"pair_{mode}"][0],
+                        f"forward_{mode}_v": worst[f"forward_{mode}"][0], f"supply_{mode}_v": worst[f"supply_{mode}"][0]})
+    figures.update({"excess_v": worst["pair"][0],
+                    "excess_device": worst["pair"][1], "forward_v": worst["forward"][0],
+                    "forward_device": worst["forward"][1], "supply_peak_v": worst["supply"][0],
+                    "supply_peak_case": worst["supply"][1]})
+    return figures
+
+
+def core_node(netlist_text, block, node):
+    """A node inside the core's instance as the simulator names it: the schematic's hierarchy
+    (xcore.xbank.p0), or the flat name of the extraction (xcore.xbank_p0)."""
+    separator = "." if re.search(r"^\s*\.subckt\s+lna_bank\b", netlist_text, re.M | re.I) else "_"
+    return f"xcore.{block}{separator}{node}"
+
+
+def bench_settle(run):
+    """Each bank bit's plates after a code change: every bit on at the first edge, off at the second.
+
+    A plate settles on its complement's rail, VLO with the bit on and VMID with it off, so the rail's own
+    level at the end of each half is the plate's final value.
+    """
+    text = run.netlist.read_text()
+    plates = {bit: [core_node(text, "xbank", f"{side}{bit}") for side in "pn"] for bit in range(4)}
+    nodes = [node for pair in plates.values() for node in pair] + ["xcore.vmid", "xcore.vlo"]
+    on, off = SETTLE_EDGES_S
+    run.extra = {"NODES": " ".join(f"v({node})" for node in nodes), "TON": f"{on:g}",
+                 "TONEND": f"{on + 100e-12:g}", "TOFF": f"{off:g}", "TOFFEND": f"{off + 100e-12:g}",
+                 "TSTEP": f"{SETTLE_STEP_S:g}", "TSTOP": f"{SETTLE_STOP_S:g}"}
+    run.simulate()
+    data = measure.read_wrdata(run.file("settle.txt"), real=["time"] + [f"v({node})" for node in nodes])
+    time = data["time"]
+
+    def level(node, at):
+        return float(np.interp(at, time, data[f"v({node})"]))
+
+    figures = {}
+    cases = []
+    for label, start, end, rail in (("on", on, off, "xcore.vlo"), ("off", off, SETTLE_STOP_S, "xcore.vmid")):
+        final = level(rail, end)
+        for bit, pair in plates.items():
+            worst = max(measure.settling_time(time, data[f"v({node})"], start, end, level(node, start), final,
+                                              SETTLE_BAND) for node in pair)
+            figures[f"settle_b{bit}_{label}_us"] = 1e6 * worst
+            cases.append((worst, f"bit {bit} {label}"))
+    worst, case = max(cases)
+    figures.update({"settle_us": 1e6 * worst, "settle_case": case})
+    return figures
+
+
+def rate_window(path, devices, nodes, supply_nodes, label, board_v):
+    """Every device of one ratings transient over the window: worst terminal pair, worst junction and the
+    die supply's peak, each half of the window on its own for the drift, the worse half counting.
+
+    A pair within the die supply, or within the board supply that the host's code and enable pins are
+    driven from, is left to the supply's own figure."""
+    vdd, vss = supply_nodes
+    vectors = measure.read_raw(path)
+    time = vectors["time"].real
+    inside = (time >= RATINGS_WINDOW_S[0]) & (time <= RATINGS_WINDOW_S[1])
+    if np.count_nonzero(inside) < 100:
+        raise BenchError(f"{path.name} holds too few points in the window")
+    voltages = {}
+    for node in nodes:
+        key = f"v({node})"
+        if key not in vectors:
+            raise BenchError(f"{path.name} has no {key}")
+        voltages[node] = vectors[key].real[inside]
+    supply = ratings.supply_peak(voltages, vdd, vss)
+    die = np.maximum(np.asarray(voltages[vdd]) - np.asarray(voltages[vss]), board_v)
+    middle = np.searchsorted(time[inside], sum(RATINGS_WINDOW_S) / 2)
+    halves = [ratings.stress(devices, {node: wave[part] for node, wave in voltages.items()}, die[part])
+              for part in (slice(None, middle), slice(middle, None))]
+    require_settled(f"{label} terminal pair", halves[1][0][0] - halves[0][0][0], RATINGS_DRIFT_MAX_V, "V")
+    require_settled(f"{label} forward bias", halves[1][1][0] - halves[0][1][0], RATINGS_DRIFT_MAX_V, "V")
+    pair = max((half[0] for half in halves), key=lambda found: found[0])
+    junction = max((half[1] for half in halves), key=lambda found: found[0])
+    return pair, junction, supply
+
+
+def rated_devices(run):
+    """The core's MOS devices as the testbench instances them, the nodes to save, and the supply pins."""
     instance = ratings.instance_line((BENCHES / "env.spice").read_text())
     devices = ratings.core_devices(run.netlist.read_text(), instance)
     vdd, vss = instance.split()[-3:-1]
+    nodes = sorted(set(ratings.nodes_of(devices)) | {vdd, vss})
     described = {device.name: f"{device.name} (d {device.drain}, g {device.gate}, s {device.source})"
                  for device in devices}
-    nodes = sorted(set(ratings.nodes_of(devices)) | {vdd, vss})
-    run.extra = {"NODES": " ".join(f"v({node})" for node in nodes),
-                 "EMFHG": f"{emf_amplitude_v(MAX_INPUT_DBM[1]):.6g}", "EMFLG": f"{emf_amplitude_v(MAX_INPUT_DBM[0]):.6g}",
+    return devices, nodes, (vdd, vss), described
+
+
+def bench_off(run):
+    """EN low: the supply current, the reference's leakage included, and every device rated with a 0 dBm
+    tone at the input, once with F 0, B 0 in high gain and once with F 15, B 7 in low gain."""
+    devices, nodes, supply_nodes, described = rated_devices(run)
+    supply_nets = set(supply_nodes) | {core_node(run.netlist.read_text(), "xdecap", "damp")}
+    devices = ratings.across_supply(devices, supply_nets)[1]
+    run.extra = {"NODES": " ".join(f"v({node})" for node in nodes), "EMFOFF": f"{emf_amplitude_v(OFF_INPUT_DBM):.6g}",
+                 "IDDSTEP": f"{OFF_IDD_STEP_S:g}", "IDDSTOP": f"{OFF_IDD_STOP_S:g}",
                  "TSTEP": f"{RATINGS_STEP_S:g}", "TSTOP": f"{RATINGS_STOP_S:g}", "TSTART": f"{RATINGS_WINDOW_S[0]:g}"}
+    run.simulate()
+    data = measure.read_wrdata(run.file("off_idd.txt"), real=["time", "idd"])
+    mean, drift = measure.settled_mean(data["time"], data["idd"], *OFF_IDD_WINDOW_S)
+    require_settled("idd_off", 100 * drift, 100 * OFF_IDD_DRIFT_MAX, "% per 100 ns")
+    figures = {"idd_off_na": 1e9 * mean}
+    cases = []
+    for mode, codes in ((1, "F 0, B 0, HG"), (0, "F 15, B 7, LG")):
+        pair, junction, supply = rate_window(run.file(f"off_m{mode}.raw"), devices, nodes, supply_nodes,
+                                             f"off {codes}", run.vdd)
+        print(f"# off, {codes} at {OFF_INPUT_DBM:g} dBm: {pair[0]:+.4f} V over the bar, {pair[2]} on "
+              f"{described[pair[1]]}, forward {junction[0]:+.3f} V at the {junction[2]} of {described[junction[1]]}")
+        cases.append((pair[0], pair, junction, codes))
+    over, pair, _, codes = max(cases, key=lambda case: case[0])
+    junction = max((case[2] for case in cases), key=lambda found: found[0])
+    figures.update({"off_input_dbm": OFF_INPUT_DBM, "off_excess_v": over,
+                    "off_excess_device": f"{pair[1]} ({pair[2]}, {codes})", "off_forward_v": junction[0],
+                    "off_forward_device": f"{junction[1]} ({junction[2]})"})
+    return figures
+
+
+def bench_wake(run):
+    """High-gain gain 1 us after EN rises, against the same tone and reading with EN high throughout."""
+    reading = WAKE_EN_S + WAKE_DELAY_S
+    run.extra = {"TEN": f"{WAKE_EN_S:g}", "TENEND": f"{WAKE_EN_S + 100e-12:g}",
+                 "TTONE": f"{reading - WAKE_TONE_LEAD_S:g}", "TSTEP": f"{WAKE_STEP_S:g}",
+                 "TSTOP": f"{reading + WAKE_WINDOW_S:g}", "TSTART": f"{reading - WAKE_TONE_LEAD_S:g}",
+                 "TMAX": f"{WAKE_MAX_STEP_S:g}"}
     log = run.simulate()
     figures = trim_summary(log)
-    cases = []
-    for mode, label in ((1, "hg"), (0, "lg")):
-        vectors = measure.read_raw(run.file(f"ratings_m{mode}.raw"))
-        time = vectors["time"].real
-        inside = (time >= RATINGS_WINDOW_S[0]) & (time <= RATINGS_WINDOW_S[1])
-        if np.count_nonzero(inside) < 100:
-            raise BenchError(f"ratings_m{mode}.raw holds too few points in the window")
-        voltages = {}
-        for node in nodes:
-            key = f"v({node})"
-            if key not in vectors:
-                raise BenchError(f"ratings_m{mode}.raw has no {key}")
-            voltages[node] = vectors[key].real[inside]
-        supply = ratings.supply_peak(voltages, vdd, vss)
-        # each half of the window on its own, for the drift; the worst of the two is the window's
-        middle = np.searchsorted(time[inside], sum(RATINGS_WINDOW_S) / 2)
-        halves = [ratings.stress(devices, {node: wave[part] for node, wave in voltages.items()})
-                  for part in (slice(None, middle), slice(middle, None))]
-        require_settled(f"{label} terminal pair", halves[1][0][0] - halves[0][0][0], RATINGS_DRIFT_MAX_V, "V")
-        require_settled(f"{label} forward bias", halves[1][1][0] - halves[0][1][0], RATINGS_DRIFT_MAX_V, "V")
-        pair, pair_device, pair_kind = max((half[0] for half in halves), key=lambda found: found[0])
-        junction = max((half[1] for half in halves), key=lambda found: found[0])
-        over = ratings.excess(pair, supply)
-        print(f"# {label.upper()} at {MAX_INPUT_DBM[mode]:g} dBm: {pair:.4f} V {pair_kind} on {described[pair_device]}, "
-              f"die supply peak {supply:.4f} V, forward {junction[0]:+.3f} V at the {junction[2]} of "
-              f"{described[junction[1]]}")
-        figures.update({f"max_input_{label}_dbm": MAX_INPUT_DBM[mode], f"pair_{label}_v": pair,
-                        f"supply_{label}_v": supply, f"excess_{label}_v": over, f"forward_{label}_v": junction[0]})
-        cases.append((over, pair, f"{pair_device} ({pair_kind}, {label.upper()})", junction))
-    over, _, device, _ = max(cases, key=lambda case: case[0])
-    figures.update({"excess_v": over, "excess_device": device, "pair_v": max(case[1] for case in cases)})
-    junction = max((case[3] for case in cases), key=lambda found: found[0])
-    figures.update({"forward_v": junction[0], "forward_device": f"{junction[1]} ({junction[2]})"})
+    v_avail = TONE_EMF_V * V_AVAIL_PER_EMF
+    gains = {}
+    wake = measure.read_wrdata(run.file("wake.txt"), real=["time", "vd", "ven", "viref"])
+    before = wake["time"] < WAKE_EN_S
+    if not np.any(before) or np.max(wake["ven"][before]) > 0.05 or np.max(np.abs(wake["viref"][before])) > 0.05:
+        raise BenchError("EN and IREF are not held low before the edge in the wake-up run")
+    after = wake["time"] > reading
+    if not np.any(after) or np.min(wake["ven"][after]) < 0.9 * run.vdd:
+        raise BenchError("EN has not risen in the wake-up run")
+    for name in ("wake_on", "wake"):
+        data = measure.read_wrdata(run.file(f"{name}.txt"), real=["time", "vd"])
+        amplitude, drift = measure.settled_tone(data["time"], data["vd"], F_CENTRE, reading, reading + WAKE_WINDOW_S)
+        gains[name] = 20 * np.log10(amplitude / v_avail)
+        print(f"# {name}: {gains[name]:.3f} dB, {drift:+.3f} dB from the first half of the window to the second")
+    figures.update({"gain_on_db": gains["wake_on"], "gain_wake_db": gains["wake"],
+                    "wake_error_db": abs(gains["wake"] - gains["wake_on"])})
     return figures
 
 
@@ -584,7 +776,7 @@ def bench_summary(run):
 BENCH_FUNCTIONS = {
     "gain": bench_gain, "s11": bench_s11, "nf": bench_nf, "idd": bench_idd, "lowgain": bench_lowgain,
     "stability": bench_stability, "kick": bench_kick, "tone": bench_tone, "ratings": bench_ratings,
-    "summary": bench_summary,
+    "off": bench_off, "wake": bench_wake, "settle": bench_settle, "summary": bench_summary,
 }
 
 
@@ -598,6 +790,8 @@ def main(argv=None):
     parser.add_argument("--netlist", help="extracted lna_core to simulate in place of the schematic (with --corner)")
     parser.add_argument("--mixer-ground", default="core", choices=sorted(MIXER_GROUNDS),
                         help="stability only: the mixer pair on the core's VSS, or on a ground pin of its own")
+    parser.add_argument("--all-codes", action="store_true",
+                        help="ratings only: every B at the trimmed F and at F - 1 and F + 1, in both modes")
     args = parser.parse_args(argv)
 
     def figures():
@@ -605,7 +799,11 @@ def main(argv=None):
             raise BenchError("summary runs outside signoff: give --corner")
         if args.netlist and not args.corner:
             raise BenchError("--netlist runs outside signoff: give --corner")
+        if args.all_codes and args.bench != "ratings":
+            raise BenchError("--all-codes is for the ratings testbench")
         run = Run(args.bench, args.corner, args.dir, args.coil, args.netlist, mixer_ground=args.mixer_ground)
+        if args.all_codes:
+            return bench_ratings(run, RATINGS_ALL_CASES)
         return BENCH_FUNCTIONS[args.bench](run)
 
     return report(f"bench {args.bench}", figures)

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = "RFP RFN SP SN OUTP OUTN IREF F0 F1 F2 F3 B0 B1 B2 HG VDD VSS"
+PORTS = "RFP RFN SP SN OUTP OUTN IREF F0 F1 F2 F3 B0 B1 B2 HG EN VDD VSS"
 HEADER = f".subckt lna_core {PORTS}"
 
 

@@ -791,3 +791,39 @@ def startup_time(time_s, values, settled, tolerance=0.01):
     edge = settled + math.copysign(band, data[last] - settled)
     fraction = (edge - data[last]) / (data[last + 1] - data[last])
     return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def settling_time(time_s, values, t_edge, t_end, initial, final, band):
+    """Time from an edge until a trace stays within band times its step (final less initial) of final.
+
+    Only samples from t_edge to t_end count, and the trace must end inside the band there, so a step
+    that is still moving at t_end is refused rather than read short. The time is interpolated on the
+    last sample at which the trace comes back into the band.
+    """
+    time = _array("time_s", time_s)
+    data = _array("values", values)
+    _same_length(time_s=time, values=data)
+    _increasing("time_s", time)
+    t_edge = _scalar("t_edge", t_edge)
+    t_end = _scalar("t_end", t_end)
+    band = _scalar("band", band, positive=True)
+    step = _scalar("final", final) - _scalar("initial", initial)
+    if step == 0:
+        raise MeasureError("the step is zero, so no band")
+    if not (time[0] <= t_edge < t_end <= time[-1] * (1 + EDGE_TOLERANCE)):
+        raise MeasureError(f"window {t_edge} s to {t_end} s lies outside the trace")
+    inside = (time >= t_edge) & (time <= t_end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("the window holds fewer than ten samples")
+    time, data = time[inside], data[inside]
+    limit = band * abs(step)
+    outside = np.flatnonzero(np.abs(data - final) > limit)
+    if not len(outside):
+        return 0.0
+    last = int(outside[-1])
+    if last == len(data) - 1:
+        raise MeasureError(f"the trace ends at {data[-1]:.6g}, outside {final:.6g} +/- {limit:.3g}, "
+                           "so it has not settled")
+    edge = final + math.copysign(limit, data[last] - final)
+    fraction = (edge - data[last]) / (data[last + 1] - data[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - t_edge)

@@ -1,4 +1,10 @@
-"""Device ratings: every MOS terminal pair against the oxide limit and every junction against forward bias.
+"""Device ratings: MOS terminal pairs against the oxide limit and every junction against forward bias.
+
+The pairs rated are gate-source, gate-drain and drain-source, and gate-bulk only in accumulation (the
+gate below both source and drain of an nfet, above both of a pfet). With a channel under the gate, the
+oxide sees the gate-source and gate-drain voltages, so gate-bulk is not rated there: the Q-enhancement
+pair's gates are 2.7 V above their bulk at ff_cold with the channel on, and the drain junction's 2.7 V
+of reverse bias is far from breakdown.
 
 The devices are read from the netlist that the testbench simulates, flattened down to the kit's
 MOS subcircuits, so the node names are those that ngspice gives inside the core's instance.
@@ -10,7 +16,10 @@ from dataclasses import dataclass
 import numpy as np
 
 OXIDE_LIMIT_V = 1.98
-MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+AT_REST_V = 0.05
+RAIL_RIPPLE_V = 0.005
+MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p",
+              "sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8_lvt": "p"}
 
 
 class RatingsError(ValueError):
@@ -110,12 +119,24 @@ def nodes_of(devices):
     return sorted({node for device in devices for node in (device.drain, device.gate, device.source, device.body)})
 
 
-def stress(devices, voltages):
-    """Worst terminal-pair voltage and worst junction forward bias over all devices and samples.
+def stress(devices, voltages, supply=None):
+    """Worst terminal pair and worst junction forward bias over all devices and samples.
 
     voltages maps node names to arrays over the same time samples; a node missing from it is an error,
-    except ground, '0', which is zero. Returns two tuples (value, device name, what).
+    except ground, '0', which is zero. Returns two tuples (value, device name, what). Without a supply the
+    pair's value is its largest voltage. Given the die supply over the same samples, it is the pair's
+    excess over 1.98 V, except that a pair which spans the supply at rest (its mean within 50 mV of the
+    supply's, as across a logic gate, a mirror or the decoupling) is judged against the supply's peak
+    where that is higher, because the supply's own ring is a figure of its own; such a pair's nodes are
+    held by devices that are on, and may ripple 5 mV beyond the supply.
     """
+    if supply is not None:
+        supply = np.asarray(supply, dtype=float)
+        if supply.size == 0 or not np.all(np.isfinite(supply)):
+            raise RatingsError("the die supply has no finite samples")
+        rail_bound = max(OXIDE_LIMIT_V, float(np.max(supply)) + RAIL_RIPPLE_V)
+        rail_mean = float(np.mean(supply)) - AT_REST_V
+
     def wave(name):
         if name in ("0", "gnd"):
             return 0.0
@@ -132,11 +153,15 @@ def stress(devices, voltages):
     worst_junction = (-np.inf, "", "")
     for device in devices:
         drain, gate, source, body = (wave(name) for name in (device.drain, device.gate, device.source, device.body))
-        for what, value in (("gs", np.max(np.abs(gate - source))), ("gd", np.max(np.abs(gate - drain))),
-                            ("ds", np.max(np.abs(drain - source)))):
+        sign = 1.0 if device.kind == "n" else -1.0
+        accumulation = np.minimum(sign * source, sign * drain) - sign * gate
+        gate_bulk = np.where(accumulation > 0, np.abs(gate - body), 0.0)
+        for what, pair in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source), ("gb", gate_bulk)):
+            value = np.max(np.abs(pair))
+            if supply is not None:
+                value -= rail_bound if abs(np.mean(pair)) >= rail_mean else OXIDE_LIMIT_V
             if value > worst_pair[0]:
                 worst_pair = (float(value), device.name, what)
-        sign = 1.0 if device.kind == "n" else -1.0
         for what, terminal in (("source", source), ("drain", drain)):
             value = np.max(sign * (body - terminal))
             if value > worst_junction[0]:
@@ -160,6 +185,10 @@ def supply_peak(voltages, vdd, vss):
     return float(np.max(np.asarray(voltages[vdd]) - np.asarray(voltages[vss])))
 
 
-def excess(pair_v, supply_v):
-    """A terminal pair's excess over the rating, or over the die's own supply where that rings above it."""
-    return pair_v - max(OXIDE_LIMIT_V, supply_v)
+def across_supply(devices, supply_nets):
+    """The devices whose every terminal lies on the supply nets (the decoupling): their pairs are the die
+    supply itself, which is rated as a figure of its own, and the others are rated against 1.98 V."""
+    supply_nets = set(supply_nets)
+    across = [device for device in devices
+              if {device.drain, device.gate, device.source, device.body} <= supply_nets]
+    return across, [device for device in devices if device not in across]

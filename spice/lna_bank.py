@@ -44,9 +44,11 @@ def bank():
         lines.append("* bottom plates held at the complement, 50 kohm keeps their loss under 20 uS a node")
         lines.append(f"XRP{bit} FB{bit} P{bit} VSS sky130_fd_pr__res_high_po_0p35 L={BIAS_RESISTOR_L_UM}")
         lines.append(f"XRN{bit} FB{bit} N{bit} VSS sky130_fd_pr__res_high_po_0p35 L={BIAS_RESISTOR_L_UM}")
-        lines.append("* complement, minimum inverter between the ladder's VLO and VMID")
+        lines.append("* complement, inverter between the ladder's VLO and VMID")
         lines.append(f"XMI{bit}N FB{bit} F{bit} VLO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 " + junctions(0.42, 1))
-        lines.append(f"XMI{bit}P FB{bit} F{bit} VMID VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 " + junctions(0.84, 1))
+        lines.append("* low threshold: with its source at VMID and its body at VDD a standard pfet is in weak inversion at")
+        lines.append("* ss_cold and 1.62 V, and took 39 us to settle; this one takes 0.14 us")
+        lines.append(f"XMI{bit}P FB{bit} F{bit} VMID VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 " + junctions(1, 1))
         lines.append("")
     lines.append(".ends lna_bank")
     return "\n".join(lines) + "\n"

@@ -1,7 +1,7 @@
 * bias: IREF mirror with a 3-bit binary trim into a replica of the cg device
 * sizes from build/gmid (tt, 27 C); a unit is nfet_01v8 W 1 um L 1 um at 2.5 uA
 
-.subckt lna_bias IREF B0 B1 B2 VBCG VBT VDD VSS
+.subckt lna_bias IREF B0 B1 B2 EN VBCG VBT VDD VSS
 
 * reference diode, 8 units: gm/ID 12.7, id_w 2.5 uA/um at L 1 um
 XMB0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -26,5 +26,16 @@ XMR VBCG VBCG VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd
 
 * tail bias is the reference diode, filtered by 50 kohm and the tail gate
 XRT IREF VBT VSS sky130_fd_pr__res_high_po_0p35 L=53
+
+* power-down, EN high = on
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* off: the reference pin, both gate biases and the mirror gate held, so no gate floats; minimum devices,
+* their leakage on is a few pA against 20 uA
+XMDI IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDC VBCG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDT VBT ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDS SUM EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends lna_bias

@@ -7,7 +7,7 @@ from lna import damper
 from lna.damper import DamperError
 
 DUMMY = """* stand-in core
-.subckt lna_core RFP RFN SP SN OUTP OUTN IREF F0 F1 F2 F3 B0 B1 B2 HG VDD VSS
+.subckt lna_core RFP RFN SP SN OUTP OUTN IREF F0 F1 F2 F3 B0 B1 B2 HG EN VDD VSS
 ROP OUTP VSS 1e12
 RON OUTN VSS 1e12
 .ends lna_core
@@ -51,7 +51,7 @@ def test_only_the_common_mode_meets_the_resistor(tmp_path, sign):
     netlist.write_text(damper.damped_netlist(DUMMY, capacitance, resistance))
     deck = spice_run.deck("* damper", [
         f".include {netlist}",
-        "XC 0 0 0 0 outp outn 0 0 0 0 0 0 0 0 0 0 0 lna_core",
+        "XC 0 0 0 0 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 lna_core",
         "VP outp 0 dc 0 ac 1",
         f"VN outn 0 dc 0 ac {sign}",
     ], ["ac lin 1 1G 1G", "print mag(i(vp))"])

@@ -112,12 +112,50 @@ def test_instance_line_found_and_missing():
         ratings.instance_line("XCOIL a b coil\n")
 
 
-def test_supply_peak_and_excess():
+def test_supply_peak():
     voltages = {"vdd": 1.98 + 0.004 * SINE, "vss": -0.001 * SINE}
     assert ratings.supply_peak(voltages, "vdd", "vss") == pytest.approx(1.985, abs=1e-4)
-    # judged against the rating, or against the die supply where it rings higher
-    assert ratings.excess(2.10, 1.90) == pytest.approx(0.12)
-    assert ratings.excess(1.99, 1.985) == pytest.approx(0.005)
-    assert ratings.excess(1.70, 1.985) < 0
     with pytest.raises(ratings.RatingsError):
         ratings.supply_peak({"vdd": SINE}, "vdd", "vss")
+
+
+def test_gate_bulk_rated_in_accumulation_only():
+    # an nfet with its channel on: gate 2.7 V above a grounded bulk, 1.5 V above its source
+    on = nmos()
+    voltages = {"d": 1.8 + 0 * SINE, "g": 2.7 + 0 * SINE, "s": 1.2 + 0 * SINE, "b": 0 * SINE}
+    (pair, _, what), _ = ratings.stress([on], voltages)
+    assert what != "gb" and pair == pytest.approx(1.5, abs=1e-9)
+    # the same nfet in accumulation: gate 2.1 V below its bulk and below source and drain
+    voltages = {"d": 0 * SINE, "g": -2.1 + 0 * SINE, "s": 0 * SINE, "b": 0 * SINE}
+    (pair, _, what), _ = ratings.stress([on], voltages)
+    assert what in ("gs", "gd", "gb") and pair == pytest.approx(2.1, abs=1e-9)
+    voltages = {"d": -0.2 + 0 * SINE, "g": -2.1 + 0 * SINE, "s": -0.2 + 0 * SINE, "b": 0 * SINE}
+    (pair, _, what), _ = ratings.stress([on], voltages)
+    assert what == "gb" and pair == pytest.approx(2.1, abs=1e-9)
+    # a pfet in accumulation has its gate above source, drain and well
+    pfet = ratings.Device("p", "p", "d", "g", "s", "w")
+    voltages = {"d": 1.0 + 0 * SINE, "g": 3.0 + 0 * SINE, "s": 1.0 + 0 * SINE, "w": 0.8 + 0 * SINE}
+    (pair, _, what), _ = ratings.stress([pfet], voltages)
+    assert what == "gb" and pair == pytest.approx(2.2, abs=1e-9)
+
+
+def test_pairs_across_the_supply_judged_against_its_peak():
+    supply = 2.02 + 0.01 * SINE
+    gate = nmos("gate")
+    rf = nmos("rf", "d2", "g2", "s2", "b2")
+    voltages = {"d": supply + 0.007 * SINE, "g": 0 * SINE, "s": 0 * SINE, "b": 0 * SINE,
+                "d2": 1.0 + 1.01 * SINE, "g2": 0.5 + 0 * SINE, "s2": 0 * SINE, "b2": 0 * SINE}
+    for order in ([gate, rf], [rf, gate]):
+        (over, name, what), _ = ratings.stress(order, voltages, supply)
+        # the inverter's 2.037 V spans the supply, 2 mV over its 2.03 V peak and the 5 mV of ripple; the
+        # rf device's 2.01 V has a mean of 1 V, so it is judged against 1.98 V
+        assert name == "rf" and what == "ds" and over == pytest.approx(0.03, abs=1e-3)
+    (over, name, _), _ = ratings.stress([rf, gate][1:], voltages, supply)
+    assert name == "gate" and over == pytest.approx(0.002, abs=1e-4)
+    (pair, name, _), _ = ratings.stress([gate, rf], voltages)
+    assert name == "gate" and pair == pytest.approx(2.037, abs=1e-3)
+    # under a quiet supply the bar is 1.98 V for both
+    (over, name, _), _ = ratings.stress([gate, rf], voltages, 1.98 + 0 * SINE)
+    assert name == "gate" and over == pytest.approx(0.052, abs=1e-3)
+    with pytest.raises(ratings.RatingsError):
+        ratings.stress([gate], voltages, np.array([]))

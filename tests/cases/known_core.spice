@@ -4,7 +4,7 @@
 * the transconductors sense the differential input, since one referred to vss would feed the paddle a
 * negative conductance and the common mode would oscillate
 
-.subckt lna_core RFP RFN SP SN OUTP OUTN IREF F0 F1 F2 F3 B0 B1 B2 HG VDD VSS
+.subckt lna_core RFP RFN SP SN OUTP OUTN IREF F0 F1 F2 F3 B0 B1 B2 HG EN VDD VSS
 CS1 RFP SP 1.6p
 CS2 RFN SN 1.6p
 RIN1 SP VSS 100
