@@ -6,7 +6,7 @@ BENCHES = gain s11 nf idd lowgain stability kick tone ratings
 CROSSINGS = ff_hot ss_cold_low
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim test gmid layout views gates extracted coil coil-range model model-sweeps signoff crossings series-coil mixer-ground damper model-params code-tables review plots clean
+.PHONY: setup sim test gmid layout views gates extracted coil coil-range ratings-codes model model-sweeps signoff crossings series-coil mixer-ground damper model-params code-tables review plots clean
 
 # project environment, made with the first python3 on PATH
 $(PYTHON):
@@ -66,6 +66,21 @@ build/coil/range/%.txt:
 	set -- $(subst ., ,$*); \
 	echo "== gain $$1 drawn coil, $$2 of its own capacitance" > $@.part; \
 	$(PYTHON) -m lna.bench gain --corner $$1 --coil drawn_$$2 --netlist $(EXTRACTED) --dir build/coil/range/$* >> $@.part
+	mv $@.part $@
+
+# the ratings at every B of the trimmed F and at B 0 and 7 of F - 1 and F + 1, in both modes, at every
+# corner; the sign-off rates the worst of these (RATINGS_CASES in lna/bench.py)
+RATINGS_CODE_RECORDS = $(TABLE_CORNERS:%=build/ratings/codes.%.txt)
+
+ratings-codes: $(EXTRACTED)
+	rm -f $(RATINGS_CODE_RECORDS) build/ratings/summary.txt
+	$(MAKE) --no-print-directory -j4 $(RATINGS_CODE_RECORDS)
+	cat $(RATINGS_CODE_RECORDS) > build/ratings/summary.txt
+
+build/ratings/codes.%.txt:
+	@mkdir -p build/ratings
+	echo "== ratings $* every host code" > $@.part
+	$(PYTHON) -m lna.bench ratings --all-codes --corner $* --netlist $(EXTRACTED) --dir build/ratings/$* >> $@.part
 	mv $@.part $@
 
 model: build/model/lna.osdi

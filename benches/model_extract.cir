@@ -80,6 +80,8 @@ foreach out nis nio nix niy
 end
 
 * large-signal runs: a forced sine at the sources, then at the drains in each mode
+* ngspice runs .noise on its default solver only, so klu is switched on here, for the transients
+option klu
 setplot const
 let hgmode = 1
 @CODES@

@@ -1,4 +1,4 @@
-* ticvane power-down testbench: supply current with EN low, then every device rated with a tone at the input
+* ticvane power-down testbench: supply current with EN low, once settled
 .include @HEADER@
 .include @NETLIST@
 .include @COIL@
@@ -8,7 +8,6 @@
 
 .control
 set num_threads=1
-set filetype=binary
 set wr_vecnames
 set wr_singlescale
 setplot const
@@ -19,21 +18,5 @@ let fcode = 0
 tran @IDDSTEP@ @IDDSTOP@
 let idd = -i(vdd)
 wrdata off_idd.txt idd
-destroy all
-
-* the codes at both ends, each with its own mode, and the tone at its level
-foreach case 1 0
-  setplot const
-  let hgmode = $case
-  let bcode = 7*(1 - $case)
-  let fcode = 15*(1 - $case)
-  @CODES@
-  alter @vhg[pwl] = [ 0 $&level 1 $&level ]
-  alter @vin[sin] = [ 0 @EMFOFF@ 2.44G ]
-  save @NODES@
-  tran @TSTEP@ @TSTOP@ @TSTART@ @TSTEP@
-  write off_m{$case}.raw @NODES@
-  destroy all
-end
 .endc
 .end

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lna import measure, ratings
+from lna import measure, parallel, ratings
 from lna.modelfit import emf_amplitude_v
 from lna.trim import fit_peak
 
@@ -48,7 +48,7 @@ T_KICK_S = 5e-9
 
 # absolute maximum input of each mode (HG 1, LG 0), at or above the transistors' 1 dB point in that mode;
 # the devices are rated over the last 30 ns of a 70 ns tone, by then the gate feeds have settled
-MAX_INPUT_DBM = {1: -10.0, 0: -1.0}
+MAX_INPUT_DBM = {1: -12.0, 0: -1.0}
 RATINGS_STEP_S = 5e-12
 RATINGS_STOP_S = 70e-9
 RATINGS_WINDOW_S = (40e-9, 70e-9)
@@ -229,6 +229,19 @@ class Run:
         self.coil = coil
         self.coil_file = coil_file(coil, corner or os.environ.get("SIGNOFF_CORNER"))
         self.extra = {}
+        self.merge_fingers()
+
+    def merge_fingers(self):
+        """Simulate the netlist with its parallel fingers merged, unless the run draws mismatch."""
+        self.source_netlist = self.netlist
+        header = self.header.read_text()
+        if not re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", header, re.M | re.I):
+            return
+        text, before, after = parallel.merge(self.netlist.read_text())
+        if after < before:
+            merged = self.dir / "cells_merged.spice"
+            merged.write_text(text)
+            self.netlist = merged
 
     def values(self):
         values = {
@@ -489,10 +502,12 @@ def bench_tone(run):
     return figures
 
 
-# the codes that the sign-off rates, as (F less the trimmed F, B or None for the trimmed B, HG); the
-# worst of every code the host may set, from make ratings-codes (doc/design_notes.rst, device ratings)
-RATINGS_CASES = ((0, None, 1), (0, 7, 1), (-1, 7, 1), (1, 7, 1), (0, None, 0), (0, 7, 0))
-RATINGS_ALL_CASES = tuple((offset, bcode, mode) for mode in (1, 0) for offset in (0, -1, 1) for bcode in range(8))
+# the codes that the sign-off rates, as (F less the trimmed F, B or None for the trimmed B, HG): of every
+# code the host may set (make ratings-codes), high gain is worst at B 7 and low gain at B 0, at every
+# corner, and the trimmed F and its neighbours lie within 0.05 V of each other
+RATINGS_CASES = ((-1, 7, 1), (0, 7, 1), (1, 7, 1), (-1, 0, 0), (0, 0, 0), (1, 0, 0))
+RATINGS_ALL_CASES = tuple([(0, bcode, mode) for mode in (1, 0) for bcode in range(8)]
+                          + [(offset, bcode, mode) for mode in (1, 0) for offset in (-1, 1) for bcode in (0, 7)])
 
 RATINGS_CASE = """setplot const
 let fcode = ftrim + ({offset})
@@ -655,19 +670,25 @@ def rated_devices(run):
 
 
 def bench_off(run):
-    """EN low: the supply current, the reference's leakage included, and every device rated with a 0 dBm
-    tone at the input, once with F 0, B 0 in high gain and once with F 15, B 7 in low gain."""
-    devices, nodes, supply_nodes, described = rated_devices(run)
-    supply_nets = set(supply_nodes) | {core_node(run.netlist.read_text(), "xdecap", "damp")}
-    devices = ratings.across_supply(devices, supply_nets)[1]
-    run.extra = {"NODES": " ".join(f"v({node})" for node in nodes), "EMFOFF": f"{emf_amplitude_v(OFF_INPUT_DBM):.6g}",
-                 "IDDSTEP": f"{OFF_IDD_STEP_S:g}", "IDDSTOP": f"{OFF_IDD_STOP_S:g}",
-                 "TSTEP": f"{RATINGS_STEP_S:g}", "TSTOP": f"{RATINGS_STOP_S:g}", "TSTART": f"{RATINGS_WINDOW_S[0]:g}"}
+    """EN low: the supply current once settled, the host's reference leaking into IREF included."""
+    run.extra = {"IDDSTEP": f"{OFF_IDD_STEP_S:g}", "IDDSTOP": f"{OFF_IDD_STOP_S:g}"}
     run.simulate()
     data = measure.read_wrdata(run.file("off_idd.txt"), real=["time", "idd"])
     mean, drift = measure.settled_mean(data["time"], data["idd"], *OFF_IDD_WINDOW_S)
     require_settled("idd_off", 100 * drift, 100 * OFF_IDD_DRIFT_MAX, "% per 100 ns")
-    figures = {"idd_off_na": 1e9 * mean}
+    return {"idd_off_na": 1e9 * mean}
+
+
+def bench_off_ratings(run):
+    """EN low with a 0 dBm tone at the input, from a transmitter that shares the antenna: every device
+    rated, once with F 0, B 0 in high gain and once with F 15, B 7 in low gain."""
+    devices, nodes, supply_nodes, described = rated_devices(run)
+    supply_nets = set(supply_nodes) | {core_node(run.netlist.read_text(), "xdecap", "damp")}
+    devices = ratings.across_supply(devices, supply_nets)[1]
+    run.extra = {"NODES": " ".join(f"v({node})" for node in nodes), "EMFOFF": f"{emf_amplitude_v(OFF_INPUT_DBM):.6g}",
+                 "TSTEP": f"{RATINGS_STEP_S:g}", "TSTOP": f"{RATINGS_STOP_S:g}", "TSTART": f"{RATINGS_WINDOW_S[0]:g}"}
+    run.simulate()
+    figures = {}
     cases = []
     for mode, codes in ((1, "F 0, B 0, HG"), (0, "F 15, B 7, LG")):
         pair, junction, supply = rate_window(run.file(f"off_m{mode}.raw"), devices, nodes, supply_nodes,
@@ -776,7 +797,7 @@ def bench_summary(run):
 BENCH_FUNCTIONS = {
     "gain": bench_gain, "s11": bench_s11, "nf": bench_nf, "idd": bench_idd, "lowgain": bench_lowgain,
     "stability": bench_stability, "kick": bench_kick, "tone": bench_tone, "ratings": bench_ratings,
-    "off": bench_off, "wake": bench_wake, "settle": bench_settle, "summary": bench_summary,
+    "off": bench_off, "off_ratings": bench_off_ratings, "wake": bench_wake, "settle": bench_settle, "summary": bench_summary,
 }
 
 

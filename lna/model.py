@@ -424,7 +424,7 @@ def bench_model(run):
         figures[f"param_{key}"] = params[key]
 
     corner = run.corner or os.environ.get("SIGNOFF_CORNER", "")
-    netlist = run.extracted or str(run.netlist)
+    netlist = run.extracted or str(run.source_netlist)
     record = parameter_set(params, codes, corner, netlist)
     run.file(PARAMETER_FILE).write_text(json.dumps(record, indent=1) + "\n")
     return figures

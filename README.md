@@ -12,7 +12,8 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
                         200 fF                                          ├── lna_gainctl: PMOS + 107 ohm poly, HG
                                                                         └── mixer gate pair (load)
  IREF 20 uA ── lna_bias: mirror, B[2:0] legs, replica of M1 ── VBCG to the M1/M2 gates, VBT to M5
- VDD ── lna_ladder: ten 45 kohm units ── VHI (0.8 VDD) to the shunt's switch, VMID and VLO (0.5, 0.2 VDD) to the bank plates
+ EN ── lna_bias: ENB holds IREF, VBCG and VBT at VSS and the mirror gate at VDD while low
+ VDD ── lna_ladder: ten 15 kohm units, cut by EN ── VHI (0.8 VDD) to the shunt's switch, VMID and VLO (0.5, 0.2 VDD) to the bank plates
  board supply ── 1 nH ── VDD pad ──┬── lna_decap: 23 pF MOS, 1.2 ohm metal damping ──┬── VSS pad ── 0.3 nH paddle ── board ground
  (N side is the mirror image)
 ```
@@ -23,12 +24,12 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
 | lna_qenh | spice/lna_qenh.spice | DP DN VBT VSS |
 | lna_bank | spice/lna_bank.spice (typed out by spice/lna_bank.py) | DP DN F0 F1 F2 F3 VMID VLO VDD VSS |
 | lna_gainctl | spice/lna_gainctl.spice | DP DN HG VHI VDD VSS |
-| lna_bias | spice/lna_bias.spice | IREF B0 B1 B2 VBCG VBT VDD VSS |
-| lna_ladder | spice/lna_ladder.spice | VHI VMID VLO VDD VSS |
+| lna_bias | spice/lna_bias.spice | IREF B0 B1 B2 EN VBCG VBT VDD VSS |
+| lna_ladder | spice/lna_ladder.spice | VHI VMID VLO EN VDD VSS |
 | lna_decap | spice/lna_decap.spice | VDD VSS |
-| lna_core | spice/lna_core.spice | RFP RFN SP SN OUTP OUTN IREF F0..F3 B0..B2 HG VDD VSS |
+| lna_core | spice/lna_core.spice | RFP RFN SP SN OUTP OUTN IREF F0..F3 B0..B2 HG EN VDD VSS |
 
-The trim codes and HG are static 1.8 V CMOS inputs held by the host. The board choke on each CHP/CHN pin is 4 nH with a Q of 30; with its 3 nH bondwire it resonates the 0.6 pF source node. IREF is 20 uA into the IREF pin. The figures assume VDD on a 1 nH bondwire and VSS on an exposed paddle of 0.3 nH, each with 200 fF of pad and 0.2 ohm a nH of loss; with the decoupling, the common-mode stability hardly depends on the ground inductance from 0.1 to 1 nH (doc/design_notes.rst, R12).
+The trim codes, HG and EN are static 1.8 V CMOS inputs held by the host; EN high turns the core on, and the host gates its IREF source with it. The board choke on each CHP/CHN pin is 4 nH with a Q of 30; with its 3 nH bondwire it resonates the 0.6 pF source node. IREF is 20 uA into the IREF pin. The figures assume VDD on a 1 nH bondwire and VSS on an exposed paddle of 0.3 nH, each with 200 fF of pad and 0.2 ohm a nH of loss; with the decoupling, the common-mode stability hardly depends on the ground inductance from 0.1 to 1 nH (doc/design_notes.rst, R12).
 
 ## Results
 
