@@ -6,7 +6,6 @@
 .include @ROOT@/benches/source.spice
 .param tramp=10n vstart={vdd} vtone=0 hg0={vdd} hg1={vdd} thg=1 en0={vdd} en1={vdd} ten=1
 @OPTIONS@
-.options klu
 
 .control
 set num_threads=1

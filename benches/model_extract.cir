@@ -4,6 +4,7 @@
 .include @COIL@
 .include @ROOT@/passives/package.spice
 .include @ROOT@/benches/supply.spice
+.include @ROOT@/benches/host.spice
 .param lvss=0.3n
 .param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1 en0={vdd} en1={vdd} ten=1
 
@@ -80,8 +81,6 @@ foreach out nis nio nix niy
 end
 
 * large-signal runs: a forced sine at the sources, then at the drains in each mode
-* ngspice runs .noise on its default solver only, so klu is switched on here, for the transients
-option klu
 setplot const
 let hgmode = 1
 @CODES@

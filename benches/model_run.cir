@@ -12,7 +12,7 @@
 
 * third-order products sit 50 to 80 dB under the tones, below the default tolerances' error
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-20
-.param tramp=10n vstart={vdd} vtone=0 hg0={vdd} hg1={vdd} thg=1 en0={vdd} en1={vdd} ten=1
+.param tramp=10n vstart={vdd} vtone=0 hg0={vdd} hg1={vdd} thg=1
 
 NLNA rfp rfn sp sn outp outn vddc @CARD@
 

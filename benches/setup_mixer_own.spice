@@ -3,6 +3,7 @@
 .include ../passives/package.spice
 .include ../passives/mixer_load.spice
 .include supply.spice
+.include host.spice
 .include board_mixer_own.spice
 .include routing.spice
 

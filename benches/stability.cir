@@ -5,7 +5,6 @@
 .include @SETUP@
 .include @FOURPORT@
 .param tramp=10n vstart={vdd} hg0={vdd} hg1={vdd} thg=1 en0={vdd} en1={vdd} ten=1
-.options klu
 
 .control
 set num_threads=1
