@@ -49,7 +49,8 @@ Pins
    * - IREF
      - input
      - current
-     - 20 uA reference current into the pin
+     - 20 uA reference current into the pin, from a source that the host turns off with EN; held
+       at VSS inside while EN is low
    * - F0 to F3
      - input
      - 1.8 V CMOS, static
@@ -63,6 +64,10 @@ Pins
      - input
      - 1.8 V CMOS, static
      - high gain when high, low gain when low; must not float
+   * - EN
+     - input
+     - 1.8 V CMOS, static
+     - high turns the core on, low powers it down (Power-down, below); must not float
    * - VDD
      - supply
      - power
@@ -108,7 +113,7 @@ The figures below hold over these conditions, with the package and board parts t
      - 4 nH, Q 30
      - one on each of SP and SN
 
-F0 to F3, B0 to B2 and HG drive only CMOS gates inside the core, with no pull-up or pull-down, so
+F0 to F3, B0 to B2, HG and EN drive only CMOS gates inside the core, with no pull-up or pull-down, so
 each must be driven to VSS or VDD while VDD is present. A floating pin settles wherever leakage and
 coupling put it; doc/code_tables.rst gives what each pin does when held at half the supply
 (``make code-tables``, extracted core at tt): an F pin draws no extra current and leaves its bit
@@ -543,6 +548,9 @@ corner (project row freq_code_margin, 1 to 14).
 Absolute maximum input
 ----------------------
 
+The maximum input of each mode holds at every code that the host may set, not only at the trimmed
+codes.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 20 60
@@ -551,18 +559,47 @@ Absolute maximum input
      - maximum input
      - what sets it
    * - high gain
-     - -10 dBm
-     - the low-gain switch's junction (0.26 V of forward bias at ff_cold)
+     - -12 dBm
+     - the low-gain switch's junction in its VDD well, 0.223 V of forward bias at ff_cold with
+       B 7 and F one below the trimmed code (0.359 V there at -10 dBm)
    * - low gain
      - -1 dBm
-     - the input pair's source junction (0.26 to 0.27 V of forward bias; 0.30 V at 0 dBm),
+     - the input pair's source junction (0.277 V of forward bias at ss_hot and ss_cold with B 0),
        because the source sits at 0 V on its board choke and swings with the input in either
        mode
 
 Up to these inputs, available power from the 100 ohm source at 2.44 GHz, every MOS of the core
-keeps each terminal pair within 1.98 V (or within the die supply's own ring where that rings
-higher) and every source and drain junction within 0.3 V of forward bias, at every corner (ratings
-testbench, project rows ratings_pair and ratings_forward). The transistors' 1 dB points at the
+keeps its gate-source, gate-drain and drain-source voltages, and its gate-bulk voltage in
+accumulation, within 1.98 V, and every source and drain junction within 0.3 V of forward bias, at
+every corner and every code: each B at the trimmed F and B 0 and B 7 at F - 1 and F + 1, in both
+modes (``make ratings-codes``, extracted core, build/ratings/summary.txt). The sign-off rates the
+worst of them, B 7 in high gain and B 0 in low gain at F - 1, F and F + 1 (ratings testbench,
+project rows ratings_pair and ratings_forward). A pair that spans the die supply at rest, across
+the EN inverter, a mirror or the decoupling, is held to the die supply's own peak instead, which
+the macro's ring lifts above the board supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - board supply
+     - die supply peak, at the maximum inputs
+   * - tt
+     - 1.80 V
+     - 1.803 V
+   * - ss_hot
+     - 1.62 V
+     - 1.624 V
+   * - ss_cold
+     - 1.62 V
+     - 1.623 V
+   * - ff_cold
+     - 1.98 V
+     - 1.983 V (low gain, -1 dBm, B 0)
+
+The figures are from ``make ratings-codes`` on the extracted core at commit c77f116. With the drawn coil
+the high gain is 2 to 5 dB higher and no maximum input is stated yet (Integrated load coil,
+below). The transistors' 1 dB points at the
 trimmed codes are below, from the linearity testbench of the same run.
 
 .. list-table::
@@ -632,6 +669,54 @@ lna.bench idd --corner C --netlist build/extracted/lna_core.spice``, figure star
 at tt in ``signoff run``). The
 bias slews while the replica mirror charges the 3 pF coupling capacitor of each gate.
 
+Power-down
+----------
+
+EN low powers the core down. An inverter inside drives ENB, which holds IREF, the input pair's gate
+bias and the Q-enhancement tail's gate at VSS and the bias mirror's gate line at VDD, and EN opens
+the reference ladder at its VSS end, so that every tap, and with them every bank plate and the
+low-gain switch's nodes, rises to VDD with no current. No gate or plate floats. The host must turn
+its IREF source off with EN, because a reference left on would flow into the held pin; the host
+should also keep the codes and HG driven, at any level. On EN rising, the host's reference and the
+core start together.
+
+The figures are from the extracted core, with IREF fed by a pmos mirror of the host's 20 uA that
+follows EN (benches/host.spice), so the pin's own leakage is included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - supply current with EN low, IREF's source included (1 uA max; 10 nA at tt, stretch)
+     - 1.43 nA
+     - 1.81 nA
+     - 1.17 nA
+     - 1.50 nA
+   * - high-gain gain 1 us after EN rises, against EN high throughout (0.5 dB max)
+     - 0.0001 dB
+     - 0.0000 dB
+     - 0.0002 dB
+     - 0.003 dB
+   * - code change, every bank bit, to 1% of its step (1 us max)
+     - 0.27 us
+     - 0.37 us
+     - 0.48 us
+     - 0.20 us
+
+They are the off, wake and settle testbenches (``python3 -m lna.bench off|wake|settle --corner C
+--netlist build/extracted/lna_core.spice`` at commit 498b0cb; signoff rows idd_off,
+idd_off_stretch, wake and code_settle). A code change settles slowest when bit 3 turns off, since
+every plate then draws its charge from VMID. With EN low and a 0 dBm tone at the input, as from a
+transmitter that shares the antenna, the core is not within its ratings: the input pair's source
+junctions are forward-biased by 0.39 to 0.50 V, and at ff_cold an off bank switch sees 2.43 V from
+gate to drain with F 0 in high gain (off_ratings testbench; signoff/pending). Holding HG low while
+off keeps the pairs within 0.05 V of 1.98 V but not the junctions.
+
 Supply current and code steps
 -----------------------------
 
@@ -661,6 +746,17 @@ signoff/lna_core.toml``). Its layout is drawn by layout/lna_core.py. With the in
 macro takes 306 x 495 um, 0.151 mm2. The picture shows the coil with its met1 shield left out.
 
 .. image:: layout.png
+
+Views
+-----
+
+The build generates two views of lna_core from its sources (``make views``). build/lef/lna_core.lef
+is a LEF abstract read from the drawn GDS by layout/lef.py: CLASS BLOCK, 172.32 x 162.13 um, each
+pin on the metal under its label (VDD as POWER, VSS as GROUND, the rest as SIGNAL, the codes, HG
+and EN as inputs), and obstructions over all other metal on li1 and met1 to met4.
+``signoff run signoff/lna_core.toml`` checks it (lef). build/views/lna_core.v is a Verilog stub
+with power pins, written by layout/verilog_stub.py from the subcircuit's port order: the supplies
+and the analog pins as inout, F0 to F3, B0 to B2, HG and EN as inputs.
 
 Model
 -----
@@ -738,9 +834,11 @@ Not covered
   puts the noise figure near 3.62 dB at tt, just over the 3.6 dB stretch, and 4.57 dB at ss_hot. A resistance extraction of the
   whole core crashes Magic in the decoupling block; cuts of single devices extract and agree with
   the figures above within 4% (16% on M3/M4).
-* Device ratings are held at the maximum inputs of each mode at the four corners, at the trimmed
-  codes only. The maximum inputs lie below the transistors' 1 dB point in high gain at every
-  corner and in low gain at tt and ss_hot (signoff/pending).
+* Device ratings are held at the maximum inputs of each mode at the four corners and at every
+  code the host may set (each B at the trimmed F, and the extreme B at F - 1 and F + 1). The
+  maximum inputs lie below the transistors' 1 dB point in high gain at every corner and in low gain
+  at tt and ss_hot, and the core is not within its ratings with EN low and 0 dBm at its input
+  (signoff/pending).
 * The model's low-gain 1 dB point lies 1.7 and 3.5 dB from the transistors' at ss_hot and ss_cold,
   and its high-gain IIP3 2.7 dB from theirs at ss_hot (signoff/pending).
 * The model is differential only. The common mode of its ports is left to the environment,

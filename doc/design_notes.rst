@@ -587,12 +587,9 @@ input, from the operating point. It reads every MOS of the netlist it is given, 
 schematic, with its four nodes as ngspice names them inside the core, saves those nodes, and over
 the last 30 ns of a 70 ns tone takes the largest gate-source, gate-drain and drain-source voltage
 of every device and the largest forward bias of every source and drain junction. Both figures are
-read again over each half of the window and the run stops if either moves by more than 10 mV. A
-device across the supply pins (the decoupling, a gate held at VDD over a source at VSS) sees the
-die supply's own ring, which at ff_cold lifts the supply a few tenths of a millivolt above 1.98 V,
-so the excess is taken over the larger of 1.98 V and that ring's peak, and both are printed. The
-project rows ratings_pair (excess at most 0) and ratings_forward (at most 0.3 V) hold them at every
-corner.
+read again over each half of the window and the run stops if either moves by more than 10 mV. The
+rule as it now stands, with the codes it is run at, is under Power-down, host codes and code
+changes below.
 
 Over-stress at large swings
    With the core as first drawn, at ff_cold, F 12, B 1, the schematic run (``lna.bench ratings
@@ -623,9 +620,10 @@ Maximum input
    swings with the input, whatever the gain. The low-gain maximum input is set 1 dB lower, at
    -1 dBm, where the same junction reaches 0.261 to 0.273 V. In high gain at -10 dBm the PMOS
    switch's junction reached 0.359 V at ff_cold, because the tank keeps growing past the
-   compression knee. The high-gain maximum was first set at -12 dBm, where it is 0.227 V, and
-   later raised to -10 dBm, above the transistors' high-gain 1 dB point at every corner as the
-   core was then drawn. Both are absolute maximum inputs in the datasheet.
+   compression knee. The high-gain maximum was first set at -12 dBm, where it is 0.227 V, then
+   raised to -10 dBm, and is now -12 dBm again, because at -10 dBm the junction holds only at the
+   trimmed bias code (Power-down, host codes and code changes, below). Both are absolute maximum
+   inputs in the datasheet.
 
 Ratings repairs, drawn
 ----------------------
@@ -1079,3 +1077,103 @@ Extraction of the one-piece coil
    LVS refuses both coil cells because their schematics hold no device. tests/test_coil_layout.py
    checks the drawing's connectivity instead, and the sign-off bench reads the cut copy.
 
+
+Power-down, host codes and code changes
+---------------------------------------
+
+EN (high = on) drives an inverter in lna_bias. While EN is low, ENB holds IREF, VBCG and VBT at
+VSS through minimum nfets, a pfet holds the mirror's gate line (SUM) at VDD, and an nfet at the
+ladder's VSS end opens the ladder, so every tap rises to VDD with no current. The bank's
+complements then sit between two rails at VDD, which puts every plate at VDD, and the gain
+control's switch nodes follow VHI to VDD. The testbenches feed IREF from a pmos mirror of the
+host's 20 uA (benches/host.spice) whose reference and gate follow EN, so the pin's own leakage and
+the mirror's compliance are in every run.
+
+Off current
+   ``python3 -m lna.bench off --corner C --netlist build/extracted/lna_core.spice`` at commit
+   498b0cb reads 1.43, 1.81, 1.17 and 1.50 nA at tt, ss_hot, ss_cold and ff_cold, the host's
+   mirror leaking into IREF included, against 1 uA (and 10 nA at tt, the stretch).
+
+Code change settling (R28)
+   The complement pfet had its source on VMID and its body on VDD, so at ss_cold and 1.62 V it
+   was in weak inversion and bit 3 took 39 us to settle. A low-threshold pfet
+   (sky130_fd_pr__pfet_01v8_lvt, W 1 um, L 0.35 um) in the same VDD well charges an ideal-rail
+   plate pair in 0.14 us there (a 150 fF plate on each 50 kohm, ss_cold, schematic). In the
+   settle testbench, which switches every bit on and then off at once, the ladder's 45 kohm units
+   then set the time: VMID fell 0.12 V as the plates took their charge and took 0.97 us to
+   recover at ss_cold (schematic). With 15 kohm units (12 uA at 1.8 V) the worst bit settles to
+   1% of its step in 0.43 us on the schematic and 0.48 us on the extracted core at ss_cold
+   (``lna.bench settle``, commit 498b0cb); bit 3 going off is the worst at every corner.
+
+Wake-up
+   The wake testbench starts from the operating point with EN low, raises EN and the host's
+   reference together at 20 ns and reads the high-gain gain over 20 ns from 1 us after, with the
+   tone started 100 ns before the reading. The same run with EN high throughout is the settled
+   value. The two differ by 0.003 dB or less at every corner on the extracted core (``lna.bench
+   wake``, commit 498b0cb), so the bias and the ladder have settled well inside the microsecond.
+
+Ratings at every host code (R26)
+   ``make ratings-codes`` rates every B at the trimmed F and B 0 and B 7 at F - 1 and F + 1, in both
+   modes, at every corner on the extracted core (build/ratings/summary.txt). At -10 dBm the
+   low-gain switch's junction was forward-biased by 0.359 V at F 10, B 7 on ff_cold, against
+   0.265 V at the trimmed B 0 (``lna.bench ratings``, commit 498b0cb). The high gain is worst at
+   B 7 and F - 1 at every corner, and the low gain at B 0, within 1 mV over F - 1 to F + 1, so the
+   sign-off rates B 7 in high gain and B 0 in low gain at F - 1, F and F + 1. Three ways were
+   tried.
+
+   * VHI at 0.7 instead of 0.8 of the supply (the tap one unit lower): 0.230 V at -10 dBm at
+     F 9, B 7 on ff_cold, but the PMOS switch, with 0.7 VDD on its source, leaves a low-gain drop
+     of 9.8 dB at ss_cold against the 12 dB row (schematic).
+   * The same with the series poly halved (53 ohm): 10.2 dB at ss_cold (schematic).
+   * The high-gain maximum input lowered to -12 dBm: over every code the worst forward bias is
+     0.223 V (ff_cold, F 10, B 7), 0.173 V at ss_cold, 0.170 V at tt and 0.134 V at ss_hot, and no
+     pair passes its bar. This is adopted. It leaves the maximum input further below the
+     transistors' high-gain 1 dB point (hg_max_input in signoff/pending). The next step is a switch
+     whose nodes sit at VMID in high gain and at VHI in low gain, with its own complement.
+
+The ratings rule (R27)
+   The testbench rates gate-source, gate-drain and drain-source of every MOS, gate-bulk only in
+   accumulation (with a channel under the gate the oxide sees the gate-source and gate-drain
+   voltages, so M3/M4's 2.7 V from gate to bulk at ff_cold is not a stress), and the forward bias
+   of every source and drain junction. A pair is judged against 1.98 V. A pair that spans the die
+   supply at rest (its mean within 50 mV of the supply's, as across the EN inverter, a mirror or
+   the decoupling) is judged against the die supply's own peak where that is higher, with 5 mV for
+   the ripple of nodes held by devices that are on, because at ff_cold the board supply is at
+   1.98 V and the macro's own ring lifts the die supply above it. That peak is printed as its own
+   figure, supply_peak_v: 1.983 V at ff_cold in low gain at -1 dBm, B 0.
+
+Ratings while off
+   With EN low and a 0 dBm tone at the input the pair's sources swing on their chokes with no
+   termination, and the off input pair conducts on the negative half, so the tank still swings
+   about 0.4 V. On the extracted core (``lna.bench off_ratings``, commit 498b0cb) an off bank
+   switch's gate-drain passes 1.98 V by 0.253 V at tt and 0.448 V at ff_cold (F 0, high gain),
+   and junctions are forward-biased by 0.41 to 0.50 V. Three arrangements were tried.
+
+   * The ladder cut at its VSS end, as drawn: the plates sit at VDD. 0.448 V over the bar and
+     0.495 V forward at ff_cold, at the low-gain switch's node.
+   * The ladder cut at its VDD end (a pfet from ENB), so every tap falls to VSS: 0.316 V over the
+     bar at ff_cold, on the low-gain switch's gate-drain, and 0.392 V forward at the input pair's
+     source (schematic).
+   * The host holding HG low and F at 15 while off, which the second case of the testbench is: the
+     pairs pass their bar except at ff_cold, by 0.042 V on the low-gain switch's gate-source, but
+     the input pair's source junction is still forward-biased by 0.39 to 0.40 V at every corner.
+
+   The input pair's source junction sets the floor in every case, as it sets the low-gain maximum
+   input; it needs the pair's body tied to its source in an isolated p-well. ratings_off_pair and
+   ratings_off_forward stand in signoff/pending.
+
+Reference mirror in the model's deck
+   The model's own deck includes the board supply but no core, so the host's mirror, once it was
+   in benches/supply.spice, drove a floating IREF node, and every model run stopped with a time
+   step too small at 50 fs. The host's reference and EN are now in benches/host.spice, which only
+   the decks that instance the core include.
+
+Simulation time
+   With the coil's variant the sign-off took 53 minutes (commit 7c6efc9), because Magic extracts
+   each finger as its own device, 387 MOS instances where 82 differ. The testbench runner now
+   simulates the extracted netlist with identical fingers merged into one instance with m set to
+   their count (lna/parallel.py), except in a mismatch sample, where copies made with m would
+   share one draw. The stability, tone, linearity and model testbenches run 3 to 5 times faster,
+   and their figures agree with the unmerged netlist's within 1e-5 (mu on six states at tt) and
+   0.01 dB. KLU saved 8 to 24% on the unmerged netlist but changed a forced-sine trace of the
+   model's extraction by 2% of its peak on the merged one, so it is not used.

@@ -263,23 +263,34 @@ from the schematic, the extracted layout or the model.
        bias code: at ff_cold, F 11 and -10 dBm the low-gain switch's junction reads 0.276 V at
        B 0 and 0.363 V at B 7, while the host may write any B.
      - reliability (the datasheet's maximum input holds at one code)
-     - Open: the ratings testbench is to cover every code the host may set, and the switch gains
-       headroom or the maximum input is lowered.
-     - None yet; ratings at the trimmed codes only (signoff run).
+     - ``make ratings-codes`` rated every B at the trimmed F and B 0 and B 7 at F - 1 and F + 1:
+       high gain is worst at B 7 and F - 1, low gain at B 0. Two ways of gaining headroom at the
+       switch cost the low-gain drop (design_notes.rst, power-down, host codes and code changes),
+       so the high-gain maximum input is lowered to -12 dBm, where the worst forward bias over
+       every code is 0.223 V (ff_cold). It now lies further below the high-gain 1 dB point
+       (hg_max_input in signoff/pending).
+     - ratings testbench at B 7 (high gain) and B 0 (low gain) of F - 1, F and F + 1 at every
+       corner (signoff run); ``make ratings-codes`` over every code (build/ratings/summary.txt).
    * - R27
      - The ratings rule names every terminal pair but rates gate-source, gate-drain, drain-source
        and junction bias, and judges a pair against the die supply's own peak where that is
        above 1.98 V.
      - documentation (the row checks less than it says)
-     - Open: the rule is to be stated as built, pairs judged against 1.98 V and the supply peak
-       printed as a figure of its own.
-     - None yet.
+     - Gate-bulk is rated in accumulation, and the rule is stated as built in lna/ratings.py and
+       the datasheet: every pair against 1.98 V, except a pair that spans the die supply at rest,
+       which is judged against that supply's peak. The peak is printed as supply_peak_v (1.983 V
+       at ff_cold in low gain).
+     - tests/test_ratings.py (gate-bulk with the channel on and in accumulation, a pair across the
+       supply against one that is not, in both orders); ratings testbench (signoff run).
    * - R28
      - The bank's complement PMOS runs in subthreshold at ss_cold and 1.62 V, so bit 3 takes
        39 us to settle after a code change.
      - blocks a wake-up within 1 us; no row at risk today
-     - Open: a complement that switches within 1 us at every corner.
-     - None yet.
+     - A low-threshold complement pfet (W 1 um, L 0.35 um) in the existing VDD well, and a ladder
+       of 15 kohm units, because VMID sagged as every plate took its charge: the worst bit
+       settles in 0.48 us at ss_cold on the extracted core.
+     - code_settle (settle testbench, every bit on and off at once, at every corner, signoff run);
+       wake (the gain 1 us after EN rises).
    * - R29
      - With the trim at B 0 at ff_cold, the transistors' high-gain IIP3 was 3.7 dB below the
        model's, so the intercept stretch was judged on a model that was wrong where it was judged.
@@ -293,8 +304,11 @@ from the schematic, the extracted layout or the model.
      - With IREF drawn from the die's VDD, a power-down that diverts it inside the macro still
        leaves 20 uA, 2000 times the off-current aim.
      - blocks the power-down figure
-     - Open: EN low stops IREF at the host.
-     - None yet (no power-down is built).
+     - The host gates its reference with EN. The core holds IREF at VSS while EN is low, and every
+       testbench feeds IREF from a pmos mirror of the host's reference that follows EN, so the
+       off current includes the mirror's leakage (1.4 nA at tt).
+     - idd_off and idd_off_stretch (off testbench, signoff run); the power-down fault
+       (tests/faults/ladder_switch_wrong_phase.patch, caught by idd_off).
    * - B2
      - An on-chip search for the largest swing at 2.44 GHz picks a code whose peak is 21 to 42 MHz
        high, and neighbouring codes differ by less than a comparator's offset.
@@ -349,6 +363,23 @@ from the schematic, the extracted layout or the model.
      - The low-gain envelope is read at the tank frequency of the high-gain kick at the same
        code.
      - kick at every corner (signoff run).
+   * - D6
+     - With EN low and a 0 dBm tone at the input (a transmitter sharing the antenna), the off input
+       pair conducts on the negative half and its source junctions are forward-biased by 0.39 to
+       0.50 V, and an off bank switch's gate-drain passes 1.98 V by up to 0.45 V at ff_cold.
+     - reliability while off (unmet)
+     - Open: three arrangements of the off state were tried (design_notes.rst, ratings while off);
+       the input pair's source junction sets the floor in each and needs the pair's body on its
+       source in an isolated p-well. ratings_off_pair and ratings_off_forward stand in
+       signoff/pending.
+     - off_ratings testbench at every corner (signoff run).
+   * - D7
+     - The host's reference mirror, added to the board supply file, drove a floating IREF node in
+       the model's own deck, which has no core, and every model run stopped on a time step of
+       50 fs.
+     - blocks the model rows (the testbench)
+     - The host's reference and EN are in benches/host.spice, included only where the core is.
+     - model and linearity testbenches (signoff run).
    * - M1
      - The model's compression disagreed with the transistors': on the first drawn core at tt its
        1 dB points were -20.8 dBm in high gain and -6.7 dBm in low gain, against -15.3 and
