@@ -780,15 +780,19 @@ def startup_time(time_s, values, settled, tolerance=0.01):
     tolerance = _scalar("tolerance", tolerance, positive=True)
     if settled == 0:
         raise MeasureError("the settled value is zero, so no relative band")
-    band = tolerance * abs(settled)
-    outside = np.flatnonzero(np.abs(data - settled) > band)
+    return _entry_time(time, data, settled, tolerance * abs(settled))
+
+
+def _entry_time(time, data, centre, band):
+    """Time at which a trace last comes into centre +/- band, interpolated, or its first time if it never
+    leaves; a trace that ends outside the band has not settled."""
+    outside = np.flatnonzero(np.abs(data - centre) > band)
     if not len(outside):
         return float(time[0])
     last = int(outside[-1])
     if last == len(data) - 1:
-        raise MeasureError(
-            f"the trace ends {data[-1]:.6g}, outside {settled:.6g} +/- {100 * tolerance:g}%, so it never settles")
-    edge = settled + math.copysign(band, data[last] - settled)
+        raise MeasureError(f"the trace ends at {data[-1]:.6g}, outside {centre:.6g} +/- {band:.3g}, so it has not settled")
+    edge = centre + math.copysign(band, data[last] - centre)
     fraction = (edge - data[last]) / (data[last + 1] - data[last])
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
@@ -815,15 +819,4 @@ def settling_time(time_s, values, t_edge, t_end, initial, final, band):
     inside = (time >= t_edge) & (time <= t_end)
     if np.count_nonzero(inside) < 10:
         raise MeasureError("the window holds fewer than ten samples")
-    time, data = time[inside], data[inside]
-    limit = band * abs(step)
-    outside = np.flatnonzero(np.abs(data - final) > limit)
-    if not len(outside):
-        return 0.0
-    last = int(outside[-1])
-    if last == len(data) - 1:
-        raise MeasureError(f"the trace ends at {data[-1]:.6g}, outside {final:.6g} +/- {limit:.3g}, "
-                           "so it has not settled")
-    edge = final + math.copysign(limit, data[last] - final)
-    fraction = (edge - data[last]) / (data[last + 1] - data[last])
-    return float(time[last] + fraction * (time[last + 1] - time[last]) - t_edge)
+    return _entry_time(time[inside], data[inside], final, band * abs(step)) - t_edge

@@ -602,3 +602,31 @@ def test_startup_time_never_settles():
 def test_startup_time_rejects_bad_input(time, trace, settled):
     with pytest.raises(MeasureError):
         measure.startup_time(time, trace, settled)
+
+
+@pytest.mark.parametrize("initial, final", [(0.3, 0.8), (0.8, 0.3)])
+def test_settling_time_of_an_exponential_step(initial, final):
+    # a 100 ns time constant reaches 1% of its step after ln(100) time constants, 460.5 ns
+    time = np.linspace(0, 3e-6, 30001)
+    edge = 1e-6
+    trace = np.where(time < edge, initial, final + (initial - final) * np.exp(-(time - edge) / 100e-9))
+    settled = measure.settling_time(time, trace, edge, 3e-6, initial, final, 0.01)
+    assert settled == pytest.approx(100e-9 * np.log(100), rel=1e-3)
+    # a band twice as wide is reached ln(2) time constants sooner
+    wider = measure.settling_time(time, trace, edge, 3e-6, initial, final, 0.02)
+    assert settled - wider == pytest.approx(100e-9 * np.log(2), rel=1e-2)
+
+
+def test_settling_time_refuses_a_step_still_moving_or_garbled():
+    time = np.linspace(0, 3e-6, 3001)
+    trace = 0.3 + 0.5 * (1 - np.exp(-time / 1e-6))
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settling_time(time, trace, 0.0, 3e-6, 0.3, 0.8, 0.01)
+    with pytest.raises(measure.MeasureError, match="step is zero"):
+        measure.settling_time(time, trace, 0.0, 3e-6, 0.8, 0.8, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, trace, 0.0, 4e-6, 0.3, 0.8, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, trace[:-1], 0.0, 3e-6, 0.3, 0.8, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.full_like(time, np.nan), 0.0, 3e-6, 0.3, 0.8, 0.01)
