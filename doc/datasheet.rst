@@ -149,48 +149,48 @@ extracted netlist (the model testbench, below).
      - source
    * - high-gain gain at 2.44 GHz
      - 13 dB min
-     - 20.54 dB
-     - 19.41 dB (ss_hot)
+     - 20.53 dB
+     - 19.38 dB (ss_hot)
      - extracted, gain
    * - S11, 2.40 to 2.48 GHz, high gain
      - -9 dB max
-     - -18.29 dB
-     - -17.14 dB (ff_cold)
+     - -18.38 dB
+     - -17.18 dB (ff_cold)
      - extracted, s11
    * - S11, 2.40 to 2.48 GHz, low gain
      - -9 dB max
-     - -17.91 dB
-     - -16.83 dB (ff_cold)
+     - -18.00 dB
+     - -16.87 dB (ff_cold)
      - extracted, s11
    * - noise figure, 2.40 to 2.48 GHz
      - 5.0 dB max
-     - 3.56 dB
-     - 4.49 dB (ss_hot)
+     - 3.57 dB
+     - 4.50 dB (ss_hot)
      - extracted, nf
    * - supply current, IREF included
      - 4 mA max
-     - 1.442 mA
+     - 1.443 mA
      -
      - extracted, idd and core_idd
    * - gain peak
      - 2400 to 2480 MHz
-     - 2444.7 MHz
-     - 2434.7 to 2444.7 MHz
+     - 2444.6 MHz
+     - 2434.7 to 2444.6 MHz
      - extracted, gain
    * - gain peak over 10 mismatch samples at tt
      - 2400 to 2480 MHz
      -
-     - 2444.0 to 2445.4 MHz
+     - 2444.4 to 2445.4 MHz
      - extracted, gain
    * - low-gain drop at 2.44 GHz
      - 12 dB min
      - 14.80 dB
-     - 13.11 dB (ss_cold)
+     - 13.12 dB (ss_cold)
      - extracted, lowgain
    * - stability factor mu, 0.1 to 10 GHz, 256 states
      - 1.05 min
-     - 1.142
-     - 1.122 (ff_cold)
+     - 1.143
+     - 1.123 (ff_cold)
      - extracted, stability
    * - common-mode mu, 0.1 to 20 GHz, 256 states
      - 1.05 min
@@ -209,22 +209,48 @@ extracted netlist (the model testbench, below).
      - extracted, kick
    * - whole circuit in transient, 2.44 GHz tone
      - 13 dB min
-     - 20.48 dB
-     - 19.31 dB (ss_hot)
+     - 20.50 dB
+     - 19.33 dB (ss_hot)
      - extracted, tone
-   * - worst terminal pair over 1.98 V (or the die supply's peak), at the maximum inputs
+   * - worst terminal pair over 1.98 V (a pair across the die supply at rest over its peak), at the
+       maximum inputs and the worst host codes
      - 0 V max
-     - -0.178 V
-     - -0.0001 V (ff_cold)
+     - -0.177 V
+     - -0.005 V (ff_cold)
      - extracted, ratings
-   * - worst junction forward bias, at the maximum inputs
+   * - worst junction forward bias, at the maximum inputs and the worst host codes
      - 0.3 V max
-     - 0.262 V
-     - 0.267 V (ff_cold)
+     - 0.273 V
+     - 0.277 V (ss_hot)
      - extracted, ratings
+   * - supply current with EN low, IREF's source included (project row; 10 nA stretch at tt)
+     - 1 uA max
+     - 0.96 nA
+     - 1.39 nA (ss_hot)
+     - extracted, off
+   * - high-gain gain 1 us after EN rises, from its settled value (project row)
+     - 0.5 dB max
+     - 0.001 dB
+     - 0.001 dB (ff_cold)
+     - extracted, wake
+   * - bank code change, every bit, to 1% of its step (project row)
+     - 1 us max
+     - 0.27 us
+     - 0.48 us (ss_cold)
+     - extracted, settle
+   * - worst terminal pair over 1.98 V with EN low and 0 dBm in (project row)
+     - 0 V max
+     - 0.253 V
+     - 0.448 V (ff_cold), unmet
+     - extracted, off_ratings
+   * - worst junction forward bias with EN low and 0 dBm in (project row)
+     - 0.3 V max
+     - 0.463 V
+     - 0.495 V (ff_cold), unmet
+     - extracted, off_ratings
    * - low-gain input 1 dB point
      - -15 dBm min
-     - +0.3 dBm
+     - +0.2 dBm
      - -3.2 dBm (ff_cold)
      - model
    * - model against transistors, high-gain gain at 2.44 GHz
@@ -234,8 +260,8 @@ extracted netlist (the model testbench, below).
      - model and extracted
    * - high-gain IIP3 (stretch)
      - -14 dBm min
-     - -7.8 dBm
-     - -11.9 dBm (ff_cold)
+     - -7.9 dBm
+     - -12.0 dBm (ff_cold)
      - model
    * - high-gain IIP3 (stretch, project row)
      - -14 dBm min
@@ -244,32 +270,33 @@ extracted netlist (the model testbench, below).
      - extracted, linearity
    * - model against transistors, high-gain IIP3 (project row)
      - 1 dB max
-     - 0.70 dB
-     - 2.74 dB (ss_hot)
+     - 0.63 dB
+     - 2.66 dB (ss_hot)
      - model and extracted, linearity
    * - model against transistors, high-gain 1 dB point (project row)
      - 1 dB max
-     - 0.04 dB
-     - 0.37 dB (ff_cold)
+     - 0.05 dB
+     - 0.34 dB (ff_cold)
      - model and extracted, linearity
    * - model against transistors, low-gain 1 dB point (project row)
      - 1 dB max
-     - 0.87 dB
-     - 3.48 dB (ss_cold)
+     - 0.79 dB
+     - 3.31 dB (ss_cold)
      - model and extracted, linearity
    * - noise figure at tt (stretch)
      - 3.6 dB max
-     - 3.561 dB
+     - 3.567 dB
      -
      - extracted, nf
 
-Every row is from the run of ``signoff run signoff/lna.toml`` in .ci/run at commit 50952a9. Both stretch
-rows are met: the noise figure at tt, and the high-gain IIP3 at every corner on the model (-7.8,
--7.2, -8.4 and -11.9 dBm at tt, ss_hot, ss_cold and ff_cold) and on the transistors (-8.5, -5.3,
--9.2 and -12.2 dBm). The model's agreement with the transistors misses its 1 dB on the low-gain
-1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot (signoff/pending, and Linearity below).
-The ratings rows use the maximum inputs below; the pair figure at ff_cold is a device across the
-supply pins, which sees the die supply's own ring of 0.5 mV above 1.98 V.
+Every row is from ``signoff run signoff/lna.toml`` at commit df97499, the same command as in
+.ci/run. Three stretch rows are met: the noise figure at tt, the off current at tt, and the
+high-gain IIP3 at every corner on the model (-7.9, -7.3, -8.5 and -12.0 dBm at tt, ss_hot,
+ss_cold and ff_cold) and on the transistors (-8.5, -5.3, -9.2 and -12.2 dBm). The model's
+agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold
+and on the IIP3 at ss_hot, and the ratings while off are not met (signoff/pending, Linearity and
+Power-down below). The ratings rows use the maximum inputs below at the worst codes that the host
+may set.
 
 The 1 dB point is the input power at which the gain first moves 1 dB from its small-signal
 value, in either direction. In low gain the gain expands before it compresses, so the figure is
@@ -429,33 +456,33 @@ coil's outer size was set so that the trim lands inside F 1 to 14 at every corne
      - lumped coil, tt
    * - high-gain gain at 2.44 GHz
      - 13 dB min
-     - 22.42 dB
-     - 19.61 dB (ss_hot)
-     - 20.54 dB
+     - 22.40 dB
+     - 19.58 dB (ss_hot)
+     - 20.53 dB
    * - S11, high gain / low gain
      - -9 dB max
-     - -18.36 / -17.91 dB
-     - -17.26 / -16.82 dB (ff_cold)
-     - -18.29 / -17.91 dB
+     - -18.44 / -17.99 dB
+     - -17.30 / -16.86 dB (ff_cold)
+     - -18.38 / -18.00 dB
    * - noise figure
      - 5.0 dB max
-     - 3.40 dB
-     - 4.48 dB (ss_hot)
-     - 3.56 dB
+     - 3.41 dB
+     - 4.49 dB (ss_hot)
+     - 3.57 dB
    * - supply current
      - 4 mA max
-     - 1.442 mA
+     - 1.443 mA
      -
-     - 1.442 mA
+     - 1.443 mA
    * - gain peak after trim
      - 2400 to 2480 MHz
      - 2438.5 MHz
      - 2429.4 to 2440.4 MHz
-     - 2444.7 MHz
+     - 2444.6 MHz
    * - gain peak, 10 mismatch samples
      - 2400 to 2480 MHz
      -
-     - 2437.9 to 2439.1 MHz
+     - 2438.3 to 2439.1 MHz
      -
    * - frequency code (1 to 14)
      -
@@ -465,13 +492,13 @@ coil's outer size was set so that the trim lands inside F 1 to 14 at every corne
    * - low-gain drop
      - 12 dB min
      - 16.40 dB
-     - 13.46 dB (ss_hot)
+     - 13.47 dB (ss_hot)
      - 14.80 dB
    * - mu, 0.1 to 10 GHz
      - 1.05 min
      - 1.075
      - 1.057 (ff_cold)
-     - 1.142
+     - 1.143
    * - common-mode mu, 0.1 to 20 GHz
      - 1.05 min
      - 1.226
@@ -484,35 +511,35 @@ coil's outer size was set so that the trim lands inside F 1 to 14 at every corne
      - 121 / 46 dB
    * - whole circuit in transient
      - 13 dB min
-     - 22.34 dB
-     - 19.52 dB (ss_hot)
-     - 20.48 dB
+     - 22.36 dB
+     - 19.53 dB (ss_hot)
+     - 20.50 dB
    * - low-gain input 1 dB point (model)
      - -15 dBm min
+     - +0.1 dBm
+     - -3.3 dBm (ff_cold)
      - +0.2 dBm
-     - -1.4 dBm (ss_cold), none at ff_cold
-     - +0.3 dBm
    * - high-gain IIP3, transistors (stretch)
      - -14 dBm min
      - -10.5 dBm
-     - -12.2 dBm (ss_cold)
+     - -12.2 dBm (ss_cold), none at ff_cold
      - -8.5 dBm
 
 These figures are from ``signoff run signoff/lna.toml -D coil=drawn`` on the extracted core at
-the commit that sized the coil (6 turns, 8 um, 3 um, 296 um). The higher Q buys 1.9 dB of gain and
+commit df97499, beside the lumped coil's run at the same commit. The higher Q buys 1.9 dB of gain and
 0.16 dB of noise figure at tt at the same current, and up to 5.5 dB of gain at ff_cold, where the Q
 is 9. No damper is needed: the common-mode mu stays at 1.146 or more. The coil's common-mode
 inductance is a tenth of the lumped model's, since its halves couple with k 0.81.
 
 What the drawn coil does not meet yet, each in signoff/pending with its figures:
 
-* At the -10 dBm high-gain maximum input the extra gain overstresses the core: 0.41 to 0.56 V of
-  forward bias at the low-gain switch (tt, ss_cold, ff_cold) and 2.11 V from gate to drain on the
-  Q-enhancement pair at ff_cold. The low-gain half of the ratings testbench does not settle within
-  its window. With the drawn coil no maximum input is stated.
-* The model testbench stops at ff_cold at the top of its low-gain sweep (+10 dBm), and the
-  linearity testbench gives no figure at ff_cold (the high gain is already 1 dB compressed at
-  -24 dBm) and at ss_hot (the first two-tone step reads a slope of 3.39 dB/dB).
+* At the -12 dBm high-gain maximum input with B 7 the rated voltages still drift by 26 to 130 mV
+  over the ratings testbench's window at every corner, so the ratings rows have no value, and
+  with the drawn coil no maximum input is stated. At -10 dBm and the trimmed codes the low-gain
+  switch's junction was forward-biased by 0.41 to 0.56 V (tt, ss_cold, ff_cold).
+* The linearity testbench gives no figure at ff_cold, where the high gain is already 1 dB
+  compressed at -24 dBm, and the model's high-gain 1 dB point misses the transistors' by 1.46 dB
+  at ss_cold. The high-gain IIP3 stretch is missed at ff_cold (-18.2 dBm on the model).
 * The bank does not keep range for +-50% of the coil's own capacitance (``make coil-range``): at
   1.5 times it the trim ends at F 0 with the peak at 2255 MHz at ss_hot, and at 0.5 times at F 15
   with 2586 MHz at ff_cold.
@@ -600,7 +627,7 @@ the macro's ring lifts above the board supply:
 The figures are from ``make ratings-codes`` on the extracted core at commit c77f116. With the drawn coil
 the high gain is 2 to 5 dB higher and no maximum input is stated yet (Integrated load coil,
 below). The transistors' 1 dB points at the
-trimmed codes are below, from the linearity testbench of the same run.
+trimmed codes are below, from the linearity testbench of the run at commit df97499.
 
 .. list-table::
    :header-rows: 1
@@ -613,12 +640,12 @@ trimmed codes are below, from the linearity testbench of the same run.
      - -0.6 dBm (expansion)
    * - ss_hot
      - -5.6 dBm (compression)
-     - +1.4 dBm (expansion)
+     - +1.5 dBm (expansion)
    * - ss_cold
-     - -4.9 dBm (compression)
+     - -4.8 dBm (compression)
      - -4.8 dBm (expansion)
    * - ff_cold
-     - -8.0 dBm (compression)
+     - -7.9 dBm (compression)
      - -2.5 dBm (expansion)
 
 Both maximum inputs lie below some corners' 1 dB points: in high gain below every corner's, and

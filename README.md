@@ -38,33 +38,39 @@ Every transistor figure below is from the extracted layout of the core (capacita
 | figure | limit | tt | spread over tt, ss_hot, ss_cold, ff_cold | testbench |
 |---|---|---|---|---|
 | high-gain gain at 2.44 GHz | 13 dB min | 20.5 dB | 19.4 (ss_hot) to 21.5 dB (ff_cold) | gain |
-| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -18.3 dB | -20.0 to -17.1 dB (ff_cold) | s11 |
-| S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -17.9 dB | -19.7 to -16.8 dB (ff_cold) | s11 |
-| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.56 dB | 2.72 (ff_cold) to 4.49 dB (ss_hot) | nf |
-| supply current, IREF included, settled | 4 mA max at tt | 1.442 mA | | idd, core_idd |
-| gain peak after trim | 2400 to 2480 MHz | 2444.7 MHz | 2434.7 to 2444.7 MHz | gain |
-| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2444.0 to 2445.4 MHz | gain |
+| S11, 2.40 to 2.48 GHz, high gain | -9 dB max | -18.4 dB | -20.2 to -17.2 dB (ff_cold) | s11 |
+| S11, 2.40 to 2.48 GHz, low gain | -9 dB max | -18.0 dB | -19.9 to -16.9 dB (ff_cold) | s11 |
+| noise figure, 2.40 to 2.48 GHz | 5.0 dB max (3.6 stretch at tt) | 3.57 dB | 2.72 (ff_cold) to 4.50 dB (ss_hot) | nf |
+| supply current, IREF included, settled | 4 mA max at tt | 1.443 mA | | idd, core_idd |
+| gain peak after trim | 2400 to 2480 MHz | 2444.6 MHz | 2434.7 to 2444.6 MHz | gain |
+| peak over 10 mismatch samples at tt | 2400 to 2480 MHz | | 2444.4 to 2445.4 MHz | gain |
 | low-gain drop at 2.44 GHz | 12 dB min | 14.8 dB | 13.1 (ss_cold) to 16.1 dB | lowgain |
-| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.142 | 1.122 (ff_cold) to 1.159 | stability |
+| stability factor mu, 0.1 to 10 GHz, 256 states | 1.05 min | 1.143 | 1.123 (ff_cold) to 1.159 | stability |
 | common-mode mu, 0.1 to 20 GHz, 256 states (project row) | 1.05 min | 1.131 | 1.129 (ss_cold) to 1.131 | stability |
 | ring decay over 10 ns after a differential kick | 12 dB min | 121 dB | 111 (ff_cold) to 133 dB | kick |
 | decay after a common-mode kick (project row) | 12 dB min | 46 dB | 34 (ff_cold) to 59 dB | kick |
 | whole circuit in transient, 2.44 GHz tone | 13 dB min | 20.5 dB | 19.3 (ss_hot) to 21.5 dB | tone |
-| worst terminal pair over 1.98 V at the maximum inputs (project row) | 0 V max | -0.18 V | -0.0001 V (ff_cold) | ratings |
-| worst junction forward bias at the maximum inputs (project row) | 0.3 V max | 0.26 V | 0.27 V (ff_cold) | ratings |
+| worst terminal pair over 1.98 V at the maximum inputs and the worst host codes (project row) | 0 V max | -0.18 V | -0.005 V (ff_cold) | ratings |
+| worst junction forward bias at the maximum inputs and the worst host codes (project row) | 0.3 V max | 0.27 V | 0.28 V (ss_hot) | ratings |
+| die supply's own peak at the maximum inputs | | 1.803 V | 1.983 V (ff_cold, low gain) | ratings |
+| supply current with EN low (project row; 10 nA stretch at tt) | 1 uA max | 0.96 nA | 0.77 (ss_cold) to 1.39 nA (ss_hot) | off |
+| gain 1 us after EN rises, from its settled value (project row) | 0.5 dB max | 0.001 dB | 0.001 dB or less | wake |
+| bank code change, to 1% of the step (project row) | 1 us max | 0.27 us | 0.20 (ff_cold) to 0.48 us (ss_cold) | settle |
+| worst terminal pair over 1.98 V, EN low, 0 dBm in (project row) | 0 V max | 0.25 V | -0.02 to 0.45 V (ff_cold), unmet | off_ratings |
+| worst junction forward bias, EN low, 0 dBm in (project row) | 0.3 V max | 0.46 V | 0.41 to 0.49 V (ff_cold), unmet | off_ratings |
 | trimmed codes F, B | F from 1 to 14 | F 7, B 4 | F 4 to 11, B 0 to 7 | gain |
 | core area, drawn | | 27,938 um2 (172 x 162 um) | | signoff/lna_core.toml |
-| low-gain input 1 dB point (model) | -15 dBm min | +0.3 dBm | -3.2 (ff_cold) to +3.1 dBm | model |
+| low-gain input 1 dB point (model) | -15 dBm min | +0.2 dBm | -3.2 (ff_cold) to +2.9 dBm | model |
 | model against transistors, gain | 1 dB max | 0.08 dB | 0.076 to 0.079 dB (ss_cold) | model |
-| high-gain IIP3 (model, stretch) | -14 dBm min | -7.8 dBm | -11.9 (ff_cold) to -7.2 dBm | model |
+| high-gain IIP3 (model, stretch) | -14 dBm min | -7.9 dBm | -12.0 (ff_cold) to -7.3 dBm | model |
 | high-gain IIP3 (transistors, stretch, project row) | -14 dBm min | -8.5 dBm | -12.2 (ff_cold) to -5.3 dBm | linearity |
-| high-gain input 1 dB point (transistors) | | -6.7 dBm | -8.0 (ff_cold) to -4.9 dBm | linearity |
-| low-gain input 1 dB point (transistors) | | -0.6 dBm | -4.8 (ss_cold) to +1.4 dBm | linearity |
-| model against transistors, IIP3 (project row) | 1 dB max | 0.70 dB | 0.30 to 2.74 dB (ss_hot) | linearity |
-| model against transistors, high-gain 1 dB point (project row) | 1 dB max | 0.04 dB | 0.04 to 0.37 dB (ff_cold) | linearity |
-| model against transistors, low-gain 1 dB point (project row) | 1 dB max | 0.87 dB | 0.76 to 3.48 dB (ss_cold) | linearity |
+| high-gain input 1 dB point (transistors) | | -6.7 dBm | -7.9 (ff_cold) to -4.8 dBm | linearity |
+| low-gain input 1 dB point (transistors) | | -0.6 dBm | -4.8 (ss_cold) to +1.5 dBm | linearity |
+| model against transistors, IIP3 (project row) | 1 dB max | 0.63 dB | 0.18 to 2.66 dB (ss_hot) | linearity |
+| model against transistors, high-gain 1 dB point (project row) | 1 dB max | 0.05 dB | 0.05 to 0.34 dB (ff_cold) | linearity |
+| model against transistors, low-gain 1 dB point (project row) | 1 dB max | 0.79 dB | 0.76 to 3.31 dB (ss_cold) | linearity |
 
-The maximum inputs are -10 dBm in high gain and -1 dBm in low gain (doc/datasheet.rst). Both stretch rows are met at every corner. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` in .ci/run at commit 50952a9. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
+The maximum inputs are -12 dBm in high gain and -1 dBm in low gain, at any code that the host may set (doc/datasheet.rst). The three stretch rows are met at every corner where they apply. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot, and the core is not within its ratings with EN low and a 0 dBm tone at its input (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` at commit df97499, the command that .ci/run runs. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
 
 ![Gain after trim](doc/gain.png)
 
@@ -97,9 +103,11 @@ The first of them creates a virtual environment in .venv with the python3 found 
 | `make test` | the tests (`python3 -m pytest -q` in the environment) |
 | `make layout` | draws the core into build/gds/lna_core.gds, and the coil and its cut copy into build/gds/lna_coil.gds and lna_coil_cut.gds |
 | `make extracted` | draws the core and extracts it into build/extracted/lna_core.spice (`make layout`, then `signoff extract signoff/lna_core.toml lna_core`) |
+| `make views` | draws the core and generates its LEF abstract (build/lef/lna_core.lef, layout/lef.py) and a Verilog stub with power pins (build/views/lna_core.v, layout/verilog_stub.py) |
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi |
 | `make coil` | draws the coil, extracts its cut copy (`signoff extract signoff/lna_coil.toml lna_coil_cut`) and writes the coil's model for every corner into build/coil (`python3 -m lna.coil`), also with half and one and a half times its own capacitance |
 | `make coil-range` | the trim at each corner with the drawn coil's capacitance at 0.5 and 1.5 of its extracted value (build/coil/range/summary.txt) |
+| `make ratings-codes` | the ratings testbench at every code that the host may set (each B at the trimmed F, B 0 and B 7 at F - 1 and F + 1, both modes) at every corner on the extracted core (build/ratings/summary.txt) |
 | `make gates` | prints the gate network of every RF device from the drawing, and fails above 10 ohm at res high |
 | `make code-tables` | doc/code_tables.rst: supply current of every bias code, peak of every frequency code, floating pins (extracted core) |
 | `make model-params` | doc/model_parameters.rst: the model's parameter set at every corner (extracted core) |
@@ -110,7 +118,7 @@ The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias F
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the two planted circuit faults. It simulates the specification's lumped coil; `signoff run signoff/lna.toml -D coil=drawn` runs every row again with the drawn coil's model in place of it (after `make coil`), and its items are named lna-drawn. `signoff run signoff/lna_coil.toml` checks the drawn coil: DRC on it and its cut copy, and its Q, self-resonance and effective inductance from its model. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core and the coil, compiles the model, builds the coil's model, runs `make test` and then `signoff run` on each configuration, and on signoff/lna.toml once more with the drawn coil. It took 1541 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 50952a9), and 2194 s at 16e24fd while the crossing runs shared it; the stability, linearity and model testbenches on the extracted core are most of it, and signoff starts them first. The run with the drawn coil, after it, took 1812 s for its spec group alone on an idle machine, so CI no longer meets its 30 minutes; .ci/run prints its wall time at the end.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, its LEF abstract after `make views`, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the three planted circuit faults (the third powers down wrongly). It simulates the specification's lumped coil; `signoff run signoff/lna.toml -D coil=drawn` runs every row again with the drawn coil's model in place of it (after `make coil`), and its items are named lna-drawn. `signoff run signoff/lna_coil.toml` checks the drawn coil: DRC on it and its cut copy, and its Q, self-resonance and effective inductance from its model. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core and the coil, generates the core's views, compiles the model, builds the coil's model, runs `make test` and then `signoff run` on each configuration, with signoff/lna.toml run with the lumped and the drawn coil side by side. It took 1541 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 50952a9), and 2194 s at 16e24fd while the crossing runs shared it; the stability, linearity and model testbenches on the extracted core are most of it, and signoff starts them first. The run with the drawn coil, after it, took 1812 s for its spec group alone on an idle machine, so CI no longer meets its 30 minutes; .ci/run prints its wall time at the end.
 
 ## Layout of the repository
 
