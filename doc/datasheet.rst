@@ -107,7 +107,7 @@ The figures below hold over these conditions, with the package and board parts t
        of nfet_01v8 W 10 um L 0.15 um gates
    * - supply package
      - VDD on 1 nH, VSS on 0.3 nH
-     - each with 200 fF of pad and 0.2 ohm a nH of bondwire loss; codes, HG and IREF are held
+     - each with 200 fF of pad and 0.2 ohm a nH of bondwire loss; codes, HG, EN and IREF are held
        against the die's own pins
    * - board chokes
      - 4 nH, Q 30

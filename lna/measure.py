@@ -715,10 +715,7 @@ def mean_over(time_s, values, t_start, t_stop):
 
 def tone_amplitude(time_s, values, f_hz, t_start, t_stop):
     """Amplitude of the component at f_hz, from a single-bin Fourier sum over whole periods."""
-    time = _array("time_s", time_s)
-    data = _array("values", values)
-    _same_length(time_s=time, values=data)
-    _increasing("time_s", time)
+    time, data = _trace(time_s, values)
     f_hz = _scalar("f_hz", f_hz, positive=True)
     t_start = _scalar("t_start", t_start)
     periods = int(np.floor((_scalar("t_stop", t_stop) - t_start) * f_hz))
@@ -766,16 +763,22 @@ def settled_tone(time_s, values, f_hz, t_start, t_stop):
     return amplitude, 20 * math.log10(second / first)
 
 
+def _trace(time_s, values):
+    """A transient trace's time and values, checked: finite, of one length, time increasing."""
+    time = _array("time_s", time_s)
+    data = _array("values", values)
+    _same_length(time_s=time, values=data)
+    _increasing("time_s", time)
+    return time, data
+
+
 def startup_time(time_s, values, settled, tolerance=0.01):
     """First time after which a trace stays within tolerance of its settled value to the end.
 
     The band is relative to the settled value. The time is interpolated on the
     last step at which the trace comes back into the band.
     """
-    time = _array("time_s", time_s)
-    data = _array("values", values)
-    _same_length(time_s=time, values=data)
-    _increasing("time_s", time)
+    time, data = _trace(time_s, values)
     settled = _scalar("settled", settled)
     tolerance = _scalar("tolerance", tolerance, positive=True)
     if settled == 0:
@@ -804,10 +807,7 @@ def settling_time(time_s, values, t_edge, t_end, initial, final, band):
     that is still moving at t_end is refused rather than read short. The time is interpolated on the
     last sample at which the trace comes back into the band.
     """
-    time = _array("time_s", time_s)
-    data = _array("values", values)
-    _same_length(time_s=time, values=data)
-    _increasing("time_s", time)
+    time, data = _trace(time_s, values)
     t_edge = _scalar("t_edge", t_edge)
     t_end = _scalar("t_end", t_end)
     band = _scalar("band", band, positive=True)
