@@ -720,24 +720,24 @@ follows EN (benches/host.spice), so the pin's own leakage is included.
      - ss_cold
      - ff_cold
    * - supply current with EN low, IREF's source included (1 uA max; 10 nA at tt, stretch)
-     - 1.43 nA
-     - 1.81 nA
-     - 1.17 nA
-     - 1.50 nA
+     - 0.96 nA
+     - 1.39 nA
+     - 0.77 nA
+     - 0.99 nA
    * - high-gain gain 1 us after EN rises, against EN high throughout (0.5 dB max)
-     - 0.0001 dB
-     - 0.0000 dB
-     - 0.0002 dB
-     - 0.003 dB
+     - 0.001 dB
+     - 0.00001 dB
+     - 0.0003 dB
+     - 0.001 dB
    * - code change, every bank bit, to 1% of its step (1 us max)
      - 0.27 us
      - 0.37 us
      - 0.48 us
      - 0.20 us
 
-They are the off, wake and settle testbenches (``python3 -m lna.bench off|wake|settle --corner C
---netlist build/extracted/lna_core.spice`` at commit 498b0cb; signoff rows idd_off,
-idd_off_stretch, wake and code_settle). A code change settles slowest when bit 3 turns off, since
+They are the off, wake and settle testbenches of ``signoff run signoff/lna.toml`` at commit
+df97499 (rows idd_off, idd_off_stretch, wake and code_settle); the drawn coil gives 0.85 to 1.47 nA,
+0.0004 dB or less and the same settling times. A code change settles slowest when bit 3 turns off, since
 every plate then draws its charge from VMID. With EN low and a 0 dBm tone at the input, as from a
 transmitter that shares the antenna, the core is not within its ratings: the input pair's source
 junctions are forward-biased by 0.39 to 0.50 V, and at ff_cold an off bank switch sees 2.43 V from
