@@ -529,11 +529,11 @@ end
 
 def ratings_cases(run, cases, nodes):
     """The control lines that rate each case in turn, after the trim."""
+    codes = render((BENCHES / "codes.ctl").read_text(), {"VDD": repr(run.vdd)}).replace("\n", "\n    ")
     blocks = []
     for index, (offset, bcode, mode) in enumerate(cases):
         blocks.append(RATINGS_CASE.format(
-            offset=offset, bcode="btrim" if bcode is None else bcode, mode=mode, index=index,
-            codes=render((BENCHES / "codes.ctl").read_text(), {"VDD": repr(run.vdd)}).replace("\n", "\n    "),
+            offset=offset, bcode="btrim" if bcode is None else bcode, mode=mode, index=index, codes=codes,
             emf=f"{emf_amplitude_v(MAX_INPUT_DBM[mode]):.6g}", nodes=nodes, step=RATINGS_STEP_S,
             stop=RATINGS_STOP_S, start=RATINGS_WINDOW_S[0]))
     return "\n".join(blocks)
@@ -547,12 +547,7 @@ def bench_ratings(run, cases=RATINGS_CASES):
     it, so those pairs are the die supply's; its peak, which the macro's own ring lifts above the
     board's, is printed as a figure of its own.
     """
-    devices, nodes, supply_nodes, described = rated_devices(run)
-    text = run.netlist.read_text()
-    supply_nets = set(supply_nodes) | {core_node(text, "xdecap", "damp")}
-    decoupling, rated = ratings.across_supply(devices, supply_nets)
-    if not decoupling or not rated:
-        raise BenchError("the core's devices do not split into the decoupling and the rest")
+    rated, nodes, supply_nodes, described = rated_devices(run)
     run.extra = {"CASES": ratings_cases(run, cases, " ".join(f"v({node})" for node in nodes))}
     log = run.simulate()
     figures = trim_summary(log)
@@ -632,8 +627,8 @@ def rate_window(path, devices, nodes, supply_nodes, label, board_v):
     """Every device of one ratings transient over the window: worst terminal pair, worst junction and the
     die supply's peak, each half of the window on its own for the drift, the worse half counting.
 
-    A pair within the die supply, or within the board supply that the host's code and enable pins are
-    driven from, is left to the supply's own figure."""
+    Pairs are judged as ratings.stress does against the die supply, taken at no less than the board
+    supply that the host's code and enable pins are driven from."""
     vdd, vss = supply_nodes
     vectors = measure.read_raw(path)
     time = vectors["time"].real
@@ -659,14 +654,19 @@ def rate_window(path, devices, nodes, supply_nodes, label, board_v):
 
 
 def rated_devices(run):
-    """The core's MOS devices as the testbench instances them, the nodes to save, and the supply pins."""
+    """The core's MOS devices to rate as the testbench instances them, the nodes to save, and the supply
+    pins. The decoupling lies across the die supply, whose peak is a figure of its own, so it is left out."""
     instance = ratings.instance_line((BENCHES / "env.spice").read_text())
-    devices = ratings.core_devices(run.netlist.read_text(), instance)
+    text = run.netlist.read_text()
+    devices = ratings.core_devices(text, instance)
     vdd, vss = instance.split()[-3:-1]
     nodes = sorted(set(ratings.nodes_of(devices)) | {vdd, vss})
     described = {device.name: f"{device.name} (d {device.drain}, g {device.gate}, s {device.source})"
                  for device in devices}
-    return devices, nodes, (vdd, vss), described
+    decoupling, rated = ratings.across_supply(devices, {vdd, vss, core_node(text, "xdecap", "damp")})
+    if not decoupling or not rated:
+        raise BenchError("the core's devices do not split into the decoupling and the rest")
+    return rated, nodes, (vdd, vss), described
 
 
 def bench_off(run):
@@ -683,8 +683,6 @@ def bench_off_ratings(run):
     """EN low with a 0 dBm tone at the input, from a transmitter that shares the antenna: every device
     rated, once with F 0, B 0 in high gain and once with F 15, B 7 in low gain."""
     devices, nodes, supply_nodes, described = rated_devices(run)
-    supply_nets = set(supply_nodes) | {core_node(run.netlist.read_text(), "xdecap", "damp")}
-    devices = ratings.across_supply(devices, supply_nets)[1]
     run.extra = {"NODES": " ".join(f"v({node})" for node in nodes), "EMFOFF": f"{emf_amplitude_v(OFF_INPUT_DBM):.6g}",
                  "TSTEP": f"{RATINGS_STEP_S:g}", "TSTOP": f"{RATINGS_STOP_S:g}", "TSTART": f"{RATINGS_WINDOW_S[0]:g}"}
     run.simulate()
@@ -722,8 +720,8 @@ def bench_wake(run):
     after = wake["time"] > reading
     if not np.any(after) or np.min(wake["ven"][after]) < 0.9 * run.vdd:
         raise BenchError("EN has not risen in the wake-up run")
-    for name in ("wake_on", "wake"):
-        data = measure.read_wrdata(run.file(f"{name}.txt"), real=["time", "vd"])
+    traces = {"wake_on": measure.read_wrdata(run.file("wake_on.txt"), real=["time", "vd"]), "wake": wake}
+    for name, data in traces.items():
         amplitude, drift = measure.settled_tone(data["time"], data["vd"], F_CENTRE, reading, reading + WAKE_WINDOW_S)
         gains[name] = 20 * np.log10(amplitude / v_avail)
         print(f"# {name}: {gains[name]:.3f} dB, {drift:+.3f} dB from the first half of the window to the second")

@@ -1,9 +1,9 @@
 """Parallel MOS fingers of an extracted netlist merged into one instance each, for runs without mismatch.
 
-Magic extracts every finger as its own device, so the core's 462 MOS instances hold 126 distinct
+Magic extracts every finger as its own device, so the core's 387 MOS instances hold 82 distinct
 ones. Fingers with the same nodes, model and sizes carry the same currents and charges, so one
-instance with m set to their count is the same circuit, and a small-signal sweep loads a quarter of
-the devices. A mismatch run must keep the fingers apart, because copies made with m share one draw.
+instance with m set to their count is the same circuit, and a small-signal sweep loads about a fifth
+of the devices. A mismatch run must keep the fingers apart, because copies made with m share one draw.
 """
 
 import re
