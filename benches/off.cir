@@ -1,4 +1,4 @@
-* ticvane power-down testbench: supply current with EN low, once settled
+* ticvane power-down testbench: supply current with EN low at both ends of the codes, once settled
 .include @HEADER@
 .include @NETLIST@
 .include @COIL@
@@ -10,13 +10,18 @@
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-setplot const
-let hgmode = 1
-let bcode = 0
-let fcode = 0
-@CODES@
-tran @IDDSTEP@ @IDDSTOP@
-let idd = -i(vdd)
-wrdata off_idd.txt idd
+* the codes at both ends, each with its own mode, since the host may leave any code set while off
+foreach case 1 0
+  setplot const
+  let hgmode = $case
+  let bcode = 7*(1 - $case)
+  let fcode = 15*(1 - $case)
+  @CODES@
+  alter @vhg[pwl] = [ 0 $&level 1 $&level ]
+  tran @IDDSTEP@ @IDDSTOP@
+  let idd = -i(vdd)
+  wrdata off_idd_m{$case}.txt idd
+  destroy all
+end
 .endc
 .end

@@ -1091,8 +1091,16 @@ the mirror's compliance are in every run.
 
 Off current
    ``python3 -m lna.bench off --corner C --netlist build/extracted/lna_core.spice`` at commit
-   498b0cb reads 1.43, 1.81, 1.17 and 1.50 nA at tt, ss_hot, ss_cold and ff_cold, the host's
-   mirror leaking into IREF included, against 1 uA (and 10 nA at tt, the stretch).
+   498b0cb read 1.43, 1.81, 1.17 and 1.50 nA at tt, ss_hot, ss_cold and ff_cold with F 0, B 0 in
+   high gain, the host's mirror leaking into IREF included, against 1 uA (and 10 nA at tt, the
+   stretch). The host may leave any code set while off, so the testbench now also reads F 15, B 7
+   in low gain and takes the larger: 0.99 against 0.96 nA at tt and 1.42 against 1.39 nA at
+   ss_hot (the same command at commit 95a671a with the second case added).
+
+A code step that never came
+   The first settle testbench stepped the four F pins in a control loop, ``alter @$pin[pwl]``
+   over vf0 to vf3. ngspice accepted the line and changed nothing, so every plate stayed at VMID and
+   the run refused the trace as never settled. Each pin is now altered on its own line.
 
 Code change settling (R28)
    The complement pfet had its source on VMID and its body on VDD, so at ss_cold and 1.62 V it

@@ -669,14 +669,23 @@ def rated_devices(run):
     return rated, nodes, (vdd, vss), described
 
 
+OFF_CASES = ((1, "F 0, B 0, HG"), (0, "F 15, B 7, LG"))
+
+
 def bench_off(run):
-    """EN low: the supply current once settled, the host's reference leaking into IREF included."""
+    """EN low: the supply current once settled, the host's reference leaking into IREF included, the
+    larger of F 0, B 0 in high gain and F 15, B 7 in low gain."""
     run.extra = {"IDDSTEP": f"{OFF_IDD_STEP_S:g}", "IDDSTOP": f"{OFF_IDD_STOP_S:g}"}
     run.simulate()
-    data = measure.read_wrdata(run.file("off_idd.txt"), real=["time", "idd"])
-    mean, drift = measure.settled_mean(data["time"], data["idd"], *OFF_IDD_WINDOW_S)
-    require_settled("idd_off", 100 * drift, 100 * OFF_IDD_DRIFT_MAX, "% per 100 ns")
-    return {"idd_off_na": 1e9 * mean}
+    cases = []
+    for mode, codes in OFF_CASES:
+        data = measure.read_wrdata(run.file(f"off_idd_m{mode}.txt"), real=["time", "idd"])
+        mean, drift = measure.settled_mean(data["time"], data["idd"], *OFF_IDD_WINDOW_S)
+        require_settled(f"idd_off, {codes}", 100 * drift, 100 * OFF_IDD_DRIFT_MAX, "% per 100 ns")
+        print(f"# off, {codes}: {1e9 * mean:.4g} nA")
+        cases.append((mean, codes))
+    mean, codes = max(cases)
+    return {"idd_off_na": 1e9 * mean, "idd_off_case": codes}
 
 
 def bench_off_ratings(run):
@@ -688,7 +697,7 @@ def bench_off_ratings(run):
     run.simulate()
     figures = {}
     cases = []
-    for mode, codes in ((1, "F 0, B 0, HG"), (0, "F 15, B 7, LG")):
+    for mode, codes in OFF_CASES:
         pair, junction, supply = rate_window(run.file(f"off_m{mode}.raw"), devices, nodes, supply_nodes,
                                              f"off {codes}", run.vdd)
         print(f"# off, {codes} at {OFF_INPUT_DBM:g} dBm: {pair[0]:+.4f} V over the bar, {pair[2]} on "
