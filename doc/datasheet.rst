@@ -866,6 +866,8 @@ Not covered
   maximum inputs lie below the transistors' 1 dB point in high gain at every corner and in low gain
   at tt and ss_hot, and the core is not within its ratings with EN low and 0 dBm at its input
   (signoff/pending).
+* The wake-up is read at the trimmed codes in high gain only, and the code-change time with B at 4
+  in high gain; neither was run at other codes.
 * The model's low-gain 1 dB point lies 1.7 and 3.5 dB from the transistors' at ss_hot and ss_cold,
   and its high-gain IIP3 2.7 dB from theirs at ss_hot (signoff/pending).
 * The model is differential only. The common mode of its ports is left to the environment,
