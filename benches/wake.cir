@@ -19,7 +19,10 @@ let vd = v(outp) - v(outn)
 wrdata wake_on.txt vd
 destroy all
 
-* EN and the host's reference rise together
+* EN and the host's reference rise together, from the operating point with both off, which ngspice
+* takes from the dc values
+alter ven dc = 0
+alter ihost dc = 0
 alter @ven[pwl] = [ 0 0 @TEN@ 0 @TENEND@ @VDD@ ]
 alter @ihost[pwl] = [ 0 0 @TEN@ 0 @TENEND@ 20u ]
 tran @TSTEP@ @TSTOP@ 0 @TMAX@

@@ -1097,6 +1097,17 @@ Off current
    in low gain and takes the larger: 0.99 against 0.96 nA at tt and 1.42 against 1.39 nA at
    ss_hot (the same command at commit 95a671a with the second case added).
 
+Operating point of the off state
+   ngspice takes a source's dc value, not its waveform's value at time zero, for the operating point
+   that a transient starts from. EN and the host's reference had a dc value of VDD and 20 uA, so
+   every off-state run began from the on state and fell to off at time zero, and the wake-up was
+   read from a 20 ns off pulse rather than a settled off state. Under the ladder fault, with the
+   drawn coil at ff_cold, that start left the supply drawing 117 mA, which was still drifting 3% per
+   100 ns at 300 ns, so the row gave no value instead of failing. Both sources now take en0 as their
+   dc value, the wake testbench sets their dc values low with its waveforms, and the off current is
+   read from 0.8 to 1 us. The figures with the core intact are unchanged: the wake-up from a settled
+   off state is within 0.0003 dB at ss_cold, and the off current reads as before.
+
 A code step that never came
    The first settle testbench stepped the four F pins in a control loop, ``alter @$pin[pwl]``
    over vf0 to vf3. ngspice accepted the line and changed nothing, so every plate stayed at VMID and

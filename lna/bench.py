@@ -58,10 +58,11 @@ RATINGS_DRIFT_MAX_V = 0.01
 TONE_EMF_V = float(np.sqrt(8 * 100 * 1e-7))
 
 # power-down: the current read once the off state has settled, and the devices rated with a 0 dBm tone
-# from a transmitter that shares the antenna
+# from a transmitter that shares the antenna; the current is read from 0.8 to 1 us, because a core whose
+# operating point lands far from its off state (as under the ladder fault) still drifts at 300 ns
 OFF_IDD_STEP_S = 0.1e-9
-OFF_IDD_STOP_S = 300e-9
-OFF_IDD_WINDOW_S = (200e-9, 300e-9)
+OFF_IDD_STOP_S = 1000e-9
+OFF_IDD_WINDOW_S = (800e-9, 1000e-9)
 OFF_IDD_DRIFT_MAX = 0.01
 OFF_INPUT_DBM = 0.0
 
