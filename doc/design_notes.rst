@@ -1101,12 +1101,14 @@ Operating point of the off state
    ngspice takes a source's dc value, not its waveform's value at time zero, for the operating point
    that a transient starts from. EN and the host's reference had a dc value of VDD and 20 uA, so
    every off-state run began from the on state and fell to off at time zero, and the wake-up was
-   read from a 20 ns off pulse rather than a settled off state. Under the ladder fault, with the
-   drawn coil at ff_cold, that start left the supply drawing 117 mA, which was still drifting 3% per
-   100 ns at 300 ns, so the row gave no value instead of failing. Both sources now take en0 as their
-   dc value, the wake testbench sets their dc values low with its waveforms, and the off current is
-   read from 0.8 to 1 us. The figures with the core intact are unchanged: the wake-up from a settled
-   off state is within 0.0003 dB at ss_cold, and the off current reads as before.
+   read from a 20 ns off pulse rather than a settled off state. Both sources now take en0 as their
+   dc value, and the wake testbench sets their dc values low with its waveforms. Separately, under
+   the ladder fault with the drawn coil at ff_cold (F 15, B 7, low gain), the operating point itself
+   lands with the supply drawing 117 mA, and the current was still drifting 3% per 100 ns at
+   300 ns, so the row gave no value instead of failing; the off current is now read from 0.8 to
+   1 us, where that case settles at 12.4 uA. The figures with the core intact are unchanged: the
+   wake-up from a settled off state is within 0.0003 dB at ss_cold, and the off current reads as
+   before.
 
 A code step that never came
    The first settle testbench stepped the four F pins in a control loop, ``alter @$pin[pwl]``
