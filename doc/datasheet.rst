@@ -225,8 +225,8 @@ extracted netlist (the model testbench, below).
      - extracted, ratings
    * - supply current with EN low, IREF's source included (project row; 10 nA stretch at tt)
      - 1 uA max
-     - 0.96 nA
-     - 1.39 nA (ss_hot)
+     - 0.99 nA
+     - 1.42 nA (ss_hot)
      - extracted, off
    * - high-gain gain 1 us after EN rises, from its settled value (project row)
      - 0.5 dB max
@@ -290,7 +290,7 @@ extracted netlist (the model testbench, below).
      - extracted, nf
 
 Every row is from ``signoff run signoff/lna.toml`` at commit df97499, the same command as in
-.ci/run. Three stretch rows are met: the noise figure at tt, the off current at tt, and the
+.ci/run, except the off current, which is from .ci/run at commit 1d86afb (Power-down, below). Three stretch rows are met: the noise figure at tt, the off current at tt, and the
 high-gain IIP3 at every corner on the model (-7.9, -7.3, -8.5 and -12.0 dBm at tt, ss_hot,
 ss_cold and ff_cold) and on the transistors (-8.5, -5.3, -9.2 and -12.2 dBm). The model's
 agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold
@@ -720,10 +720,10 @@ follows EN (benches/host.spice), so the pin's own leakage is included.
      - ss_cold
      - ff_cold
    * - supply current with EN low, IREF's source included (1 uA max; 10 nA at tt, stretch)
-     - 0.96 nA
-     - 1.39 nA
-     - 0.77 nA
      - 0.99 nA
+     - 1.42 nA
+     - 0.77 nA
+     - 1.01 nA
    * - high-gain gain 1 us after EN rises, against EN high throughout (0.5 dB max)
      - 0.001 dB
      - 0.00001 dB
@@ -735,9 +735,10 @@ follows EN (benches/host.spice), so the pin's own leakage is included.
      - 0.48 us
      - 0.20 us
 
-They are the off, wake and settle testbenches of ``signoff run signoff/lna.toml`` at commit
-df97499 (rows idd_off, idd_off_stretch, wake and code_settle); the drawn coil gives 0.85 to 1.47 nA,
-0.0004 dB or less and the same settling times. A code change settles slowest when bit 3 turns off, since
+They are the off, wake and settle testbenches of ``signoff run signoff/lna.toml`` (rows idd_off,
+idd_off_stretch, wake and code_settle), the off current from .ci/run at commit 1d86afb, where it is
+the larger of F 0, B 0 in high gain and F 15, B 7 in low gain, and the rest at commit df97499. The
+drawn coil gives 0.85 to 1.50 nA, 0.0004 dB or less and the same settling times. A code change settles slowest when bit 3 turns off, since
 every plate then draws its charge from VMID. With EN low and a 0 dBm tone at the input, as from a
 transmitter that shares the antenna, the core is not within its ratings: the input pair's source
 junctions are forward-biased by 0.39 to 0.50 V, and at ff_cold an off bank switch sees 2.43 V from

@@ -1198,4 +1198,5 @@ Simulation time
    and their figures agree with the unmerged netlist's within 1e-5 (mu on six states at tt) and
    0.01 dB. KLU saved 8 to 24% on the unmerged netlist but changed a forced-sine trace of the
    model's extraction by 2% of its peak on the merged one, so it is not used. With both coils'
-   sign-offs side by side, CI took 1171 s in a fresh clone at commit 96dfef7.
+   sign-offs side by side, CI took 1171 s in a fresh clone at commit 96dfef7, and 1317 s at commit
+   1d86afb, where the off current is read over a longer run at both ends of the codes.

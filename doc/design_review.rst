@@ -306,7 +306,7 @@ from the schematic, the extracted layout or the model.
      - blocks the power-down figure
      - The host gates its reference with EN. The core holds IREF at VSS while EN is low, and every
        testbench feeds IREF from a pmos mirror of the host's reference that follows EN, so the
-       off current includes the mirror's leakage (1.4 nA at tt).
+       off current includes the mirror's leakage (0.99 nA at tt, .ci/run at commit 1d86afb).
      - idd_off and idd_off_stretch (off testbench, signoff run); the power-down fault
        (tests/faults/ladder_switch_wrong_phase.patch, caught by idd_off).
    * - B2

@@ -53,7 +53,7 @@ Every transistor figure below is from the extracted layout of the core (capacita
 | worst terminal pair over 1.98 V at the maximum inputs and the worst host codes (project row) | 0 V max | -0.18 V | -0.005 V (ff_cold) | ratings |
 | worst junction forward bias at the maximum inputs and the worst host codes (project row) | 0.3 V max | 0.27 V | 0.28 V (ss_hot) | ratings |
 | die supply's own peak at the maximum inputs | | 1.803 V | 1.983 V (ff_cold, low gain) | ratings |
-| supply current with EN low (project row; 10 nA stretch at tt) | 1 uA max | 0.96 nA | 0.77 (ss_cold) to 1.39 nA (ss_hot) | off |
+| supply current with EN low (project row; 10 nA stretch at tt) | 1 uA max | 0.99 nA | 0.77 (ss_cold) to 1.42 nA (ss_hot) | off |
 | gain 1 us after EN rises, from its settled value (project row) | 0.5 dB max | 0.001 dB | 0.001 dB or less | wake |
 | bank code change, to 1% of the step (project row) | 1 us max | 0.27 us | 0.20 (ff_cold) to 0.48 us (ss_cold) | settle |
 | worst terminal pair over 1.98 V, EN low, 0 dBm in (project row) | 0 V max | 0.25 V | -0.02 to 0.45 V (ff_cold), unmet | off_ratings |
@@ -70,7 +70,7 @@ Every transistor figure below is from the extracted layout of the core (capacita
 | model against transistors, high-gain 1 dB point (project row) | 1 dB max | 0.05 dB | 0.05 to 0.34 dB (ff_cold) | linearity |
 | model against transistors, low-gain 1 dB point (project row) | 1 dB max | 0.79 dB | 0.76 to 3.31 dB (ss_cold) | linearity |
 
-The maximum inputs are -12 dBm in high gain and -1 dBm in low gain, at any code that the host may set (doc/datasheet.rst). The three stretch rows are met at every corner where they apply. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot, and the core is not within its ratings with EN low and a 0 dBm tone at its input (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` at commit df97499, the command that .ci/run runs. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
+The maximum inputs are -12 dBm in high gain and -1 dBm in low gain, at any code that the host may set (doc/datasheet.rst). The three stretch rows are met at every corner where they apply. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot, and the core is not within its ratings with EN low and a 0 dBm tone at its input (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` at commit df97499, the command that .ci/run runs, except the off current, which is from .ci/run at commit 1d86afb, where the off testbench reads both ends of the codes; every other figure of that run equals these with the lumped coil. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
 
 ![Gain after trim](doc/gain.png)
 
@@ -118,7 +118,7 @@ The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias F
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, its LEF abstract after `make views`, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the three planted circuit faults (the third powers down wrongly). It simulates the specification's lumped coil; `signoff run signoff/lna.toml -D coil=drawn` runs every row again with the drawn coil's model in place of it (after `make coil`), and its items are named lna-drawn. `signoff run signoff/lna_coil.toml` checks the drawn coil: DRC on it and its cut copy, and its Q, self-resonance and effective inductance from its model. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core and the coil, generates the core's views, compiles the model, builds the coil's model, runs `make test` and then `signoff run` on each configuration, with signoff/lna.toml run with the lumped and the drawn coil side by side. It took 1171 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 96dfef7), the two runs of signoff/lna.toml side by side taking 881 and 986 s for their spec groups. The testbenches simulate the extracted core with its identical fingers merged into one instance each (lna/parallel.py), except in a mismatch sample; .ci/run prints its wall time at the end.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, its LEF abstract after `make views`, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the three planted circuit faults (the third powers down wrongly). It simulates the specification's lumped coil; `signoff run signoff/lna.toml -D coil=drawn` runs every row again with the drawn coil's model in place of it (after `make coil`), and its items are named lna-drawn. `signoff run signoff/lna_coil.toml` checks the drawn coil: DRC on it and its cut copy, and its Q, self-resonance and effective inductance from its model. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core and the coil, generates the core's views, compiles the model, builds the coil's model, runs `make test` and then `signoff run` on each configuration, with signoff/lna.toml run with the lumped and the drawn coil side by side. It took 1317 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 1d86afb), the two runs of signoff/lna.toml side by side taking 983 and 1079 s for their spec groups. The testbenches simulate the extracted core with its identical fingers merged into one instance each (lna/parallel.py), except in a mismatch sample; .ci/run prints its wall time at the end.
 
 ## Layout of the repository
 
