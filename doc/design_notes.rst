@@ -1200,3 +1200,11 @@ Simulation time
    model's extraction by 2% of its peak on the merged one, so it is not used. With both coils'
    sign-offs side by side, CI took 1171 s in a fresh clone at commit 96dfef7, and 1317 s at commit
    1d86afb, where the off current is read over a longer run at both ends of the codes.
+
+Power-up from a full-supply operating point
+   The same ngspice behaviour holds for the board supply in the power-up testbenches (idd and tone,
+   whose supply ramps from 0 V over 10 ns): their logs note that VDD's dc value is used for the
+   operating point, so the transient starts from the on state with the supply's waveform at 0 V,
+   not from a core with no charge. The start-up times in the datasheet come from such runs. This is
+   recorded, not mended: starting them from a discharged core needs the supplies' dc values at
+   vstart, and those testbenches rerun at every corner.
