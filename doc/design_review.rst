@@ -380,6 +380,12 @@ from the schematic, the extracted layout or the model.
      - blocks the model rows (the testbench)
      - The host's reference and EN are in benches/host.spice, included only where the core is.
      - model and linearity testbenches (signoff run).
+   * - D8
+     - The datasheet left out the routing capacitance that every testbench adds, and never said
+       that each corner's figures use codes trimmed at that corner.
+     - misleads a user
+     - Both stated in the datasheet and README.
+     - Documents only.
    * - M1
      - The model's compression disagreed with the transistors': on the first drawn core at tt its
        1 dB points were -20.8 dBm in high gain and -6.7 dBm in low gain, against -15.3 and

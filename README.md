@@ -29,11 +29,11 @@ Ticvane is a trimmed 2.44 GHz differential low-noise amplifier hard macro on SKY
 | lna_decap | spice/lna_decap.spice | VDD VSS |
 | lna_core | spice/lna_core.spice | RFP RFN SP SN OUTP OUTN IREF F0..F3 B0..B2 HG EN VDD VSS |
 
-The trim codes, HG and EN are static 1.8 V CMOS inputs held by the host; EN high turns the core on, and the host gates its IREF source with it. The board choke on each CHP/CHN pin is 4 nH with a Q of 30; with its 3 nH bondwire it resonates the 0.6 pF source node. IREF is 20 uA into the IREF pin. The figures assume VDD on a 1 nH bondwire and VSS on an exposed paddle of 0.3 nH, each with 200 fF of pad and 0.2 ohm a nH of loss; with the decoupling, the common-mode stability hardly depends on the ground inductance from 0.1 to 1 nH (doc/design_notes.rst, R12).
+The trim codes, HG and EN are static 1.8 V CMOS inputs held by the host; EN high turns the core on, and the host gates its IREF source with it. The board choke on each CHP/CHN pin is 4 nH with a Q of 30; with its 3 nH bondwire it resonates the 0.6 pF source node. IREF is 20 uA into the IREF pin. The figures assume VDD on a 1 nH bondwire and VSS on an exposed paddle of 0.3 nH, each with 200 fF of pad and 0.2 ohm a nH of loss, and the capacitance of the routing outside the core to the pads, the coil and the mixer gates (benches/routing.spice, listed in the datasheet's Operating conditions); with the decoupling, the common-mode stability hardly depends on the ground inductance from 0.1 to 1 nH (doc/design_notes.rst, R12).
 
 ## Results
 
-Every transistor figure below is from the extracted layout of the core (capacitance only) with its supply package, after trim, from `signoff run signoff/lna.toml`. The model rows come from model/lna.va, whose parameters are taken at each corner from runs of the same extracted netlist. The full datasheet, with the pins, operating conditions, trim codes, start-up time and the model's agreement with the transistors, is doc/datasheet.rst. The crossings outside the corners are in doc/design_notes.rst.
+Every transistor figure below is from the extracted layout of the core (capacitance only) with its supply package, after trim at each corner's own supply and temperature, from `signoff run signoff/lna.toml`. The model rows come from model/lna.va, whose parameters are taken at each corner from runs of the same extracted netlist. The full datasheet, with the pins, operating conditions, trim codes, start-up time and the model's agreement with the transistors, is doc/datasheet.rst. The crossings outside the corners are in doc/design_notes.rst.
 
 | figure | limit | tt | spread over tt, ss_hot, ss_cold, ff_cold | testbench |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ Every transistor figure below is from the extracted layout of the core (capacita
 | model against transistors, high-gain 1 dB point (project row) | 1 dB max | 0.05 dB | 0.05 to 0.34 dB (ff_cold) | linearity |
 | model against transistors, low-gain 1 dB point (project row) | 1 dB max | 0.79 dB | 0.76 to 3.31 dB (ss_cold) | linearity |
 
-The maximum inputs are -12 dBm in high gain and -1 dBm in low gain, at any code that the host may set (doc/datasheet.rst). The three stretch rows are met at every corner where they apply. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot, and the core is not within its ratings with EN low and a 0 dBm tone at its input (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` at commit df97499, the command that .ci/run runs, except the off current, which is from .ci/run at commit 1d86afb, where the off testbench reads both ends of the codes; every other figure of that run equals these with the lumped coil. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
+The maximum inputs are -12 dBm in high gain and -1 dBm in low gain, at any code that the host may set (doc/datasheet.rst). The trimmed codes assume the routing outside the core; with less capacitance on OUTP and OUTN every code peaks higher and the trim picks a higher frequency code, leaving less range at ff_cold. The three stretch rows are met at every corner where they apply. The model's agreement with the transistors misses its 1 dB on the low-gain 1 dB point at ss_hot and ss_cold and on the IIP3 at ss_hot, and the core is not within its ratings with EN low and a 0 dBm tone at its input (listed in signoff/pending). Every row is from `signoff run signoff/lna.toml` at commit df97499, the command that .ci/run runs, except the off current, which is from .ci/run at commit 1d86afb, where the off testbench reads both ends of the codes; every other figure of that run equals these with the lumped coil. The curves below are runs of the gain, s11, nf and stability testbenches on the extracted core at the four corners (`make plots`). The stability curves are taken at each corner's trimmed codes in both modes.
 
 ![Gain after trim](doc/gain.png)
 
