@@ -362,9 +362,9 @@ shunt's bias feeds settle, so a continuous tone expands slightly less than the f
 The table is the linearity testbench of the run above (extracted core and model). The model's
 IIP3 in the results table is the model testbench's, read at -51 and -45 dBm at every corner.
 
-Each corner is read at the codes trimmed at its own supply and temperature. Codes found at 1.8 V
-and 27 C and kept at ff_cold instead leave the input matched several dB worse, and the high-gain
-1 dB point falls to about the -12 dBm maximum input.
+Codes found at 1.8 V and 27 C and kept at ff_cold, in place of that corner's own trimmed codes,
+leave the input matched several dB worse, and the high-gain 1 dB point falls to about the -12 dBm
+maximum input.
 
 Integrated load coil
 --------------------
@@ -577,11 +577,10 @@ Trim codes
      - 11
      - 0
 
-Each corner's codes, and with them every figure that this datasheet gives for that corner, are
-trimmed at that corner's own supply and temperature. The codes and the frequency-code range also
-assume the routing outside the core given in Operating conditions. With less capacitance on OUTP and
-OUTN every code peaks higher and the trim picks a higher frequency code, leaving less range at
-ff_cold.
+Each corner's codes are found at that corner's own supply and temperature, and every figure given
+at the trimmed codes uses them. The codes and the frequency-code range also assume the routing
+outside the core given in Operating conditions. With less capacitance on OUTP and OUTN every code
+peaks higher and the trim picks a higher frequency code, leaving less range at ff_cold.
 
 At ff_cold no bias code reaches -18 dB of S11, and the trim takes the best-matched one, B 0
 (-17.1 dB). Over the 10 mismatch samples at tt the trim picks F 7 in every sample, and B 2 to
@@ -668,9 +667,8 @@ trimmed codes are below, from the linearity testbench of the run at commit df974
 Both maximum inputs lie below some corners' 1 dB points: in high gain below every corner's, and
 in low gain below those at tt and ss_hot. The gain there stays within 1 dB of its small-signal
 value up to the maximum input, and no operating point above the maximum input is quoted
-(signoff/pending). These 1 dB points are at each corner's own trimmed codes. With codes found at
-1.8 V and 27 C and kept at ff_cold, the high-gain 1 dB point falls to about the -12 dBm maximum
-input (Linearity).
+(signoff/pending). With codes found at 1.8 V and 27 C and kept at ff_cold, the high-gain 1 dB
+point falls to about the -12 dBm maximum input (Linearity).
 
 Trim sweep format
 -----------------
@@ -892,11 +890,11 @@ Not covered
   and its high-gain IIP3 2.7 dB from theirs at ss_hot (signoff/pending).
 * The model is differential only. The common mode of its ports is left to the environment,
   apart from the coil's centre-tap loss.
-* Electrostatic discharge protection and the pads themselves are outside the macro, and the
-  routing to them and to the coil enters only as the capacitances of Operating conditions. The
-  board chokes and the mixer are modelled parts, not drawn ones. The drawn coil's
-  figures are estimates with no field solver: its substrate loss under the shield's slots, the
-  capacitance that Magic gives to the substrate through them (treated as lossless), and any current
-  in the shield beyond its strips' resistance are not modelled, and the one-piece winding is checked
-  by the project's own connectivity test, not by LVS.
+* Electrostatic discharge protection and the pads themselves are outside the macro, and the routing
+  to them, the coil and the mixer gates enters only as the capacitances of Operating conditions.
+  The board chokes and the mixer are modelled parts, not drawn ones. The drawn coil's figures are
+  estimates with no field solver: its substrate loss under the shield's slots, the capacitance that
+  Magic gives to the substrate through them (treated as lossless), and any current in the shield
+  beyond its strips' resistance are not modelled, and the one-piece winding is checked by the
+  project's own connectivity test, not by LVS.
 * Mismatch runs are made at tt only, as the specification's rows are written.
