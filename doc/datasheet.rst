@@ -446,9 +446,12 @@ signoff/lna_coil.toml``, and python3 -m lna.coil):
      - 0.81
 
 The cut copy's extraction holds 683 fF from the winding to the shield and substrate and 183 fF
-between half-turns. Because the one-piece winding joins OUTP, CT and OUTN, Magic reads it as one
-net with the capacitance to the shield alone, and signoff can extract neither it nor match it
-(signoff/pending). The aims of Q 8 and a self-resonance of 6 GHz are not reached: the capacitance
+between half-turns. A met5 resistor marker (72/13) 2 um long across the winding on each side of
+the tap makes Magic read the winding as OUTP, CT and OUTN joined by two
+sky130_fd_pr__res_generic_m5 of W 8 um and L 2 um, about 7 mohm each and part of the metal that
+the model already holds. spice/lna_coil.spice holds the same two resistors, and ``signoff run
+signoff/lna_coil.toml`` extracts lna_coil and matches it by LVS; an LVS of the level above sees
+them too. The aims of Q 8 and a self-resonance of 6 GHz are not reached: the capacitance
 to the shield brings the self-resonance near 4 GHz (signoff/pending, coil_q and coil_srf).
 
 .. image:: coil.png
@@ -895,6 +898,5 @@ Not covered
   The board chokes and the mixer are modelled parts, not drawn ones. The drawn coil's figures are
   estimates with no field solver: its substrate loss under the shield's slots, the capacitance that
   Magic gives to the substrate through them (treated as lossless), and any current in the shield
-  beyond its strips' resistance are not modelled, and the one-piece winding is checked by the
-  project's own connectivity test, not by LVS.
+  beyond its strips' resistance are not modelled.
 * Mismatch runs are made at tt only, as the specification's rows are written.

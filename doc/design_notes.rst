@@ -1073,9 +1073,12 @@ Two sign-off runs side by side
    now runs the drawn-coil sign-off after the others, and passed in 3156 s at commit 7c6efc9.
 
 Extraction of the one-piece coil
-   signoff refuses to extract lna_coil because OUTP, CT and OUTN are one piece of metal, and its
-   LVS refuses both coil cells because their schematics hold no device. tests/test_coil_layout.py
-   checks the drawing's connectivity instead, and the sign-off bench reads the cut copy.
+   The winding was one piece of metal from OUTP through CT to OUTN, so Magic read it as one net:
+   signoff could not extract lna_coil (its ports shorted), and its LVS refused a schematic with no
+   device. A met5 resistor marker 2 um long across the winding on each side of the tap now parts
+   it into OUTP, CT and OUTN joined by two sky130_fd_pr__res_generic_m5, which spice/lna_coil.spice
+   holds; the metal, and so the model and its figures, are unchanged. The cut copy still has no
+   device, so its LVS is refused (signoff/pending).
 
 
 Power-down, host codes and code changes

@@ -8,7 +8,7 @@ reviewed as a new user would try it (R21 to R25), the plan beyond the specificat
 reviewed (B1 to B5), and the redrawn core was reviewed (R26 to R29). Each finding is kept
 below with its failing case, its severity, the fix and the test or run that covers it here. The
 D rows are faults that the simulations found, the M rows findings on the model and its linearity, and the L rows
-faults met while the core was drawn. Figures name the run that made them and say whether they come
+faults met while the core and the coil were drawn. Figures name the run that made them and say whether they come
 from the schematic, the extracted layout or the model.
 
 .. list-table::
@@ -334,8 +334,8 @@ from the schematic, the extracted layout or the model.
        model's self-resonance, 3.99 to 4.92 GHz); gain, peak and freq_code_margin at every corner in
        ``signoff run signoff/lna.toml -D coil=drawn`` (F 6 at tt, F 1 at ss_hot and ss_cold, F 14 at
        ff_cold); ``make coil-range`` (F 0 at 1.5 times the capacitance at tt, ss_hot and ss_cold,
-       F 15 at 0.5 times at ff_cold). The one-net extraction can't be made by signoff (its ports
-       are one piece of metal), so the two extractions are not set side by side.
+       F 15 at 0.5 times at ff_cold). The whole coil's own extraction, which holds the capacitance
+       between turns only as lumps among OUTP, OUTN and CT, is not compared with the cut copy's.
    * - B5
      - A drawn coil's model of series loss over a low-loss shield, with coupled halves, leaves the
        common mode without the shunt loss that the one-pi coil gives it.
@@ -456,3 +456,9 @@ from the schematic, the extracted layout or the model.
      - minor
      - None yet: half the largest step keeps a trimmed peak inside the band.
      - ``make code-tables`` (doc/code_tables.rst); design_notes.rst.
+   * - L4
+     - The coil's one-piece winding extracted as one net, so lna_coil could be neither extracted
+       nor matched.
+     - minor
+     - A met5 resistor marker beside the tap on each half.
+     - lvs and pex of ``signoff run signoff/lna_coil.toml``.

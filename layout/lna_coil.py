@@ -16,6 +16,8 @@ SPACE = 3.0
 
 LEAD = 12.0        # port and tap leads beyond the outer turn
 TAP_WIDTH = 4.0
+MARK = 2.0         # met5 resistor marker across the winding on each side of the tap, along the winding
+MARK_GAP = 1.0     # from the tap's via stack to each marker
 LEAST = 1.6        # met5 width and spacing
 CUT_GAP = 1.6      # between half-turns in the cut copy
 VIA_REACH = 6.0    # via4 arrays at a crossing, along the met5 end
@@ -189,6 +191,31 @@ def check(segments):
     return segments
 
 
+def tap_marks(turns=TURNS, width=WIDTH, space=SPACE, outer=OUTER):
+    """The met5 resistor markers beside the tap, OUTP's half first (um).
+
+    Magic reads met5 under a marker as a sky130_fd_pr__res_generic_m5 between the metal on its two sides, so the
+    winding extracts as OUTP, CT and OUTN joined by two such resistors (W the winding's width, L = MARK) and not
+    as one net; the metal itself is unchanged.
+    """
+    geometry = plan(turns, width, space, outer)
+    segments = winding(turns, width, space, outer)
+    x, y = join_point(turns, width, space, outer)
+    half = geometry["width"] / 2
+    boxes = []
+    for net in (f"P{geometry['turns'] - 1}", f"N{geometry['turns'] - 1}"):
+        last = next(segment for segment in segments if segment.net == net
+                    and any(abs(ex - x) + abs(ey - y) < 1e-6
+                            for ex, ey in ((segment.x0, segment.y0), (segment.x1, segment.y1))))
+        far = last.x0 if abs(last.x1 - x) + abs(last.y1 - y) < 1e-6 else last.x1
+        if abs(last.y1 - last.y0) > 1e-6 or abs(far - x) < half + MARK_GAP + MARK:
+            raise ValueError(f"the run of {net} into the tap is too short or not straight across for a marker")
+        sign = 1 if far > x else -1
+        near, outer_edge = x + sign * (half + MARK_GAP), x + sign * (half + MARK_GAP + MARK)
+        boxes.append(Box(min(near, outer_edge), y - half, max(near, outer_edge), y + half))
+    return boxes
+
+
 def shield(outer=OUTER):
     """The four bars, each from a joined corner, then the strips, each from the end on its bar (um)."""
     edge = snap(even(outer) / 2 + MARGIN)
@@ -346,6 +373,11 @@ def draw(name, turns=TURNS, width=WIDTH, space=SPACE, outer=OUTER, cut=False):
     for segment in tap:
         cell.add(gdstk.Polygon(outline([(segment.x0, segment.y0), (segment.x1, segment.y1)], segment.width),
                                layer=LAYER["met3"][0], datatype=LAYER["met3"][1]))
+
+    # resistor markers that part OUTP, CT and OUTN for the extraction
+    if not cut:
+        for box in tap_marks(turns, width, space, outer):
+            rect(cell, "met5res", box)
 
     # shield
     for strip in shield(outer):

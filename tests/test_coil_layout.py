@@ -15,6 +15,7 @@ import lna_coil  # noqa: E402
 METALS = {(72, 20): "met5", (71, 20): "met4", (70, 20): "met3", (68, 20): "met1"}
 VIAS = {(71, 44): ("met4", "met5"), (70, 44): ("met3", "met4")}
 TEXT_LAYERS = {72: "met5", 71: "met4", 70: "met3", 68: "met1"}
+MARKER = (72, 13)
 PIXEL = 0.25
 
 
@@ -27,7 +28,7 @@ def drawn(tmp_path_factory):
 
 def connectivity(cell):
     """Metal pieces, the net of each piece (through via4 and via3 overlaps), and the net under each label."""
-    allowed = set(METALS) | set(VIAS) | {(number, 16) for number in TEXT_LAYERS}
+    allowed = set(METALS) | set(VIAS) | {(number, 16) for number in TEXT_LAYERS} | {MARKER}
     found = {(polygon.layer, polygon.datatype) for polygon in cell.polygons}
     assert found <= allowed, f"shapes on {sorted(found - allowed)}"
     pieces = []
@@ -97,6 +98,36 @@ def test_winding_is_one_piece_from_outp_through_ct_to_outn(drawn):
     pieces, nets, labels = connectivity(drawn["lna_coil"])
     assert labels["OUTP"] == labels["CT"] == labels["OUTN"]
     assert {pieces[index][0] for index, net in enumerate(nets) if net == labels["CT"]} == {"met5", "met4", "met3"}
+
+
+def shapes(cell, key):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == key]
+
+
+def test_markers_cross_the_winding_on_each_side_of_the_tap(drawn):
+    cell = drawn["lna_coil"]
+    markers = shapes(cell, MARKER)
+    assert shapes(drawn["lna_coil_cut"], MARKER) == []
+    assert sorted(tuple(map(tuple, marker.bounding_box())) for marker in markers) == sorted(
+        ((box.x0, box.y0), (box.x1, box.y1)) for box in lna_coil.tap_marks())
+    x, y = lna_coil.join_point()
+    last = lna_coil.TURNS - 1
+    segments = lna_coil.winding()
+    for marker in markers:
+        (x0, y0), (x1, y1) = marker.bounding_box()
+        assert (x1 - x0, y1 - y0) == pytest.approx((lna_coil.MARK, lna_coil.WIDTH))
+        # wholly on the winding's met5, with no via under it
+        assert gdstk.boolean(marker, shapes(cell, (72, 20)), "not") == []
+        assert gdstk.boolean(marker, shapes(cell, (71, 44)) + shapes(cell, (71, 20)), "and") == []
+        assert min(abs(x0 - x), abs(x1 - x)) >= lna_coil.WIDTH / 2 + lna_coil.MARK_GAP - 1e-6
+        assert y0 == pytest.approx(y - lna_coil.WIDTH / 2)
+    # one on each half, OUTP's first
+    halves = []
+    for box in lna_coil.tap_marks():
+        centre = ((box.x0 + box.x1) / 2, (box.y0 + box.y1) / 2)
+        halves += [segment.net for segment in segments if segment.net != "CT" and segment.y0 == segment.y1 == y
+                   and min(segment.x0, segment.x1) <= centre[0] <= max(segment.x0, segment.x1)]
+    assert halves == [f"P{last}", f"N{last}"]
 
 
 def test_shield_is_vss_alone_and_open(drawn):

@@ -118,7 +118,7 @@ The trim codes are picked from tester sweeps by `python3 -m lna.trim freq|bias F
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, its LEF abstract after `make views`, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the three planted circuit faults (the third powers down wrongly). It simulates the specification's lumped coil; `signoff run signoff/lna.toml -D coil=drawn` runs every row again with the drawn coil's model in place of it (after `make coil`), and its items are named lna-drawn. `signoff run signoff/lna_coil.toml` checks the drawn coil: DRC on it and its cut copy, and its Q, self-resonance and effective inductance from its model. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core and the coil, generates the core's views, compiles the model, builds the coil's model, runs `make test` and then `signoff run` on each configuration, with signoff/lna.toml run with the lumped and the drawn coil side by side. It took 1317 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 1d86afb), the two runs of signoff/lna.toml side by side taking 983 and 1079 s for their spec groups. The testbenches simulate the extracted core with its identical fingers merged into one instance each (lna/parallel.py), except in a mismatch sample; .ci/run prints its wall time at the end.
+The project needs `signoff`, the sign-off command of this machine, to judge the design, and OpenVAF to compile the model. Its testbench commands call `python3`, so signoff is run with the environment active (`. .venv/bin/activate`), after `make layout` and `make model`; `make signoff` does all of this. `signoff run signoff/lna_core.toml` checks the drawn core (DRC in Magic and KLayout, LVS with netgen, capacitance-only extraction, its LEF abstract after `make views`, the supply current of the extracted core and a planted layout fault). `signoff run signoff/lna.toml` simulates every testbench on the extracted core at every corner of signoff/lna.limits.toml, with the mismatch samples and the three planted circuit faults (the third powers down wrongly). It simulates the specification's lumped coil; `signoff run signoff/lna.toml -D coil=drawn` runs every row again with the drawn coil's model in place of it (after `make coil`), and its items are named lna-drawn. `signoff run signoff/lna_coil.toml` checks the drawn coil: DRC on it and its cut copy, LVS and extraction of the coil, and its Q, self-resonance and effective inductance from its model. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI prints. CI (.ci/run) installs what it uses and runs the two set-up commands above through `env -i HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash -lc 'make sim && make test'`, as a new user would. It then activates .venv, builds the gm/ID tables, checks that the bank netlist is its script's output, draws the core and the coil, generates the core's views, compiles the model, builds the coil's model, runs `make test` and then `signoff run` on each configuration, with signoff/lna.toml run with the lumped and the drawn coil side by side. It took 1317 s of wall time in a fresh clone on an 8-core machine with nothing else running (commit 1d86afb), the two runs of signoff/lna.toml side by side taking 983 and 1079 s for their spec groups. The testbenches simulate the extracted core with its identical fingers merged into one instance each (lna/parallel.py), except in a mismatch sample; .ci/run prints its wall time at the end.
 
 ## Layout of the repository
 
