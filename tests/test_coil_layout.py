@@ -26,6 +26,10 @@ def drawn(tmp_path_factory):
     return {name: gdstk.read_gds(folder / f"{name}.gds").top_level()[0] for name in ("lna_coil", "lna_coil_cut")}
 
 
+def shapes(cell, key):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == key]
+
+
 def connectivity(cell):
     """Metal pieces, the net of each piece (through via4 and via3 overlaps), and the net under each label."""
     allowed = set(METALS) | set(VIAS) | {(number, 16) for number in TEXT_LAYERS} | {MARKER}
@@ -33,8 +37,7 @@ def connectivity(cell):
     assert found <= allowed, f"shapes on {sorted(found - allowed)}"
     pieces = []
     for key, layer in METALS.items():
-        shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == key]
-        pieces += [(layer, piece) for piece in gdstk.boolean(shapes, [], "or")]
+        pieces += [(layer, piece) for piece in gdstk.boolean(shapes(cell, key), [], "or")]
     parent = list(range(len(pieces)))
 
     def root(index):
@@ -50,7 +53,7 @@ def connectivity(cell):
         return None
 
     for key, (low, high) in VIAS.items():
-        for cut in (polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == key):
+        for cut in shapes(cell, key):
             centre = cut.points.mean(axis=0)
             below, above = holder(low, centre), holder(high, centre)
             assert below is not None and above is not None, f"a cut at {centre} misses its metal"
@@ -98,10 +101,6 @@ def test_winding_is_one_piece_from_outp_through_ct_to_outn(drawn):
     pieces, nets, labels = connectivity(drawn["lna_coil"])
     assert labels["OUTP"] == labels["CT"] == labels["OUTN"]
     assert {pieces[index][0] for index, net in enumerate(nets) if net == labels["CT"]} == {"met5", "met4", "met3"}
-
-
-def shapes(cell, key):
-    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == key]
 
 
 def test_markers_cross_the_winding_on_each_side_of_the_tap(drawn):
