@@ -448,10 +448,10 @@ signoff/lna_coil.toml``, and python3 -m lna.coil):
 The cut copy's extraction holds 683 fF from the winding to the shield and substrate and 183 fF
 between half-turns. A met5 resistor marker (72/13) 2 um long across the winding on each side of
 the tap makes Magic read the winding as OUTP, CT and OUTN joined by two
-sky130_fd_pr__res_generic_m5 of W 8 um and L 2 um, about 7 mohm each and part of the metal that
-the model already holds. spice/lna_coil.spice holds the same two resistors, and ``signoff run
-signoff/lna_coil.toml`` extracts lna_coil and matches it by LVS; an LVS of the level above sees
-them too. The aims of Q 8 and a self-resonance of 6 GHz are not reached: the capacitance
+sky130_fd_pr__res_generic_m5 of W 8 um and L 2 um, about 7 mohm each at the kit's typical sheet of
+0.0285 ohm a square and part of the metal that the model already holds. spice/lna_coil.spice
+holds the same two resistors, and ``signoff run signoff/lna_coil.toml`` extracts lna_coil and
+matches it by LVS; an LVS of the level above sees them too. The aims of Q 8 and a self-resonance of 6 GHz are not reached: the capacitance
 to the shield brings the self-resonance near 4 GHz (signoff/pending, coil_q and coil_srf).
 
 .. image:: coil.png
