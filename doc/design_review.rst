@@ -462,3 +462,11 @@ from the schematic, the extracted layout or the model.
      - minor
      - A met5 resistor marker beside the tap on each half.
      - lvs and pex of ``signoff run signoff/lna_coil.toml``.
+   * - L5
+     - The npc over the RF devices' poly heads reached 0.045 um past the head contacts on the
+       diffusion side and 0.07 um on the far side, against the 0.1 um of licon.15, at 1032 contacts
+       of the core. Neither Magic nor the KLayout deck that signoff runs flags it.
+     - breaks a rule of the kit
+     - npc drawn as each head's contact array grown by 0.1 um, 0.09 um from the gate (npc.4).
+     - tests/test_device_layout.py (the core's device sizes, and known answers); drc, lvs and pex
+       of ``signoff run signoff/lna_core.toml``.

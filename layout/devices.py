@@ -198,6 +198,7 @@ def turned(cell, x, y, kind, width, length, fingers):
 
 RF_NECK = 0.075    # poly head from the diffusion (poly.4)
 RF_LICON = 0.19    # first head contact from the diffusion (licon.14)
+RF_NPC = 0.1       # npc past every head contact (licon.15); on the diffusion side this leaves 0.09 to the gate (npc.4)
 # head contacts 0.19 um apart: Magic's resistance extraction merges an array at the least spacing into one
 # contact joined at its corner, which the cross-check could then not follow
 RF_LICON_SPACE = 0.19
@@ -258,8 +259,7 @@ def rf_mos(cell, x, y, width, length, fingers, rows=1, flank=0.0, ring=RF_RING, 
                                       centres[-1] + 0.165 + flank, edge + side * depth))
         contacts = Box(head.x0 + 0.08, edge + side * RF_LICON, head.x1 - 0.08, edge + side * (depth - 0.05))
         cuts(cell, "licon", contacts, RF_LICON_SPACE)
-        rect(cell, "npc", Box(head.x0 - 0.1, edge + side * (RF_LICON - 0.045),
-                              head.x1 + 0.1, edge + side * (depth + 0.02)))
+        rect(cell, "npc", Box(head.x0 - RF_NPC, contacts.y0 - RF_NPC, head.x1 + RF_NPC, contacts.y1 + RF_NPC))
         li = rect(cell, "li", Box(head.x0, contacts.y0, head.x1, contacts.y1))
         cuts(cell, "mcon", li)
         straps.append(rect(cell, "met1", Box(ring_left.x0, edge + side * (RF_LICON - 0.03),
