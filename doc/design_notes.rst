@@ -555,16 +555,16 @@ Via landings and cut arrays
    the 0.84 um nwell width; one well now covers the tap and both PMOS devices.
 
 Nitride cut over the RF gate heads
-   Each poly head of rf_mos (layout/devices.py) holds its licons under npc drawn as the head's
-   contact array grown by 0.1 um, the npc enclosure of a poly licon (licon.15). On the diffusion
-   side this stops the npc 0.09 um from the gate, the least that npc.4 allows, since the first
-   contact sits 0.19 um from the diffusion (licon.14). A short npc passes ``signoff run
-   signoff/lna_core.toml``: Magic's rules do not flag it, and the one npc enclosure of a poly licon
-   in the KLayout deck that signoff runs (the kit's sky130A_mr.drc, licon.6, 0.045 um) applies only
-   inside the core-area marker. tests/test_device_layout.py checks both distances on the device
-   sizes that the core draws. The npc does not change the extraction: the
-   extracted netlist of the core is the same line for line with npc short of the rule and with it
-   met.
+   Each poly head of rf_mos (layout/devices.py) holds its licons under npc that reaches 0.1 um
+   past the contacts toward and away from the diffusion and 0.1 um past the head's ends, so that
+   it encloses every poly licon by the 0.1 um of licon.15. On the diffusion side this stops the
+   npc 0.09 um from the gate, the least that npc.4 allows, since the first contact sits 0.19 um
+   from the diffusion (licon.14). A short npc passes ``signoff run signoff/lna_core.toml``:
+   Magic's rules do not flag it, and the one npc enclosure of a poly licon in the KLayout deck
+   that signoff runs (the kit's sky130A_mr.drc, licon.6, 0.045 um) applies only inside the
+   core-area marker. tests/test_device_layout.py checks both distances on the device sizes that
+   the core draws. The npc does not enter the extraction: ``signoff extract signoff/lna_core.toml
+   lna_core`` gives the same netlist line for line with the npc drawn 0.045 um past the contacts.
 
 Gate bias line near the Cc plates
    The VBCG route from the bias came down on met3 to the pair's met2 line, 1.4 um above the Cc

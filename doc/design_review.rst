@@ -467,6 +467,7 @@ from the schematic, the extracted layout or the model.
        diffusion side and 0.07 um on the far side, against the 0.1 um of licon.15, at 1032 contacts
        of the core. Neither Magic nor the KLayout deck that signoff runs flags it.
      - breaks a rule of the kit
-     - npc drawn as each head's contact array grown by 0.1 um, 0.09 um from the gate (npc.4).
+     - npc drawn 0.1 um past each head's contacts toward and away from the diffusion, which leaves
+       0.09 um to the gate (npc.4), and 0.1 um past the head's ends.
      - tests/test_device_layout.py (the core's device sizes, and known answers); drc, lvs and pex
        of ``signoff run signoff/lna_core.toml``.
