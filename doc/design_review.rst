@@ -465,7 +465,8 @@ from the schematic, the extracted layout or the model.
    * - L5
      - The npc over the RF devices' poly heads reached 0.045 um past the head contacts on the
        diffusion side and 0.07 um on the far side, against the 0.1 um of licon.15, at 1032 contacts
-       of the core. Neither Magic nor the KLayout deck that signoff runs flags it.
+       of the core (the kit's sky130A.lydrc with its front-end rules on, run on the drawn core).
+       Neither Magic nor the KLayout deck that signoff runs flags it.
      - breaks a rule of the kit
      - npc drawn 0.1 um past each head's contacts toward and away from the diffusion, which leaves
        0.09 um to the gate (npc.4), and 0.1 um past the head's ends.

@@ -42,7 +42,8 @@ def npc_faults(cell):
     return short, near
 
 
-# the sizes that lna_core draws: the common-gate devices and cascodes, and the Q-enhancement pair
+# the sizes that lna_core draws (the common-gate devices and cascodes, and the Q-enhancement pair),
+# and a head of two contact rows, which the core does not draw
 SIZES = {
     "common gate": dict(width=80, length=0.15, fingers=lna_core.CG_FINGERS, rows=lna_core.CG_ROWS,
                         ring=lna_core.CG_RING),
